@@ -1,0 +1,104 @@
+bias block bench: supply ramp from 0 V, start-up, settling, unit current and supply current
+
+.param tramp=100u tlook={tramp+2.5m} tend={2*tlook}
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vblock vdd vddbias 0
+xbias vddbias 0 pbias nbias ready bias
+
+* ready into a gate
+xrp readyb ready vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrn readyb ready 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* six p copies into n diodes
+xpc0 pd0 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc0 pd0 pl0 0
+xpl0 pl0 pl0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc1 pd1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc1 pd1 pl1 0
+xpl1 pl1 pl1 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc2 pd2 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc2 pd2 pl2 0
+xpl2 pl2 pl2 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc3 pd3 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc3 pd3 pl3 0
+xpl3 pl3 pl3 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc4 pd4 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc4 pd4 pl4 0
+xpl4 pl4 pl4 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc5 pd5 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpc5 pd5 pl5 0
+xpl5 pl5 pl5 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* six n copies from p diodes
+xnc0 nd0 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc0 nl0 nd0 0
+xnl0 nl0 nl0 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc1 nd1 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc1 nl1 nd1 0
+xnl1 nl1 nl1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc2 nd2 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc2 nl2 nd2 0
+xnl2 nl2 nl2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc3 nd3 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc3 nl3 nd3 0
+xnl3 nl3 nl3 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc4 nd4 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc4 nl4 nd4 0
+xnl4 nl4 nl4 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xnc5 nd5 nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vnc5 nl5 nd5 0
+xnl5 nl5 nl5 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vres delayed by tlook
+* Compare the delayed vres with 90% of the present, settled one, so that the last crossing of
+* 90% of the final value can be found in one run. drift_pct checks that vres has settled by tlook.
+edelay dsrc 0 xbias.vres 0 2
+rdelay dsrc dline 1k
+tdelay dline 0 dlate 0 z0=1k td={tlook}
+rlate dlate 0 1k
+bref90 ref90 0 v = 0.9*v(xbias.vres)
+
+* vres wherever ready is above 0.3 V
+bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
+
+.tran {tramp/200} {tend} 0 {tramp/100}
+.save v(vdd) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+
+* settling
+.meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
+.meas tran tlast when v(dlate)=v(ref90) cross=last
+.meas tran settle_ms param='(tlast-tlook)*1e3'
+.meas tran vres_look avg v(xbias.vres) from={tlook} to={tlook+0.2m}
+.meas tran drift_pct param='100*(vres_end/vres_look-1)'
+.meas tran vres_mv param='vres_end*1e3'
+
+* overshoot and ringing
+.meas tran vres_peak max v(xbias.vres)
+.meas tran overshoot_pct param='100*(vres_peak/vres_end-1)'
+.meas tran vres_low min v(xbias.vres) from={tramp} to={tend}
+.meas tran undershoot_pct param='100*(1-vres_low/vres_end)'
+
+* ready
+.meas tran seen_min min v(seen)
+.meas tran ready_fraction param='seen_min/vres_end'
+.meas tran tready when v(ready)={vdd/2} rise=1
+.meas tran ready_us param='tready*1e6'
+
+* currents
+.meas tran idd avg i(vblock) from={tend-0.2m} to={tend}
+.meas tran idd_na param='idd*1e9'
+.meas tran ip avg i(vpc0) from={tend-0.2m} to={tend}
+.meas tran iunit_p_na param='ip*1e9'
+.meas tran in avg i(vnc0) from={tend-0.2m} to={tend}
+.meas tran iunit_n_na param='in*1e9'
+.meas tran ip1 avg @m.xbias.xp1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip2 avg @m.xbias.xp2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran core_na param='abs(ip1+ip2)*1e9'
+.meas tran aux_na param='idd_na-core_na'
+.meas tran isu avg @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran injector_fa param='abs(isu)*1e15'
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,20 @@
+blotrig sense pin leakage, reset switch off
+.include cells/blotrig.spice
+.include benches/board.spice
+.option gmin=1e-15
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+vbattery battery 0 pwl(0 0 100u {vdd})
+xreference vref reference
+vsense sense 0 pwl(0 0 100u 1.2)
+xdut vdd 0 sense vref gate blotrig
+xswitch gate node1 battery switch
+rnode1 node1 0 1meg
+
+.tran 10n 4m 0 10u
+.meas tran isense avg i(vsense) from=3m to=4m
+.meas tran sense_pa param='abs(isense)*1e12'
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,92 @@
+oneshot block bench: hold-off, pulse, time-out, clear window and idle current
+
+.param tready=0.6m tedge=100n tripedge=10n
+.param ttrip1=3.6m ttrip2=7.0m ttripoff=11.5m tstop=11.6m
+.param tempty=6.3u
+
+* supply and bias stand-ins
+vdd vdd 0 pwl(0 0 100u {vdd})
+vbias vbias 0 pwl(0 0 100u {vdd})
+ipbias pbias 0 pwl(0 0 100u 50n)
+inbias vbias nbias pwl(0 0 100u 50n)
+xpdiode pbias pbias vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xndiode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ready rises after the supply, then stays
+vready readysrc 0 pwl(0 0 {tready} 0 {tready+tedge} {vdd})
+rready readysrc ready 10k
+
+* trip: once with empty, then held high with no empty (time-out, open switch)
+vtrip tripsrc 0 pwl(0 0 {ttrip1} 0 {ttrip1+tripedge} {vdd} {ttrip1+40u} {vdd} {ttrip1+40u+tripedge} 0
++ {ttrip2} 0 {ttrip2+tripedge} {vdd} {ttripoff} {vdd} {ttripoff+tripedge} 0)
+rtrip tripsrc trip 10k
+
+* empty follows wake by the transfer time, only for the first pulse
+eawake wakecopy 0 wake 0 1
+tdelay wakecopy 0 wakelate 0 z0=1k td={tempty}
+rdelay wakelate 0 1k
+venable emptyon 0 pwl(0 0 {ttrip1-10u} 0 {ttrip1-10u+tedge} 1 {ttrip1+100u} 1 {ttrip1+100u+tedge} 0)
+bempty emptysrc 0 v=v(emptyon)*v(wakelate)*v(wake)/{vdd}
+rempty emptysrc empty 10k
+
+xoneshot vdd 0 trip empty ready pbias nbias wake clear pulse oneshot
+
+* next-stage loads
+cpulse pulse 0 100f
+cwake wake 0 20f
+cclear clear 0 10f
+
+* edge counters
+apulseadc [pulse clear] [pulsedigital cleardigital] counteradc
+apulsebit0 one pulsedigital zero zero pulseq0 pulseq0b countertoggle
+apulsebit1 one pulseq0b zero zero pulseq1 pulseq1b countertoggle
+apulsebit2 one pulseq1b zero zero pulseq2 pulseq2b countertoggle
+aclearbit0 one cleardigital zero zero clearq0 clearq0b countertoggle
+aclearbit1 one clearq0b zero zero clearq1 clearq1b countertoggle
+acounterdac [pulseq0 pulseq1 pulseq2 clearq0 clearq1] [pulsebit0 pulsebit1 pulsebit2 clearbit0 clearbit1] counterdac
+aone one counterone
+azero zero counterzero
+.model counteradc adc_bridge(in_low=1.0 in_high=2.0)
+.model countertoggle d_tff(clk_delay=1n set_delay=1n reset_delay=1n ic=0)
+.model counterdac dac_bridge(out_low=0 out_high=1)
+.model counterone d_pullup
+.model counterzero d_pulldown
+bpulsecount pulsecount 0 v=v(pulsebit0)+2*v(pulsebit1)+4*v(pulsebit2)
+bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
+
+* the latches flip to their other root under trapezoidal steps of a few ns, so gear with a tight error bound is used
+.option method=gear trtol=1 reltol=1e-4
+.tran 10n {tstop} 0 0.5u
+
+.meas tran tready50 when v(ready)={vdd/2} rise=1
+.meas tran tarmed1 when v(xoneshot.armed)={vdd/2} rise=1
+.meas tran th_ready_ms param='(tarmed1-tready50)*1e3'
+.meas tran set_delay trig v(trip) val={vdd/2} rise=1 targ v(pulse) val={vdd/2} rise=1
+.meas tran set_delay_ns param='set_delay*1e9'
+.meas tran twidth trig v(pulse) val={vdd/2} rise=1 targ v(pulse) val={vdd/2} fall=1
+.meas tran trc trig v(empty) val={vdd/2} rise=1 targ v(pulse) val={vdd/2} fall=1
+.meas tran tclear_start trig v(pulse) val={vdd/2} fall=1 targ v(clear) val={vdd/2} rise=1
+.meas tran tclear_len trig v(clear) val={vdd/2} rise=1 targ v(clear) val={vdd/2} fall=1
+.meas tran tpulsefall1 when v(pulse)={vdd/2} fall=1
+.meas tran tarmed2 when v(xoneshot.armed)={vdd/2} rise=2
+.meas tran th_pulse_ms param='(tarmed2-tpulsefall1)*1e3'
+.meas tran ttimeout trig v(pulse) val={vdd/2} rise=2 targ v(pulse) val={vdd/2} fall=2
+.meas tran trepeat trig v(pulse) val={vdd/2} fall=2 targ v(pulse) val={vdd/2} rise=3
+.meas tran width_us param='twidth*1e6'
+.meas tran rc_us param='trc*1e6'
+.meas tran clear_start_us param='tclear_start*1e6'
+.meas tran clear_len_us param='tclear_len*1e6'
+.meas tran clear_margin_us param='(tarmed2-tpulsefall1-tclear_start-tclear_len)*1e6'
+.meas tran timeout_us param='ttimeout*1e6'
+.meas tran repeat_ms param='trepeat*1e3'
+.meas tran idle_current avg i(vdd) from={ttrip1-400u} to={ttrip1-100u}
+.meas tran iq_na param='-idle_current*1e9'
+.meas tran pulses_before_ready find v(pulsecount) at={tready}
+.meas tran pulses find v(pulsecount) at={tstop}
+.meas tran clears find v(clearcount) at={tstop}
+
+.control
+set num_threads=1
+.endc
+
+.end

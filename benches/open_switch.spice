@@ -1,0 +1,28 @@
+blotrig open discharge switch: node 1 stays above the threshold
+.include cells/blotrig.spice
+.include benches/board.spice
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+vbattery battery 0 pwl(0 0 100u {vdd})
+xreference vref reference
+xnode1 node1 sense divider
+xcharge node1 gate charger vdd={vdd} tstart=0.5m vstop=153
+
+* the switch loads the gate but never reaches node 1
+xswitch gate dead_node1 battery switch
+rdead dead_node1 0 1meg
+xdut vdd 0 sense vref gate blotrig
+xcount gate count counter vdd={vdd}
+
+.tran 10n 20m 0 2u
+.meas tran first_s when v(gate)={vdd/2} rise=1
+.meas tran second_s when v(gate)={vdd/2} rise=2
+.meas tran gap_ms param='(second_s-first_s)*1e3'
+.meas tran timeout trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
+.meas tran timeout_us param='timeout*1e6'
+.meas tran count_end find v(count) at=20m
+.meas tran pulses param='floor(count_end+0.5)'
+.control
+set num_threads=1
+.endc
+.end

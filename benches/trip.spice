@@ -1,0 +1,32 @@
+blotrig trip voltage and pulse width, node 1 ramped at 20 V/ms
+.include cells/blotrig.spice
+.include benches/board.spice
+
+* die temperature as a voltage, for the resistor's temperature coefficient below
+btemperature temperature 0 v = temper
+
+vdd vdd 0 pwl(0 0 100u {vdd})
+vbattery battery 0 pwl(0 0 100u {vdd})
+xreference vref reference
+xnode1 node1 sense divider
+xcharge node1 gate charger vdd={vdd} tstart=0.5m
+xdut vdd 0 sense vref gate blotrig
+xswitch gate node1 battery switch
+
+.tran 10n 8.8m 0 1u
+.meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1
+.meas tran trip_sense_v find v(sense) when v(gate)={vdd/2} rise=1
+.meas tran width trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
+.meas tran width_us param='width*1e6'
+.meas tran empty_s when v(node1)=5 fall=1
+.meas tran gate_on_s when v(gate)={vdd/2} rise=1
+.meas tran empty_us param='(empty_s-gate_on_s)*1e6'
+
+* ngspice drops res_xhigh_po's -2.47e-3/K, so the R_t*C_t part is scaled back by it here
+.meas tran die_c find v(temperature) at=1m
+.meas tran rc_s trig v(xdut.empty) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
+.meas tran width_tc_us param='(width + rc_s*(-2.47e-3)*(die_c-27))*1e6'
+.control
+set num_threads=1
+.endc
+.end

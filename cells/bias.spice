@@ -1,0 +1,71 @@
+.subckt bias vdd vss pbias nbias ready
+
+* core mirror and diodes
+Xp1 pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode sets pbias
+Xp2 nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy into the n diode
+Xn1 nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode sets nbias
+
+* sixteen units on vres
+Xn2_1 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_2 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_3 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_4 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_5 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_6 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_7 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_8 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_9 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_10 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_11 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_12 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_13 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_14 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_15 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+Xn2_16 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
+
+* core resistor, about 2.3 Mohm
+Xr1 vres rtap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr2 rtap1 rtap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr3 rtap2 rtap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr4 rtap3 rtap4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr5 rtap4 rtap5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr6 rtap5 rtap6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr7 rtap6 rtap7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+Xr8 rtap7 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+
+* half-current detector
+* The four pairs with sources on vres carry as much as the pair on vss once vres reaches about half
+* its settled value, so up rises as the core passes half current. With the core off the four pairs
+* win on leakage, so up stays low and the injector stays on.
+Xdp detp detp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, mirrors the reference pair
+Xmp up detp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, matches dp
+Xdb1 detp nbias detb vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair keeps it near 1 na
+Xdb2 detb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair keeps it near 1 na
+Xda1a up nbias deta1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db1
+Xda1b deta1 nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db2
+Xda2a up nbias deta2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db1
+Xda2b deta2 nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db2
+Xda3a up nbias deta3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db1
+Xda3b deta3 nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db2
+Xda4a up nbias deta4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db1
+Xda4b deta4 nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of db2
+
+* start-up injector
+Xsu1 kick up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair limits the kick
+Xsu2 nbias up kick vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair limits the kick
+Xcup up vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds up low against su gate coupling during the ramp
+
+* ready buffer
+Xi1p upb up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow up
+Xi1n upb up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow up
+Xcupb upb vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ upb follows the ramp, so ready stays low below threshold
+Xi2p ready upb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the oneshot gates
+Xi2n ready upb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* wire loads
+Cwvres vres vss 3f $ ideal, estimated wire load
+Cwdetp detp vss 2f $ ideal, estimated wire load
+Cwup up vss 2f $ ideal, estimated wire load
+Cwupb upb vss 2f $ ideal, estimated wire load
+Cwkick kick vss 1f $ ideal, estimated wire load
+.ends bias

@@ -1,0 +1,129 @@
+.subckt comparator vdd vss sense vref pbias nbias wake clear trip empty
+
+* input stage
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
+xinsense diode1 sense tail1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 for offset, weak inversion for gm
+xinref out1 vref tail1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinsense
+xload1 diode1 diode1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, moderate inversion
+xload2 out1 diode1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xload1
+
+* gain limit of the input stage
+* A small diode on each side holds the first gain near six, so out1 stays within a few
+* hundred mV of diode1 and follows the input within a microsecond instead of slewing from a rail.
+xlimit1a diode1 diode1 limit1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow and long, a tenth of xload1
+xlimit1b limit1 diode1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
+xlimit2a out1 out1 limit2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the diode1 side, so no offset
+xlimit2b limit2 out1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
+
+* hysteresis steering
+* About 2 nA is sunk from out1 while trip is low and from diode1 while trip is high.
+xsteerrise out1 latch steer vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xsteerfall diode1 latchb steer vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xhyst1 steer nbias hyst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five long copies in series, 1/25 unit
+xhyst2 hyst1 nbias hyst2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
+xhyst3 hyst2 nbias hyst3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
+xhyst4 hyst3 nbias hyst4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
+xhyst5 hyst4 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
+
+* second stage
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
+xgainp diode2 out1 tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate on out1, weak inversion
+xgainn out2 diode1 tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xgainp
+xload3 diode2 diode2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit size
+xload4 out2 diode2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xload3
+xlimit3a diode2 diode2 limit3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ a fifth of xload3
+xlimit3b limit3 diode2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
+xlimit4a out2 out2 limit4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as the diode2 side
+xlimit4b limit4 out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
+
+* latch
+* xlatchin copies xload3, so the latch flips where out2 crosses diode2.
+xlatchin latch out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xload3
+xlatchdn1 latch nbias latchm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies in series, 25 nA
+xlatchdn2 latchm nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+xholdsw latch latchb hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xhold1 hold nbias holdm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA more once tripped
+xhold2 holdm nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+
+* latch inverter
+xinvlp invp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xinvp latchb latch invp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xinvn latchb latch invn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xinvln invn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+
+* output inverter
+xoutlp outp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xoutp trip latch outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xoutn trip latch outn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xoutln outn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+
+* wake inverter
+xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small logic
+xwaken wakeb wake vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small logic
+
+* empty bias
+* One unit copy is switched on by wake and multiplied locally, so the detector's
+* switching never reaches pbias.
+xemsrc emsrc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+xemsw embias wakeb emsrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xemnd embias embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local diode
+xemnoff embias wakeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off
+xemnm empgate embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ twelve times, 600 nA
+xempd empgate empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ local p diode
+xemtail emtail empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 600 nA tail
+
+* empty reference
+xref1 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies, 100 nA
+xref2 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second copy
+xrefsw level wakeb refm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+xrefres level vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=127 $ 400 kohm, 40 mV at 100 nA
+
+* empty pair
+xemsense emout sense emtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 40 um2, wide for gm near ground
+xemlevel emdiode level emtail vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to xemsense
+xemloadd emdiode emdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 16 um2 for offset, low vgs keeps the pair saturated
+xemloadm emout emdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to xemloadd
+xemhold emout emwait vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
+
+* empty release
+* emout is held low until the local mirror conducts, because the pair
+* would otherwise flag empty while its load mirror is still charging.
+xemok emwait embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xemnd, 50 nA once biased
+xemwait1 emwaitm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in series, 25 nA
+xemwait2 emwait pbias emwaitm vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+
+* empty gain stage
+xemcs emfire emout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, turns on well below the pair tail
+xemcsload emfire empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of xemtail, 150 nA
+xempre emfire wake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds emfire high while idle
+
+* empty gate
+xnorp1 norm emfire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ twice the n width, series pair
+xnorp2 empty wakeb norm vdd sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as xnorp1
+xnorn1 empty emfire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xnorn2 empty wakeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+
+* sense reset switch
+xreset sense clear vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ long channel for low leakage, about 3 kohm on
+
+* wire loads, estimated, a few fF each
+cw1 out1 vss 3f
+cw2 diode1 vss 3f
+cw3 tail1 vss 2f
+cw4 out2 vss 3f
+cw5 diode2 vss 2f
+cw6 tail2 vss 2f
+cw7 latch vss 2f
+cw8 latchb vss 2f
+cw9 steer vss 1f
+cw10 level vss 2f
+cw11 emtail vss 2f
+cw12 emout vss 2f
+cw13 emdiode vss 2f
+cw14 emfire vss 2f
+cw15 wakeb vss 3f
+cw16 empgate vss 2f
+cw17 embias vss 1f
+cw18 emwait vss 1f
+
+.ends

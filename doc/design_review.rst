@@ -1,0 +1,87 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was drawn, by reading the specification and the plan
+and working concrete cases through them. No circuit was simulated in the review itself. Each finding
+below has the test or run that now covers it, or says plainly that none covers it yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - high
+     - Charge that leaks onto ``sense`` stays on its 5.88 nF. 3 nA moves the trip by 64 V/s at node 1,
+       and even 10 pA moves it by 2 V between shots, adding up from shot to shot.
+     - A long-channel reset switch grounds ``sense`` for a window after a pulse that saw node 1 emptied,
+       never at power-up. Pin leakage is held to 1 pA at 70 C.
+     - ``reset_drift`` bench (rows ``reset_first_trip``, ``reset_second_trip``, ``reset_removes_shift``)
+       at tt, 3.0 V and 4.5 V; ``leakage`` bench (row ``sense_leakage``) at slow_hot and fast_hot.
+       The slow_hot run of the two-ramp case named in the plan is not run yet.
+   * - F2
+     - high
+     - A start on the rising edge of ``trip`` alone never fires when node 1 is already above 150 V at
+       power-up, after a supply dip or after a failed transfer, and node 1 then runs past 200 V.
+     - Level-sensitive start from ``trip`` and ``armed``. ``armed`` is set a hold-off after ``ready`` and
+       after each pulse, and cleared by the pulse.
+     - ``powerup_high`` bench (row ``powerup_high_once``) and ``open_switch`` bench (rows
+       ``open_switch_gap``, ``open_switch_timeout``) at tt; ``startup`` and ``whole`` at every corner.
+   * - F3
+     - high
+     - The kit's passive corners move R·C by ×0.76 to ×1.28, so a width set by R·C alone misses
+       9.6 to 14.4 us at both ends.
+     - The R·C tail starts once node 1 is empty, so the transfer time, set by L and C12, carries
+       half the width. A time-out covers a transfer that never empties node 1.
+     - ``trip`` bench, row ``pulse_width`` at every corner. The ``model`` bench does not exist yet.
+   * - F4
+     - high
+     - A five-transistor OTA alone needs about 31 us to flip at slow_cold with the 0.16 mV/us ramp at
+       ``sense``, three times the delay limit.
+     - A second gain stage ahead of the hysteresis latch.
+     - ``delay`` bench, row ``delay`` at slow_cold.
+   * - F5
+     - medium
+     - ``sense`` has no DC path, so the operating point is singular, and a source that is not zero at
+       t = 0 gives absurd node voltages and metastable latches.
+     - Bleed resistors with equal 1000 s time constants across the divider. Every source starts at 0 V.
+     - Every bench starts from 0 V and ramps its supply. The logs are not yet scanned by a test for
+       transient operating points or gmin stepping.
+   * - F6
+     - medium
+     - A delay bench that ramps at 0.2 V/ms from 0 V needs 750 ms of simulated time.
+     - 20 V/ms to 148 V, 0.2 V/ms through the threshold, then 20 V/ms again after the transfer.
+     - ``delay`` bench, about 30 ms of simulated time.
+   * - F7
+     - medium
+     - The offset estimate used per-device mismatch coefficients as pair coefficients, and gave no load
+       size.
+     - Pair sigma of √2·A/√(W·L), input pair of 100 um² each, p loads of 50 um² each in strong inversion.
+     - ``trip`` bench, row ``trip_voltage``, 30 mismatch samples at every corner.
+   * - F8
+     - medium
+     - The level-shift n-MOSFET's Miller charge lands inside the 10 to 90% gate edge with node 1 at 150 V,
+       and the high-side p-MOSFET had no gate-source resistor.
+     - A switch model with its gate-charge curve, 200 pF × vdd per edge, and 1 MΩ with a 10 V zener
+       across the p-MOSFET's gate.
+     - ``edges`` bench with node 1 at 150 V (it also prints the gate charge per edge).
+   * - F9
+     - medium
+     - I_c and I_t copies in weak inversion mismatch by 9.8% at 1 sigma, more than the R·C spread.
+     - Matched copies in strong inversion with large devices, ratio within 1% at 1 sigma.
+     - ``trip`` bench, row ``width_mismatch`` over the same 30 samples.
+   * - F10
+     - low
+     - 120 ns into 200 pF at 2.4 V needs 4 mA on average, not the 3 mA stated.
+     - Last stage of about 100 um p and 40 um n, sized at slow_hot.
+     - ``edges`` bench at slow_hot.
+
+Second review
+-------------
