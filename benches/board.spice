@@ -53,7 +53,7 @@ bcharge 0 node1 i = {ichg} * v(run)
 c13 gate shift 15n
 rshift shift 0 1meg
 dclamp 0 shift dsignal
-mlevel leveldrain shift 0 levelshift
+xlevel leveldrain shift 0 levelshift
 rseries leveldrain pgate 20k
 rpull node1 pgate 1meg
 dzener pgate node1 dzener10
@@ -65,9 +65,19 @@ rinductor inductor_r battery 10
 .ends switch
 
 * level-shift n-MOSFET, 250 V class
-* cgs and the gate-drain curve give about 200 pF x vdd of gate charge per edge with node 1 at 150 V
-.model levelshift vdmos nchan vto=1.2 kp=0.4 lambda=0.01 rd=2 rs=0.5 rg=5 ksubthres=0.04
-+ cgs=120p cgdmax=25p cgdmin=0.5p a=0.5 is=1p n=1.1 rb=1 bv=250 cjo=15p vj=0.8 m=0.5
+* A level-1 channel with the gate-drain capacitance of a reverse-biased junction, so the gate
+* charge shows its Miller plateau. cgs and the junction give about 200 pF x vdd of gate charge per
+* edge with node 1 at 150 V. ngspice's VDMOS stopped on time steps here when the drain went below
+* ground at the end of a pulse.
+.subckt levelshift drain gate source
+mchannel drain gate source source levelchannel w=1 l=1
+cgs gate source 120p
+dmiller gate drain dmiller
+dbody source drain dbody
+.ends levelshift
+.model levelchannel nmos level=1 vto=1.2 kp=0.4 lambda=0.01 rd=2 rs=0.5
+.model dmiller d is=1e-18 n=50 cjo=10p vj=0.7 m=0.5 fc=0.5
+.model dbody d is=1p n=1.1 rs=1 cjo=15p vj=0.8 m=0.5 bv=250 ibv=1u
 
 * high-side p-MOSFET, 250 V class, with its body diode
 .model highside vdmos pchan vto=-1.5 kp=1.5 lambda=0.01 rd=1 rs=0.3 rg=5 ksubthres=0.04

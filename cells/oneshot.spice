@@ -226,6 +226,23 @@ xclearn3 clear_2 lateb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 xclearoutp clear clearb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xclearoutn clear clearb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
+* logic node loads
+* About 0.1 pF on each latch and sequencing node. With only a few fF there, ngspice was seen to
+* let a latch settle in its other state within one long time step.
+xload_fire fire vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_fireb fireb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_stop stop vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_endedq endedq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_endedb endedb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_armed armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_starti starti vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_startb startb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_emptyclri emptyclri vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_endreq endreq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_pulseb pulseb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_active active vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xload_activeb activeb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * wire loads
 cfire fire vss 5f $ wire load estimate
 cfireb fireb vss 5f $ wire load estimate
