@@ -174,37 +174,44 @@ xendreqn3 endreq_2 readyi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 
 
 * end latch
-* The end request vanishes as soon as the pulse latch starts to flip, so it is held here until
-* armed is set again. Without it the pulse latch can settle back into the firing state.
-xendedbp1 endedb_1 endreq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedbp2 endedb endedq endedb_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedbn1 endedb endreq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedbn2 endedb endedq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedqp1 endedq_1 emptyclri vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedqp2 endedq endedb endedq_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedqn1 endedq emptyclri vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendedqn2 endedq endedb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xstopp stop endedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xstopn stop endedb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+* The end request is held on a capacitor whose keeper is limited to a unit bias current, so the
+* simulator cannot flip it within one long time step, and until armed is set again.
+xendreqbp endreqb endreq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xendreqbn endreqb endreq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xendsetp1 ended_1 endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+xendsetp2 ended emptyclri ended_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear dominates
+xendclr ended emptyclri vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong clear
+xendkeepp1 ended_k1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
+xendkeepp2 ended endedb ended_k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
+xendkeepn1 ended endedb ended_k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
+xendkeepn2 ended_k2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
+xendedbp endedb ended vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xendedbn endedb ended vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xendcap ended vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF holds the state
+* stop is the end request or its held copy
+xstopp1 stop endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xstopp2 stop endedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xstopn1 stop endreqb stop_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xstopn2 stop_1 endedb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * pulse start
 xstartp1 startb trip vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xstartp2 startb armed vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xstartn1 startb trip start_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xstartn2 start_1 armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xstartip starti startb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xstartin starti startb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * pulse latch
-* the enables follow fireb, so the stop request holds until both sides of the latch have flipped
-xfirep1 fire_1 stop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirep2 fire fireb fire_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfiren1 fire stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfiren2 fire fireb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirebp1 fireb_1 starti vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirebp2 fireb fire fireb_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirebn1 fireb starti vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirebn2 fireb fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+* Held on a capacitor like the end request. Set needs start and no stop, so stop dominates.
+xfiresetp1 fire_1 startb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+xfiresetp2 fire stop fire_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stop dominates
+xfireclr fire stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong reset
+xfirekeepp1 fire_k1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
+xfirekeepp2 fire fireb fire_k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
+xfirekeepn1 fire fireb fire_k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
+xfirekeepn2 fire_k2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
+xfirebp fireb fire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xfirebn fireb fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xfirecap fire vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF holds the state
 xpulsebp pulseb fire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xpulsebn pulseb fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xactivep active fireb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -229,13 +236,9 @@ xclearoutn clear clearb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 * logic node loads
 * About 0.1 pF on each latch and sequencing node. With only a few fF there, ngspice was seen to
 * let a latch settle in its other state within one long time step.
-xload_fire fire vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_fireb fireb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_stop stop vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_endedq endedq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_endedb endedb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_armed armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_starti starti vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_startb startb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_emptyclri emptyclri vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_endreq endreq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
@@ -270,8 +273,7 @@ cchargeb chargeb vss 2f $ wire load estimate
 cstop stop vss 2f $ wire load estimate
 cendreq endreq vss 2f $ wire load estimate
 cendedb endedb vss 2f $ wire load estimate
-cendedq endedq vss 2f $ wire load estimate
-cstarti starti vss 2f $ wire load estimate
+cended ended vss 2f $ wire load estimate
 cpulseb pulseb vss 2f $ wire load estimate
 cactive active vss 2f $ wire load estimate
 cactiveb activeb vss 2f $ wire load estimate
