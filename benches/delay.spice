@@ -11,15 +11,19 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 
 * sense held from the first pulse on: the static trip level (a .meas value can't be a when level).
-* gap is sense less that level once the first pulse has come, and -1 V before it, so its first rising
-* zero is the first pulse itself and its second is the crossing on the second ramp.
-bfired 0 fired i = 1m * (1 - v(fired)) * 0.5 * (1 + tanh((v(gate) - {vdd/2}) / 0.05))
+* fired is set within a few ns of the gate's rise, before the transfer moves sense. gap is sense less
+* that level once node 1 has been emptied, and -1 V before, so its first rising zero is the crossing
+* on the second ramp.
+bfired 0 fired i = v(gate) > 0.3 ? 1 - v(fired) : 0
 cfired fired 0 1n
 rfired fired 0 1e12
-btrack 0 held i = 1m * (v(sense) - v(held)) * (1 - v(fired))
+btrack 0 held i = v(fired) < 0.5 ? 1m * (v(sense) - v(held)) : 0
 cheld held 0 1n
 rheld held 0 1e12
-bgap gap 0 v = v(fired) > 0.5 ? v(sense) - v(held) : -1
+bemptied 0 emptied i = v(fired) > 0.5 && v(sense) < 0.1 ? 1m * (1 - v(emptied)) : 0
+cemptied emptied 0 1n
+remptied emptied 0 1e12
+bgap gap 0 v = v(emptied) > 0.5 ? v(sense) - v(held) : -1
 
 * The static level is taken at sense, not at node 1, because the reset after the first transfer
 * zeroes sense with node 1 left wherever the transfer ended.
@@ -27,7 +31,7 @@ bgap gap 0 v = v(fired) > 0.5 ? v(sense) - v(held) : -1
 .meas tran static_sense_v find v(sense) when v(gate)={vdd/2} rise=1
 .meas tran static_trip_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran held_v find v(held) at=44m
-.meas tran cross_s when v(gap)=0 rise=2
+.meas tran cross_s when v(gap)=0 rise=1
 .meas tran fire_s when v(gate)={vdd/2} rise=2
 .meas tran delay_us param='(fire_s-cross_s)*1e6'
 .control

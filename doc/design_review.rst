@@ -85,3 +85,50 @@ First review
 
 Second review
 -------------
+
+A second reading of the plan and the specification gave four more cases, again without
+simulation. Each is entered here with what was then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - S1
+     - high
+     - After a transfer the battery can drive the inductor, the switch node and the high-side
+       p-MOSFET's body diode back into node 1, charging C12 resonantly to several volts before the
+       reset window zeroes ``sense``. The next trip then lands that much high.
+     - A series diode between the p-MOSFET's drain and the switch node, and the body diode in the
+       board's p-MOSFET model.
+     - ``reset_drift`` bench at tt, 3.0 V and 4.5 V: second trip 150.2 V at both supplies. A run
+       without the series diode, which would show the case itself, has not been made.
+   * - S2
+     - high
+     - Timing the second ramp of the delay bench against the first ramp's level at node 1 moves the
+       reading by 50 us for each volt that node 1 holds when the reset ends, and a delay with no
+       lower bound can pass while negative.
+     - The static level is held as a voltage at ``sense``, and the delay runs from ``sense``
+       crossing it on the second ramp to the gate's 50% point. A negative figure fails the row.
+     - ``delay`` bench at slow_cold.
+   * - S3
+     - high
+     - A 7.5 ms ramp cannot show a ``sense`` leakage of tens of pA, and 30 pA for a few
+       milliseconds moves ``sense`` too little to show whether the reset acts at all.
+     - ``sense`` is lifted by 20 mV before the first ramp, so the first trip comes 2.5 V early and
+       only a working reset puts the second trip back. The pin's leakage is measured with a low gmin.
+     - ``reset_drift`` bench (rows ``reset_first_trip``, ``reset_second_trip``,
+       ``reset_removes_shift``) and ``leakage`` bench at slow_hot and fast_hot, both on the
+       schematic. The extracted core's leakage waits for the drawn core.
+   * - S4
+     - medium
+     - The width budget left out the threshold comparator's delay, the switch's turn-on and the
+       mirror mismatch, and ngspice drops res_xhigh_po's temperature coefficient, so silicon can
+       exceed 14.4 us at slow and cold while the row passes.
+     - R_t·C_t was cut to 4.8 us, and a row holds the width with the resistor's coefficient put back
+       on the R·C part to the same 9.6 to 14.4 us.
+     - ``trip`` bench, rows ``pulse_width``, ``width_mismatch`` and ``width_silicon_estimate``.
