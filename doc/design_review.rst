@@ -105,8 +105,8 @@ simulation. Each is entered here with what was then run.
        reset window zeroes ``sense``. The next trip then lands that much high.
      - A series diode between the p-MOSFET's drain and the switch node, and the body diode in the
        board's p-MOSFET model.
-     - ``reset_drift`` bench at tt, 3.0 V and 4.5 V: second trip 150.2 V at both supplies. A run
-       without the series diode, which would show the case itself, has not been made.
+     - ``reset_drift`` bench at tt: second trip 150.2 V at 3.0 V and at 4.5 V. The same bench at
+       4.5 V with the series diode shorted gave 158.7 V, which shows the case.
    * - S2
      - high
      - Timing the second ramp of the delay bench against the first ramp's level at node 1 moves the

@@ -36,11 +36,27 @@ g5v0d10v5 devices.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, simulated by `signoff run
-signoff/blotrig.toml` (the run recorded in `doc/results.md`). Only the typical corner is shown
-here; every corner and the pending rows are in `doc/results.md` and `signoff/pending`.
+Figures are from the schematic with estimated wire loads, from one whole `signoff run
+signoff/blotrig.toml` of this configuration. A row stated at one corner shows that corner, every
+other row shows the typical corner. The worst case of every row over all its corners, and the
+project's own rows, are in `doc/results.md`, which that run wrote. Nothing here comes from an
+extracted layout or from the model, neither of which exists yet (`signoff/pending`).
 
-RESULTS_TABLE
+| row | limit | figure | corner | met | run |
+|---|---|---|---|---|---|
+| trip_voltage | 144 to 156 V | 150.50 V nominal, 149.23 to 151.87 V at 3 sigma of 30 samples | tt | yes | `trip` bench, schematic |
+| pulse_width | 9.6 to 14.4 us | 11.61 us | tt | yes | `trip` bench, schematic |
+| delay | at most 10 us | 2.76 us | slow_cold | yes | `delay` bench, schematic |
+| gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | `edges` bench, schematic |
+| gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | `edges` bench, schematic |
+| quiescent | at most 1.2 uA | 0.229 uA | tt | yes | `quiescent` bench, schematic |
+| startup_time | at most 2 ms | 0.073 ms at 3.0 V, 0.052 ms at 4.5 V | tt | yes | `startup` bench, schematic |
+| startup_pulses | 0 pulses | 0 at 3.0 V and at 4.5 V | tt | yes | `startup` bench, schematic |
+| fire_once_typical | exactly 1 pulse | 1 | tt | yes | `whole` bench, schematic |
+| fire_once | exactly 1 pulse | 1 | tt | yes | `whole` bench, schematic |
+| model_width | at most 5% | not built | | no | the model does not exist yet |
+| quiescent_stretch (stretch) | at most 0.6 uA | 0.229 uA | tt | yes | `quiescent` bench, schematic |
+| width_supply_stretch (stretch) | at most 3% | 3.60% | tt | no | `supply` bench, schematic |
 
 ## Commands
 
