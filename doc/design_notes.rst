@@ -72,11 +72,13 @@ Pulse latch settling back into the firing state
 
 Latches jumping within one long time step
    With a few fF on its nodes, a latch was seen to settle in its other state in a single time step
-   of over a microsecond in which ``armed`` and the end latch also switched; with the same
-   schematic, a run forced to 5 ns steps around that moment kept the state. About 0.1 pF of MIM now
-   loads each latch and sequencing node, so the time-step control sees each flip. The
-   ``trip`` bench's mismatch samples still show runt pulses in 7 of 30 runs at tt, which are listed
-   as unmet.
+   of over a microsecond, with no set input; a run of the same schematic forced to 5 ns steps
+   around that moment kept the state. Loading each node with 0.1 pF of MIM stopped it at arming but
+   not everywhere: the ``trip`` bench still gave runt pulses in 7 of 30 mismatch samples at tt. The
+   pulse state and the held end request now sit on 0.45 pF each, set and cleared by strong devices
+   and held by a keeper limited to one unit bias copy, so no solution can move them by more than
+   about 0.1 V in a microsecond step. The ``trip`` bench at tt then fired once in each of its 30
+   samples (trip voltage 149.2 to 151.9 V at 3 sigma).
 
 Board and benches
 -----------------

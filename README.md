@@ -37,7 +37,7 @@ g5v0d10v5 devices.
 ## Results
 
 Figures are from the schematic with estimated wire loads, from one whole `signoff run
-signoff/blotrig.toml` of this configuration. A row stated at one corner shows that corner, every
+signoff/blotrig.toml` of this configuration, the one in that `.ci/run`. A row stated at one corner shows that corner, every
 other row shows the typical corner. The worst case of every row over all its corners, and the
 project's own rows, are in `doc/results.md`, which that run wrote. Nothing here comes from an
 extracted layout or from the model, neither of which exists yet (`signoff/pending`).
@@ -65,7 +65,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45 and the `signoff` 
     make sim     # the whole circuit at the typical corner: prints its figures
     make test    # rule check of the cells, unit tests, signoff run on each configuration, pending list
 
-`.ci/run` installs what the tests need and runs `make test`. Its last run took CI_WALL on 8 cores.
+`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took 1657 s (28 minutes) on 8 cores and ended in SIGNOFF OPEN.
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
 last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything

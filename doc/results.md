@@ -1,6 +1,6 @@
 # Results
 
-Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` (schematic, every corner of each row) and copied here unchanged.
+Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` (schematic, every corner of each row) in a `.ci/run` on a clean clone, and copied here unchanged.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,3 +31,8 @@ Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` (schematic,
 | comparator alone: rising less falling threshold at sense | at least 5, at most 15 | 13.361 | mV | slow_hot | 10.508 | 13.361 | met on the schematic |
 | one-shot alone: pulse with no empty, ended by its time-out | at least 20, at most 40 | 23.484 | us | slow_cold | 23.484 | 34.119 | met on the schematic |
 | one-shot alone: ready to armed | at least 0.5, at most 5 | 1.2793 | ms | slow_cold | 1.2793 | 1.8359 | met on the schematic |
+| the delay row's bench at every corner, printed only | at most 10 | 2.7876 | us | slow_hot | 1.1157 | 2.7876 | met on the schematic (stretch) |
+| the gate_rise row's bench at every corner, printed only | at most 200 | 71.421 | ns | slow_hot | 42.847 | 71.421 | met on the schematic (stretch) |
+| the gate_fall row's bench at every corner, printed only | at most 200 | 45.248 | ns | slow_hot | 34.734 | 45.248 | met on the schematic (stretch) |
+| the quiescent row's bench at every corner, printed only | at most 1.2 | 0.32485 | uA | fast_hot | 0.17686 | 0.32485 | met on the schematic (stretch) |
+| the supply bench at every corner, printed only; the chains run at 3.0 V and 4.5 V whatever the corner's supply | at most 3 | 125.02 | % | fast_hot | 1.5381 | 125.02 | missed on the schematic (stretch) |
