@@ -234,8 +234,9 @@ xclearoutp clear clearb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 a
 xclearoutn clear clearb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * logic node loads
-* About 0.1 pF on each latch and sequencing node. With only a few fF there, ngspice was seen to
-* let a latch settle in its other state within one long time step.
+* About 0.1 pF on each sequencing node next to the two held states, so the time-step control sees
+* each of their edges. With only a few fF there, ngspice let a latch settle in its other state
+* within one long time step.
 xload_fireb fireb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_stop stop vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xload_armed armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
