@@ -7,7 +7,10 @@
 #
 # Plan of each cell: devices sit in two rows, the top row above a channel and the bottom row below
 # it. Each net has one straight horizontal track on metal3 in the channel, as long as its terminals
-# span; tracks whose spans do not overlap share a height. Each terminal gets a vertical strap to its
+# span; tracks whose spans do not overlap share a height. The high-impedance and bias nets take the
+# odd heights of a band at the channel's bottom, between supply tracks that run the channel's whole
+# length, so that no logic track runs beside them; the band's inner vss tracks join the vss track
+# through a metal2 spine just past the channel's right end. Each terminal gets a vertical strap to its
 # net's track: metal2 from the top row, metal4 from the bottom row, so no two straps can cross. A MIM
 # capacitor's plates are on metal4 already, so capacitors go in the bottom row. A transistor's gate
 # fingers are joined by a metal1 bar on the channel side, its guard ring (the body) is tapped just
@@ -38,9 +41,10 @@ set match(oneshot) {
 
 # nets whose tracks may run long: the placement counts their length little
 set QUIET {vdd vss}
-# the channel's lowest tracks, in this order from the bottom, one height each: each bias line
-# runs between supply lines, out of reach of the logic nets' edges
-set RAILS {nbias vss pbias vdd}
+# high-impedance and bias nets, shielded at the channel's bottom (a net the netlist lacks is
+# reported and skipped)
+set SHIELD(comparator) {sense vref out1 diode1 out2 diode2 pbias nbias level}
+set SHIELD(oneshot) {thresh ramp timeramp holdoff pbias nbias mirgate}
 
 # ---------------------------------------------------------------- sizes (internal units of 5 nm)
 set U 200                ;# internal units per um
@@ -575,9 +579,25 @@ proc span_cost {gen} {
     return $cost
 }
 
+# Left-edge packing of spans {net a b} onto heights base, base+step, ...; returns
+# {count {net {height a b} ...}}.
+proc pack {spans base step} {
+    global TGAP
+    set ends {}
+    set trackof [dict create]
+    foreach s [lsort -integer -index 1 $spans] {
+        lassign $s net a b
+        set k 0
+        while {$k < [llength $ends] && [lindex $ends $k] + $TGAP > $a} {incr k}
+        if {$k == [llength $ends]} {lappend ends $b} else {lset ends $k $b}
+        dict set trackof $net [list [expr {$base + $step * $k}] $a $b]
+    }
+    return [list [llength $ends] $trackof]
+}
+
 # ---------------------------------------------------------------- one cell
 proc draw {cell} {
-    global root out U PITCH TW TGAP MARGIN GAP FAR RAILS
+    global root out U PITCH TW TGAP MARGIN GAP FAR SHIELD
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
     set blocks [sequence $cell $devices]
 
@@ -663,25 +683,35 @@ proc draw {cell} {
         if {$b - $a < 300} {set b [expr {$a + 300}]}
         lappend spans [list $net $a $b]
     }
-    # the rails take the lowest heights, one each, so that each bias line lies between supplies
-    set ends {}
-    set trackof [dict create]
-    foreach net $RAILS {
-        foreach s $spans {
-            if {[lindex $s 0] ne $net} continue
-            dict set trackof $net [list [llength $ends] {*}[lrange $s 1 2]]
-            lappend ends 1000000000
+    set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 2}]]
+    set spine [expr {$x2 + $TGAP + $TW / 2}]
+
+    # the shielded band at the channel's bottom: vss at height 0, the sensitive nets packed at the
+    # odd heights, and a vss shield above each of those but the last, which vdd covers
+    set shielded {}
+    foreach net $SHIELD($cell) {
+        if {[dict exists $straps $net]} {
+            lappend shielded $net
+        } else {
+            puts "core.tcl: $cell: no net $net in cells/$cell.spice, so it is not shielded"
         }
     }
-    foreach s [lsort -integer -index 1 $spans] {
-        lassign $s net a b
-        if {$net in $RAILS} continue
-        set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + $TGAP > $a} {incr k}
-        if {$k == [llength $ends]} {lappend ends $b} else {lset ends $k $b}
-        dict set trackof $net [list $k $a $b]
+    foreach net {vdd vss} {
+        if {![dict exists $straps $net]} {fail "$cell has no $net to shield with"}
     }
-    set ntracks [llength $ends]
+    set band {}
+    set rest {}
+    foreach s $spans {
+        set net [lindex $s 0]
+        if {$net in $shielded} {lappend band $s} elseif {$net ni {vdd vss}} {lappend rest $s}
+    }
+    lassign [pack $band 1 2] nband shieldof
+    set vddk [expr {max(1, 2 * $nband)}]
+    lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
+    set trackof [dict merge $trackof $shieldof \
+        [dict create vss [list 0 $x1 [expr {$spine + $TW / 2}]] vdd [list $vddk $x1 $x2]]]
+    set ntracks [expr {$vddk + 1 + $nrest}]
     set height [expr {$ntracks * $PITCH}]
     set ytop [expr {$height + $MARGIN}]
     set ybot [expr {-$MARGIN}]
@@ -740,6 +770,18 @@ proc draw {cell} {
             port make [expr {[lsearch $ports $net] + 1}]
         }
     }
+    # shields: the band's inner vss tracks, joined to the vss track by a metal2 spine just past
+    # the channel's right end, clear of every strap
+    for {set k 2} {$k < $vddk} {incr k 2} {
+        set yt [expr {$k * $PITCH + $PITCH / 2}]
+        paintbox metal3 $x1 [expr {$yt - $h}] [expr {$spine + $h}] [expr {$yt + $h}]
+        square via2 $spine $yt 56
+    }
+    if {$vddk > 2} {
+        paintbox metal2 [expr {$spine - $h}] [expr {$PITCH / 2 - $h}] [expr {$spine + $h}] [expr {$yt + $h}]
+        square via2 $spine [expr {$PITCH / 2}] 56
+    }
+
     foreach port $ports {
         if {![dict exists $straps $port]} {fail "port $port of $cell reaches no device"}
     }
