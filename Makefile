@@ -4,13 +4,11 @@ PYTHON ?= python3
 
 .PHONY: sim test check-cells unit signoff pending
 
-# whole circuit at the typical corner, figures only
-sim:
-	@for bench in whole trip quiescent; do \
-		signoff sim signoff/blotrig.toml $$bench --corner tt || exit 1; \
-	done
+# whole circuit at the typical corner with the drawn core extracted, figures only
+sim: layout
+	signoff sim signoff/blotrig.toml whole trip quiescent --corner tt --samples 0
 
-test: check-cells unit signoff pending
+test: check-cells unit layout signoff pending
 
 check-cells:
 	$(PYTHON) tools/cellcheck.py $(CELLS)
@@ -27,6 +25,25 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# crossings of the corners, outside CI, recorded in doc/crossings.md
+CROSSINGS_CONFIG := crossings/blotrig_crossings.toml
+CROSSINGS_BENCHES := bias_block comparator_block oneshot_block edges trip
+CROSSINGS_JOBS ?= 2
+
+# the drawn blocks are simulated from their layout wherever signoff/blotrig.toml gives one
+.PHONY: crossings
+crossings: layout
+	@mkdir -p build
+	@corners=$$($(PYTHON) tools/crossings_table.py corners $(CROSSINGS_CONFIG)) || exit 1; \
+	revision=$$(git describe --always --dirty); \
+	command="signoff sim $(CROSSINGS_CONFIG) $(CROSSINGS_BENCHES) --corner $$corners --samples 0 -j $(CROSSINGS_JOBS) --out build/crossings"; \
+	echo "== $$command"; \
+	{ $$command; echo $$? > build/crossings.status; } 2>&1 | tee build/crossings.log; \
+	$(PYTHON) tools/crossings_table.py table $(CROSSINGS_CONFIG) --benches $$(echo $(CROSSINGS_BENCHES) | tr ' ' ',') \
+		--run build/crossings --log build/crossings.log --command "$$command" --revision "$$revision" \
+		--output doc/crossings.md || exit 1; \
+	exit $$(cat build/crossings.status)
 
 # the drawn core: layout/core.tcl draws the comparator and the one-shot from cells/*.spice
 # with the kit's generators and writes build/layout/comparator.gds and oneshot.gds

@@ -9,6 +9,7 @@ xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=0.5m tpause=2m vslow=148 slow_ratio=0.01
 xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
+xcount gate count counter vdd={vdd}
 
 * sense held from the first pulse on: the static trip level (a .meas value can't be a when level).
 * fired is set within a few ns of the gate's rise, before the transfer moves sense. gap is sense less
@@ -34,6 +35,8 @@ bgap gap 0 v = v(emptied) > 0.5 ? v(sense) - v(held) : -1
 .meas tran cross_s when v(gap)=0 rise=1
 .meas tran fire_s when v(gate)={vdd/2} rise=2
 .meas tran delay_us param='(fire_s-cross_s)*1e6'
+.meas tran count_end find v(count) at=45m
+.meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
 .endc

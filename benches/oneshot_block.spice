@@ -1,4 +1,4 @@
-oneshot block bench: hold-off, pulse, time-out, clear window and idle current
+oneshot block bench: hold-off, pulse, time-out, sense reset and idle current
 
 .param tready=0.6m tedge=100n tripedge=10n
 .param ttrip1=3.6m ttrip2=7.0m ttripoff=11.5m tstop=11.6m
@@ -54,8 +54,6 @@ azero zero counterzero
 bpulsecount pulsecount 0 v=v(pulsebit0)+2*v(pulsebit1)+4*v(pulsebit2)
 bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
 
-* the latches flip to their other root under trapezoidal steps of a few ns, so gear with a tight error bound is used
-.option method=gear trtol=1 reltol=1e-4
 .tran 10n {tstop} 0 0.5u
 
 .meas tran tready50 when v(ready)={vdd/2} rise=1
@@ -65,8 +63,8 @@ bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
 .meas tran set_delay_ns param='set_delay*1e9'
 .meas tran twidth trig v(pulse) val={vdd/2} rise=1 targ v(pulse) val={vdd/2} fall=1
 .meas tran trc trig v(empty) val={vdd/2} rise=1 targ v(pulse) val={vdd/2} fall=1
-.meas tran tclear_start trig v(pulse) val={vdd/2} fall=1 targ v(clear) val={vdd/2} rise=1
-.meas tran tclear_len trig v(clear) val={vdd/2} rise=1 targ v(clear) val={vdd/2} fall=1
+.meas tran tclear_start trig v(empty) val={vdd/2} rise=1 targ v(clear) val={vdd/2} rise=1
+.meas tran tclear_end trig v(pulse) val={vdd/2} fall=1 targ v(clear) val={vdd/2} fall=1
 .meas tran tpulsefall1 when v(pulse)={vdd/2} fall=1
 .meas tran tarmed2 when v(xoneshot.armed)={vdd/2} rise=2
 .meas tran th_pulse_ms param='(tarmed2-tpulsefall1)*1e3'
@@ -74,9 +72,8 @@ bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
 .meas tran trepeat trig v(pulse) val={vdd/2} fall=2 targ v(pulse) val={vdd/2} rise=3
 .meas tran width_us param='twidth*1e6'
 .meas tran rc_us param='trc*1e6'
-.meas tran clear_start_us param='tclear_start*1e6'
-.meas tran clear_len_us param='tclear_len*1e6'
-.meas tran clear_margin_us param='(tarmed2-tpulsefall1-tclear_start-tclear_len)*1e6'
+.meas tran clear_start_ns param='tclear_start*1e9'
+.meas tran clear_end_ns param='tclear_end*1e9'
 .meas tran timeout_us param='ttimeout*1e6'
 .meas tran repeat_ms param='trepeat*1e3'
 .meas tran idle_current avg i(vdd) from={ttrip1-400u} to={ttrip1-100u}

@@ -25,6 +25,7 @@ blevel level 0 v = 0.9 * v(xdut.xbias.vres)
 .meas tran vres_late find v(xdut.xbias.vres) at=4m
 .meas tran vres_end find v(xdut.xbias.vres) at=8m
 .meas tran drift_pct param='100*(vres_end/vres_late-1)'
+.meas tran vres_end_mv param='vres_end*1e3'
 .meas tran count_end find v(count) at=8m
 .meas tran pulses param='floor(count_end+0.5)'
 .control

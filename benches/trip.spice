@@ -12,8 +12,10 @@ xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=0.5m
 xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
+xcount gate count counter vdd={vdd}
 
-.tran 10n 8.8m 0 1u
+* runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
+.tran 10n 11m 0 1u
 .meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip_sense_v find v(sense) when v(gate)={vdd/2} rise=1
 .meas tran width trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
@@ -26,6 +28,8 @@ xswitch gate node1 battery switch
 .meas tran die_c find v(temperature) at=1m
 .meas tran rc_s trig v(xdut.empty) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
 .meas tran width_tc_us param='(width + rc_s*(-2.47e-3)*(die_c-27))*1e6'
+.meas tran count_end find v(count) at=11m
+.meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
 .endc

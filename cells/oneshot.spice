@@ -37,47 +37,32 @@ xarmedn2 armed holdsense armednm vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=
 xarmedn1 armednm holdsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, limits crowbar on the slow input
 xarmednf armednm armed vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis feedback
 
-* window ramp
-xwindowsrc1 windowstack1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias copy, stacked for a tenth
-xwindowsrc2 windowstack2 pbias windowstack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc3 windowstack3 pbias windowstack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc4 windowstack4 pbias windowstack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc5 windowstack5 pbias windowstack4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc6 windowstack6 pbias windowstack5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc7 windowstack7 pbias windowstack6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc8 windowstack8 pbias windowstack7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc9 windowstack9 pbias windowstack8 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowsrc10 window pbias windowstack9 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xwindowclr window rampreset vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp in well under 1 us
-xwindowcap window vss sky130_fd_pr__cap_mim_m3_1 w=21.1 l=21.1 $ window end near a quarter of the hold-off
-
-* window end detector
-xlatedetp latesense window vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, trips at the pbias level
-xlatedetn latesense nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink
-xlatep late latesense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-xlaten late latesense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-xlatebp lateb late vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xlatebn lateb late vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-
-* window start detector
-xopensrc openfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
-xopenen opensense late openfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch, off once the window has closed
-xopendet opensense window vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, trips at the nbias level
-xopenp open opensense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-xopenn open opensense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-
 * time-out ramp
-xtimesrc timefeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+* A quarter unit into C_to, compared with the tail's own threshold I_t*R_t, so the time-out is
+* 8*R_t*C_to and moves with the passives alone. A detector at a transistor level followed the
+* supply as well and left 20 to 40 us at the crossings.
+xtimesrc1 timestack1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, stacked four high for a quarter
+xtimesrc2 timestack2 pbias timestack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtimesrc3 timestack3 pbias timestack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtimesrc4 timefeed pbias timestack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtimeen timeramp activeb timefeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xtimeclr timeramp activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp in well under 1 us
-xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ time-out near 28 us at the pbias level
+xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ C_to, time-out near 30 us drawn
 
-* time-out detector
-xtimedetp timesense timeramp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, trips at the pbias level
-xtimedeten timesense active timesink vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xtimedetn timesink nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit sink
-xtimeoutp timeout timesense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
-xtimeoutn timeout timesense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
+* time-out comparator
+xtotailsrc totailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
+xtotailen totail activeb totailfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xtoinramp todiode timeramp totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the thresh side, so the output stays low while thresh settles
+xtointhresh tocmp thresh totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 25 mV of built-in offset
+xtoloadd todiode todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xtoloado tocmp todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xtooutclr tocmp activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the first stage low when idle
+xtogain tostage tocmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
+xtoloadsrc tostagefeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA load
+xtoloaden tostage activeb tostagefeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
+xtostageup tostage active vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the second stage high when idle
+xtimeoutp timeout tostage vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
+xtimeoutn timeout tostage vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, slow input
 xtimeoutbp timeoutb timeout vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xtimeoutbn timeoutb timeout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
@@ -105,9 +90,9 @@ xthreshsrc3 threshstack3 mirgate threshstack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w
 xthreshsrc4 thresh mirgate threshstack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * timing capacitor and resistor
-xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF with the comparator input
+xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1 pF
 xrampclr ramp chargeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp at ground until empty
-xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=650.4 $ 4.8 Mohm, one body to keep the solver off false roots
+xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=556.1 $ 4.1 Mohm, one body to keep the solver off false roots; length centres the extracted width
 
 * threshold comparator
 xcmptail1 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias copy, 200 nA tail
@@ -172,10 +157,9 @@ xendreqn1 endreq rampedb endreq_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=
 xendreqn2 endreq_1 timeoutb endreq_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendreqn3 endreq_2 readyi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
-
 * end latch
-* The end request is held on a capacitor whose keeper is limited to a unit bias current, so the
-* simulator cannot flip it within one long time step, and until armed is set again.
+* The keepers run from unit bias copies, so the w=2 set and clear devices write the latch
+* without a ratio fight. ended holds the end request until armed is set again.
 xendreqbp endreqb endreq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendreqbn endreqb endreq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendsetp1 ended_1 endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
@@ -187,7 +171,6 @@ xendkeepn1 ended endedb ended_k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0
 xendkeepn2 ended_k2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
 xendedbp endedb ended vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendedbn endedb ended vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xendcap ended vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF holds the state
 * stop is the end request or its held copy
 xstopp1 stop endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xstopp2 stop endedb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -201,7 +184,7 @@ xstartn1 startb trip start_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 xstartn2 start_1 armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * pulse latch
-* Held on a capacitor like the end request. Set needs start and no stop, so stop dominates.
+* Same keepers as the end latch. Set needs start and no stop, so stop dominates.
 xfiresetp1 fire_1 startb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
 xfiresetp2 fire stop fire_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stop dominates
 xfireclr fire stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong reset
@@ -211,7 +194,6 @@ xfirekeepn1 fire fireb fire_k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.2
 xfirekeepn2 fire_k2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
 xfirebp fireb fire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xfirebn fireb fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xfirecap fire vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF holds the state
 xpulsebp pulseb fire vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xpulsebn pulseb fire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xactivep active fireb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -224,59 +206,8 @@ xpulseoutp pulse pulseb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 a
 xpulseoutn pulse pulseb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the driver input
 xwakeoutp wake pulseb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xwakeoutn wake pulseb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearp1 clearb seen vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearp2 clearb open vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearp3 clearb lateb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearn1 clearb seen clear_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearn2 clear_1 open clear_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearn3 clear_2 lateb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearoutp clear clearb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-xclearoutn clear clearb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-
-* logic node loads
-* About 0.1 pF on each sequencing node next to the two held states, so the time-step control sees
-* each of their edges. With only a few fF there, ngspice let a latch settle in its other state
-* within one long time step.
-xload_fireb fireb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_stop stop vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_armed armed vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_startb startb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_emptyclri emptyclri vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_endreq endreq vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_pulseb pulseb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_active active vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xload_activeb activeb vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-
-* wire loads
-cfire fire vss 5f $ wire load estimate
-cfireb fireb vss 5f $ wire load estimate
-creadyi readyi vss 2f $ wire load estimate
-crampreset rampreset vss 2f $ wire load estimate
-choldoff holdoff vss 2f $ wire load estimate
-choldsense holdsense vss 2f $ wire load estimate
-carmed armed vss 2f $ wire load estimate
-cwindow window vss 2f $ wire load estimate
-clatesense latesense vss 2f $ wire load estimate
-copensense opensense vss 2f $ wire load estimate
-ctimeramp timeramp vss 2f $ wire load estimate
-ctimesense timesense vss 2f $ wire load estimate
-cmirgate mirgate vss 2f $ wire load estimate
-cramp ramp vss 2f $ wire load estimate
-cthresh thresh vss 2f $ wire load estimate
-ccmptail cmptail vss 2f $ wire load estimate
-ccmpdiode cmpdiode vss 2f $ wire load estimate
-ccmpout cmpout vss 2f $ wire load estimate
-ccmpgainout cmpgainout vss 2f $ wire load estimate
-cdone done vss 2f $ wire load estimate
-cseen seen vss 2f $ wire load estimate
-cseenb seenb vss 2f $ wire load estimate
-cchargeb chargeb vss 2f $ wire load estimate
-cstop stop vss 2f $ wire load estimate
-cendreq endreq vss 2f $ wire load estimate
-cendedb endedb vss 2f $ wire load estimate
-cended ended vss 2f $ wire load estimate
-cpulseb pulseb vss 2f $ wire load estimate
-cactive active vss 2f $ wire load estimate
-cactiveb activeb vss 2f $ wire load estimate
+* clear grounds sense from empty to the pulse's end, while the switch holds node 1 at its floor
+xclearoutp clear chargeb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
+xclearoutn clear chargeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 .ends oneshot

@@ -132,3 +132,74 @@ simulation. Each is entered here with what was then run.
      - R_t·C_t was cut to 4.8 us, and a row holds the width with the resistor's coefficient put back
        on the R·C part to the same 9.6 to 14.4 us.
      - ``trip`` bench, rows ``pulse_width``, ``width_mismatch`` and ``width_silicon_estimate``.
+
+Review of the first cut
+-----------------------
+
+The first cut was read device by device and its benches were run again at the locked corners and at
+six crossings, on the schematic. Each finding below has its fix and the row or recorded run that now
+covers it. The rows are in ``signoff/blotrig.toml`` and run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - B1
+     - high
+     - At fast_hot the ``supply`` bench's 3.0 V chain gave a 4.60 us pulse under sign-off and 10.27 us
+       in a plain run, because the one-shot's ``seen`` latch (2 fF) flipped inside one time step with
+       the default charge tolerance.
+     - ``chgtol=1e-16`` and ``reltol=1e-4`` in the configuration's ``[spice]`` options, for every
+       bench. The 0.45 pF held-state capacitors and the 0.1 pF logic loads were removed, since they
+       only served the simulator.
+     - Row ``supply_low_width`` at every corner; convergence run in the design notes (simulator
+       settings); ``fire_once_samples`` over 30 samples at every corner.
+   * - B2
+     - high
+     - The width's low end had no margin: 9.85 us at ff, 3.0 V, 70 C with low passives, 9.50 us with
+       the resistor's coefficient restored and about 9.56 us with 3 sigma of mismatch on top.
+     - The tail's transistor share at fixed passives was measured again (1.3% on the schematic, 2.8%
+       extracted, too small to be worth removing), and R_t was re-centred on the extracted core so
+       that both ends keep the same margin.
+     - Rows ``width_fast_low_supply``, ``width_fast_low_supply_mismatch`` (30 samples, 3 sigma) and
+       ``width_fast_low_supply_silicon`` at fast_hot with vdd 3.0 V; ``pulse_width``,
+       ``width_mismatch`` and ``width_silicon_estimate`` at every corner.
+   * - B3
+     - high
+     - ``clear`` grounded ``sense`` in a window after the pulse while node 1 was charging again, so
+       with charging resumed at once the second trip landed at 157.4 V (tt, 3.0 V) to 164.6 V
+       (slow_hot, 4.5 V).
+     - ``clear`` now follows the charge enable, from ``empty`` to the pulse's end, while the switch
+       holds node 1 at its floor. The reset switch was sized for the residue that this short reset
+       leaves against its own leakage at 70 C (comparator cell and design notes).
+     - ``reset_resume`` bench, rows ``reset_resumed_trip`` and ``reset_resumed_pulses`` at tt and
+       slow_hot, 3.0 and 4.5 V. The ``reset_drift`` case is kept and now runs at tt, slow_hot and
+       fast_hot.
+   * - B4
+     - medium
+     - No mismatch run counted pulses, and the ``trip`` bench ended before re-arming.
+     - The ``trip`` bench carries the pulse counter and runs to 11 ms, about 2 ms past re-arming.
+     - Row ``fire_once_samples``: exactly one pulse in each of 30 samples at every corner.
+   * - B5
+     - medium
+     - Only the comparator's bench had been run at the crossings, and the fast, hot, 3.0 V crossing,
+       which holds the shortest width, had no row.
+     - Each block's shortest bench runs at ten crossings through ``make crossings``. The one-shot's
+       time-out there spanned 18.5 to 43.0 us, because its detector tripped at a level that moved
+       with the supply. The time-out now compares its ramp with the tail's own threshold.
+     - ``doc/crossings.md``, written by ``make crossings``; the width rows of B2.
+   * - B6
+     - low
+     - An extra pulse between the ``delay`` bench's two ramps would have been read as the second one.
+     - The ``delay`` bench counts pulses.
+     - Row ``delay_pulses`` (exactly two) at slow_cold.
+   * - B7
+     - low
+     - The README showed ``fire_once`` at tt alone, and its rows did not say schematic or extracted.
+     - Each row of the README's table gives its worst corner and its source.
+     - README results table.
