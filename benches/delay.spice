@@ -28,14 +28,16 @@ bgap gap 0 v = v(emptied) > 0.5 ? v(sense) - v(held) : -1
 
 * The static level is taken at sense, not at node 1, because the reset after the first transfer
 * zeroes sense with node 1 left wherever the transfer ended.
-.tran 10n 45m 0 2u
+* The second pulse comes near 29 ms and re-arming about 2 ms later. The run stops at 34 ms, before
+* the charger's third ramp could reach the threshold near 38 ms.
+.tran 10n 34m 0 2u
 .meas tran static_sense_v find v(sense) when v(gate)={vdd/2} rise=1
 .meas tran static_trip_v find v(node1) when v(gate)={vdd/2} rise=1
-.meas tran held_v find v(held) at=44m
+.meas tran held_v find v(held) at=33m
 .meas tran cross_s when v(gap)=0 rise=1
 .meas tran fire_s when v(gate)={vdd/2} rise=2
 .meas tran delay_us param='(fire_s-cross_s)*1e6'
-.meas tran count_end find v(count) at=45m
+.meas tran count_end find v(count) at=34m
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1

@@ -1,7 +1,7 @@
 .subckt comparator vdd vss sense vref pbias nbias wake clear trip empty
 
 * input stage
-xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ double copy, 100 nA tail for the drawn nodes' 40 to 60 fF
 xinsense diode1 sense tail1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 um2 for offset, weak inversion for gm
 xinref out1 vref tail1 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matched to xinsense
 xload1 diode1 diode1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2, moderate inversion
@@ -16,17 +16,17 @@ xlimit2a out1 out1 limit2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as
 xlimit2b limit2 out1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
 
 * hysteresis steering
-* About 2 nA is sunk from out1 while trip is low and from diode1 while trip is high.
+* About 3.5 nA is sunk from out1 while trip is low and from diode1 while trip is high.
 xsteerrise out1 latch steer vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 xsteerfall diode1 latchb steer vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xhyst1 steer nbias hyst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ five long copies in series, 1/25 unit
-xhyst2 hyst1 nbias hyst2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
-xhyst3 hyst2 nbias hyst3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
-xhyst4 hyst3 nbias hyst4 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
-xhyst5 hyst4 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack member
+xhyst1 steer nbias hyst1 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=20 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ five long devices in series, 1/14 unit against the 100 nA tail
+xhyst2 hyst1 nbias hyst2 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=20 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ stack member
+xhyst3 hyst2 nbias hyst3 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=20 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ stack member
+xhyst4 hyst3 nbias hyst4 vss sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=20 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ stack member
+xhyst5 hyst4 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3.5 l=20 ad=1.02 as=1.02 pd=7.58 ps=7.58 $ stack member
 
 * second stage
-xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ double copy, 100 nA tail
 xgainp diode2 out1 tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small gate on out1, weak inversion
 xgainn out2 diode1 tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xgainp
 xload3 diode2 diode2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit size
@@ -37,19 +37,22 @@ xlimit4a out2 out2 limit4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as
 xlimit4b limit4 out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
 
 * latch
-* xlatchin copies xload3, so the latch flips where out2 crosses diode2.
-xlatchin latch out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xload3
-xlatchdn1 latch nbias latchm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two copies in series, 25 nA
-xlatchdn2 latchm nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+* xlatchin is two copies of xload3 against twice its current in pull-down, so the latch still flips
+* where out2 crosses diode2. The drawn latch node carries about 56 fF, and a single copy at half the
+* stage current took 11 us to flip it at slow_hot. The pull-down runs while idle, so it is kept at
+* 100 nA.
+xlatchin latch out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xload3
+xlatchdn1 latch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in parallel, 100 nA
+xlatchdn2 latch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
 xholdsw latch latchb hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xhold1 hold nbias holdm vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 25 nA more once tripped
-xhold2 holdm nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+xhold1 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA more once tripped
+xhold2 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
 
 * latch inverter
-xinvlp invp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xinvlp invp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four unit copies limit the current into latchb's 45 fF
 xinvp latchb latch invp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xinvn latchb latch invn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xinvln invn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xinvln invn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four unit copies
 
 * output inverter
 xoutlp outp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
@@ -88,13 +91,18 @@ xemhold emout emwait vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 a
 * empty release
 * emout is held low until the local mirror conducts, because the pair
 * would otherwise flag empty while its load mirror is still charging.
-xemok emwait embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copy of xemnd, 50 nA once biased
+* A single copy of xemnd against the 25 nA pull-up left emwait near 1.1 V in one slow_cold mismatch
+* sample, so emout was never released. Four copies give an 8:1 ratio.
+xemok emwait embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of xemnd, 200 nA once biased
 xemwait1 emwaitm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in series, 25 nA
 xemwait2 emwait pbias emwaitm vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
 
 * empty gain stage
-xemcs emfire emout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wide, turns on well below the pair tail
-xemcsload emfire empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of xemtail, 150 nA
+* emout can rise only to about 1.1 V at slow_cold, little above this stage's threshold at 150 nA,
+* and the detection then took 0.2 to 1.0 us over mismatch. A wider device against a sixteenth of
+* the tail asks about 100 mV less of emout.
+xemcs emfire emout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ W/L 16, turns on well below the pair tail
+xemcsload emfire empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sixteenth of xemtail, about 40 nA
 xempre emfire wake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds emfire high while idle
 
 * empty gate
