@@ -92,7 +92,7 @@ xthreshsrc4 thresh mirgate threshstack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 * timing capacitor and resistor
 xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1 pF
 xrampclr ramp chargeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp at ground until empty
-xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=556.1 $ 4.1 Mohm, one body to keep the solver off false roots; length centres the extracted width
+xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=536.5 $ 4.0 Mohm, one body to keep the solver off false roots; length centres the extracted width
 
 * threshold comparator
 xcmptail1 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias copy, 200 nA tail

@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each design failure met while the first cut was built, with its cause and its fix. The runs named
-are ``signoff sim`` runs of the schematic unless a note says otherwise.
+Each design failure met, with its cause and its fix. The runs named are ``signoff sim`` runs. Those
+of the first cut, up to and including the board and benches, are of the schematic; those under
+corners and the drawn core are of the extracted core unless a note says otherwise.
 
 Bias
 ----
@@ -114,3 +115,102 @@ A measured value cannot be a crossing level
 Simulator set-up differs from a plain run
    The sign-off runs ngspice in the kit's compatibility mode (``ngbehavior=hsa``). The same deck run
    without it gave a different pulse count, so every debugging run here uses that mode too.
+
+Corners and the drawn core
+--------------------------
+
+Simulator settings
+   With ngspice's default charge tolerance (1e-14 C) the one-shot's ``seen`` latch, a node of a few
+   fF, flipped inside one time step at fast_hot, and the ``supply`` bench's 3.0 V chain gave a
+   4.60 us pulse. The configuration's ``[spice]`` options now hold ``chgtol=1e-16`` and
+   ``reltol=3e-4`` for every bench. On the schematic the ``trip`` width at fast_hot with vdd 3.0 V
+   still moved by 1.9% between reltol 1e-3 and 1e-4. The convergence run is recorded below. The 0.45 pF held-state
+   capacitors and the 0.1 pF logic loads that had steadied the first cut were then removed. The
+   latches keep their keepers from unit bias copies, because the set and clear devices must write
+   them without a ratio fight.
+
+   Convergence run: the ``trip`` bench on the extracted core (``signoff sim`` of the configuration
+   and of a copy with the two tolerances tightened tenfold, R_t at 556 um before the last width
+   centring).
+
+   ======================  ==============================  ==============================  ======
+   corner                  chgtol=1e-16, reltol=3e-4       chgtol=1e-17, reltol=3e-5       change
+   ======================  ==============================  ==============================  ======
+   tt, 3.6 V               11.945 us                       11.945 us                       0.00%
+   fast_hot, vdd 3.0 V     10.626 us                       10.625 us                       0.01%
+   ======================  ==============================  ==============================  ======
+
+Charge erased after the transfer
+   ``clear`` grounded ``sense`` in a window that opened after the pulse, while the doubler's burst
+   was already charging node 1 again, so the second trip landed up to 14.6 V high. ``clear`` now
+   follows the one-shot's charge enable, from ``empty`` to the pulse's end, while the switch holds
+   node 1 at its floor. The window ramp and its two detectors were removed with it.
+
+Reset switch size
+   A reset from ``empty`` to the pulse's end lasts 4.0 to 6.7 us, far shorter than the old window,
+   so it removes only a share f of the offset on the 5.88 nF divider each shot, and the residue
+   settles at the drift of one interval divided by f. The switch's leakage at 70 C is mostly its
+   drain junction and grows with its width, as its conductance does, so f and the leakage cannot
+   both be improved by size. Two fingers of w=6 l=4 sharing the drain give 1.2 to 1.8 kOhm and 0.24
+   to 0.60 pA (single-device operating points at ss, 3.0 V and ff, 4.5 V, 70 C), so f is 0.42 to 0.46
+   and the residue 1.6 to 4.3 mV at ``sense`` (0.2 to 0.54 V at node 1) over 18 s between shots. The
+   ``reset_removes_shift`` row, which asks for half of a 2.5 V shift in one shot, is therefore out of
+   reach without breaking the 1 pA leakage row. Three sizes were run on the schematic:
+
+   ===================  ======================  =================================
+   switch               step at tt, 3.0 V        other
+   ===================  ======================  =================================
+   w=6 l=4              0.58 V
+   w=12 l=4 nf=2        1.01 V                  0.60 pA at fast_hot (kept)
+   w=20 l=4 nf=4        1.41 V                  1.03 V at fast_hot, 3.0 V, 0.96 pA
+   ===================  ======================  =================================
+
+Board inductor without losses
+   The transfer inductor had only its 10 Ohm winding, so after power-up it rang with the diodes'
+   junction capacitance near 0.66 MHz at a Q near 1200 for milliseconds. The simulator followed the
+   ring in 20 ns steps, and one extracted ``trip`` run took 480 s. A 220 kOhm core-loss resistance
+   across the inductor gives a Q near 18, as a real 2.9 mH part has there, and the run took 90 s.
+
+Coupling onto the tail's threshold
+   In an early drawing the one-shot's ``thresh`` track ran beside ``armed`` for most of the cell,
+   23 fF in all, and the falling edge of ``armed`` at the pulse start drove ``thresh`` to -1.2 V at
+   fast_hot, which ended the pulse within a microsecond. The layout script now puts each
+   high-impedance net between two supply tracks.
+
+Comparator slowed by the drawn nodes
+   The drawn comparator's internal nodes carry 40 to 60 fF against the 2 to 3 fF estimated, and
+   its decision at slow_hot took 11.7 us (block bench), so the whole chain's delay was 11.2 us at
+   slow_cold. Both stages now run at 100 nA, the hysteresis steering follows them, and the latch is
+   driven by two copies of the second stage's load against 100 nA of pull-down. Four copies were
+   faster only until their gate loaded ``out2``. The block's decision now takes 3.6 to 4.4 us and
+   the quiescent current at tt rose from 0.23 to 0.42 uA.
+
+Empty detector released late
+   In one slow_cold mismatch sample ``empty`` never rose and the pulse ran to its time-out. The
+   pull-down that releases ``emout`` was a single copy of the local diode against a 25 nA pull-up,
+   and the sample's mismatch left ``emwait`` near 1.1 V. It is now four copies. The stage after the
+   pair also asked ``emout`` for nearly all the swing it has at slow_cold, which spread the
+   detection over 0.2 to 1.0 us and the width's sigma to 0.29 us there. A wider device against a
+   sixteenth of the tail brought the width's sigma to 0.17 us (12 samples).
+
+Time-out following the supply
+   The time-out's detector tripped when its ramp came within a p-channel threshold of vdd, so the
+   time-out moved with the supply as well as with R·C and spanned 18.5 to 43.0 us at the crossings.
+   A quarter unit current now charges C_to until it passes the tail's own threshold I_t·R_t, so the
+   time-out is 8·R_t·C_to and moves with the passives alone.
+
+Width centring
+   At fixed passives the tail moves by 1.3% (schematic) to 2.8% (extracted) from ss, 0 C to ff,
+   70 C, 3.0 V, so no transistor share was worth removing. The drawn core lengthened the tail by 14%
+   (the ramp's wiring, ``thresh``'s settling, and Magic's metal4 to metal3 overlap over each MIM,
+   84 aF/um², on top of the MIM model's own 2 fF/um²). R_t was cut from 650 um to 537 um in three
+   steps, so that the short end and the long end each stay inside 9.6 and 14.4 us with the
+   resistor's coefficient restored and 3 sigma of mismatch added. The ``trip`` bench's width sigma
+   was 0.136 us (30 samples, fast_hot, 3.0 V, before the empty detector's repair) and 0.172 us (12
+   samples, slow_cold, after it). With the final R_t the crossings' ends (``trip`` at the corners
+   of ``make crossings``, extracted, coefficient restored) are 10.17 us at ff, 3.0 V, 70 C with low
+   passives and 13.83 us at slow_cold, so about 9.76 and 14.35 us with 3 sigma. The long end is the
+   closer one. Each redrawing moves the ramp's and ``thresh``'s wiring by up to 25 fF, which moved
+   the width at slow_cold by as much as a 1.3% change of R_t. If the MIM overlap is a double count,
+   the real tail is about 4% shorter than the extracted one, which would use up the short end's
+   margin.
