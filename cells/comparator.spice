@@ -112,7 +112,7 @@ xnorn1 empty emfire vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as
 xnorn2 empty wakeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 
 * sense reset switch
-* The reset runs from empty to the pulse's end, 3.8 to 6.5 us over the corners, and takes 42 to 46%
+* The reset runs from empty to the pulse's end, 4.0 to 6.6 us over the corners, and takes 42 to 46%
 * of the offset off the 5.88 nF divider each shot (1.2 to 1.8 kohm on). Against its own 0.24 to
 * 0.60 pA at 70 C over 18 s between shots, the residue settles at 1.6 to 4.3 mV at sense (0.2 to
 * 0.54 V at node 1). Leakage here is mostly the drain junction, which the two fingers share.

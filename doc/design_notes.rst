@@ -147,7 +147,7 @@ Charge erased after the transfer
    node 1 at its floor. The window ramp and its two detectors were removed with it.
 
 Reset switch size
-   A reset from ``empty`` to the pulse's end lasts 4.0 to 6.7 us, far shorter than the old window,
+   A reset from ``empty`` to the pulse's end lasts 4.0 to 6.6 us, far shorter than the old window,
    so it removes only a share f of the offset on the 5.88 nF divider each shot, and the residue
    settles at the drift of one interval divided by f. The switch's leakage at 70 C is mostly its
    drain junction and grows with its width, as its conductance does, so f and the leakage cannot
