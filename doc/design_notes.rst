@@ -204,13 +204,23 @@ Width centring
    70 C, 3.0 V, so no transistor share was worth removing. The drawn core lengthened the tail by 14%
    (the ramp's wiring, ``thresh``'s settling, and Magic's metal4 to metal3 overlap over each MIM,
    84 aF/um², on top of the MIM model's own 2 fF/um²). R_t was cut from 650 um to 537 um in three
-   steps, so that the short end and the long end each stay inside 9.6 and 14.4 us with the
-   resistor's coefficient restored and 3 sigma of mismatch added. The ``trip`` bench's width sigma
-   was 0.136 us (30 samples, fast_hot, 3.0 V, before the empty detector's repair) and 0.172 us (12
-   samples, slow_cold, after it). With the final R_t the crossings' ends (``trip`` at the corners
-   of ``make crossings``, extracted, coefficient restored) are 10.17 us at ff, 3.0 V, 70 C with low
-   passives and 13.83 us at slow_cold, so about 9.76 and 14.35 us with 3 sigma. The long end is the
-   closer one. Each redrawing moves the ramp's and ``thresh``'s wiring by up to 25 fF, which moved
-   the width at slow_cold by as much as a 1.3% change of R_t. If the MIM overlap is a double count,
-   the real tail is about 4% shorter than the extracted one, which would use up the short end's
-   margin.
+   steps, aiming both ends at the same margin with the resistor's coefficient restored and 3 sigma
+   of mismatch added, from a width sigma of 0.136 us (30 samples, fast_hot, 3.0 V, before the empty
+   detector's repair) and 0.172 us (12 samples, slow_cold, after it). With the final R_t the
+   crossings' ends (``make crossings``, extracted, coefficient restored) are 10.17 us at ff, 3.0 V,
+   70 C with low passives and 13.83 us at slow_cold. Each redrawing moves the ramp's and
+   ``thresh``'s wiring by up to 25 fF, which moved the width at slow_cold by as much as a 1.3%
+   change of R_t. If the MIM overlap is a double count, the real tail is about 4% shorter than the
+   extracted one, which would take about 0.14 us off the short end.
+
+Width spread over mismatch
+   The clean-clone run's 30 samples at slow_cold gave a width sigma of 0.31 us (0.21 us at tt,
+   0.13 us at fast_hot), of which 0.23 us is the tail's own (3.5%) and 0.10 us the empty
+   detection. With the resistor's coefficient restored on top, the long end reaches about 14.8 us,
+   while the short end at fast, hot and 3.0 V stays near 9.7 us, so no R_t fits both. By estimate,
+   not by a run that splits it, most of the tail's spread is the I_c and I_t copies: long
+   p-channel stacks near weak inversion, where 1.9 mV of threshold mismatch (80 um² a side) is
+   about 5% of current, against about 1.5% from the threshold comparator's pair. The width margin
+   stays open in ``signoff/pending``, and the copies are the next thing to bring to strong
+   inversion or degenerate.
+

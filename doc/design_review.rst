@@ -168,7 +168,8 @@ covers it. The rows are in ``signoff/blotrig.toml`` and run on the extracted cor
        that both ends keep the same margin.
      - Rows ``width_fast_low_supply``, ``width_fast_low_supply_mismatch`` (30 samples, 3 sigma) and
        ``width_fast_low_supply_silicon`` at fast_hot with vdd 3.0 V; ``pulse_width``,
-       ``width_mismatch`` and ``width_silicon_estimate`` at every corner.
+       ``width_mismatch`` and ``width_silicon_estimate`` at every corner. With the coefficient and
+       3 sigma taken together the long end still misses (``width_margin`` in ``signoff/pending``).
    * - B3
      - high
      - ``clear`` grounded ``sense`` in a window after the pulse while node 1 was charging again, so

@@ -36,36 +36,60 @@ g5v0d10v5 devices.
 
 ## Results
 
-Figures are from the schematic with estimated wire loads, from one whole `signoff run
-signoff/blotrig.toml` of this configuration, the one in that `.ci/run`. A row stated at one corner shows that corner, every
-other row shows the typical corner. The worst case of every row over all its corners, and the
-project's own rows, are in `doc/results.md`, which that run wrote. Nothing here comes from an
-extracted layout or from the model, neither of which exists yet (`signoff/pending`).
+Figures are from one whole `.ci/run` on a clean clone of this configuration (`signoff run
+signoff/blotrig.toml` and `signoff run signoff/core.toml`). The comparator and the one-shot are
+drawn (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance;
+the bias block and the driver are simulated from their schematics. Each row gives its worst corner
+of those it is run at. `doc/results.md` is that run's own table, with every row's least and
+greatest figure.
 
-| row | limit | figure | corner | met | run |
+| row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | 150.50 V nominal, 149.23 to 151.87 V at 3 sigma of 30 samples | tt | yes | `trip` bench, schematic |
-| pulse_width | 9.6 to 14.4 us | 11.61 us | tt | yes | `trip` bench, schematic |
-| delay | at most 10 us | 2.76 us | slow_cold | yes | `delay` bench, schematic |
-| gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | `edges` bench, schematic |
-| gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | `edges` bench, schematic |
-| quiescent | at most 1.2 uA | 0.229 uA | tt | yes | `quiescent` bench, schematic |
-| startup_time | at most 2 ms | 0.073 ms at 3.0 V, 0.052 ms at 4.5 V | tt | yes | `startup` bench, schematic |
-| startup_pulses | 0 pulses | 0 at 3.0 V and at 4.5 V | tt | yes | `startup` bench, schematic |
-| fire_once_typical | exactly 1 pulse | 1 | tt | yes | `whole` bench, schematic |
-| fire_once | exactly 1 pulse | 1 | tt | yes | `whole` bench, schematic |
+| trip_voltage | 144 to 156 V | 151.72 V (3 sigma of 30 samples; 149.45 V at the low end) | slow_hot | yes | core extracted |
+| pulse_width | 9.6 to 14.4 us | 10.57 us (13.39 us at slow_cold) | fast_hot | yes | core extracted |
+| delay | at most 10 us | 4.13 us | slow_cold | yes | core extracted |
+| gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | core extracted |
+| gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | core extracted |
+| quiescent | at most 1.2 uA | 0.423 uA | tt | yes | core extracted |
+| startup_time | at most 2 ms | 0.079 ms | slow_cold, 3.0 V | yes | core extracted |
+| startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | core extracted |
+| fire_once_typical | exactly 1 pulse | 1 | tt | yes | core extracted |
+| fire_once | exactly 1 pulse | 1 at every corner | | yes | core extracted |
 | model_width | at most 5% | not built | | no | the model does not exist yet |
-| quiescent_stretch (stretch) | at most 0.6 uA | 0.229 uA | tt | yes | `quiescent` bench, schematic |
-| width_supply_stretch (stretch) | at most 3% | 3.60% | tt | no | `supply` bench, schematic |
+| quiescent_stretch (stretch) | at most 0.6 uA | 0.423 uA | tt | yes | core extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.48% | tt | yes | core extracted |
+
+The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples
+at every corner, the width over those samples (14.36 us at 3 sigma at slow_cold, the closest to a
+limit), the width at fast and hot with a 3.0 V supply (10.59 us, 10.15 us at 3 sigma,
+10.17 us with the resistor's coefficient restored), the second trip with charging resumed at once
+after the transfer (150.23 to 150.37 V), power-up with node 1 at 155 V, an open switch, the `sense`
+pin's leakage (0.60 pA at fast_hot) and one row for each block alone. All are met except
+`reset_removes_shift`, which is out of reach. The width with the resistor's coefficient restored
+and 3 sigma of mismatch taken together does not fit at slow_cold (about 14.8 us), which stands in
+`signoff/pending` as well. `make crossings` runs each block's
+shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, where every row is
+met.
+
+The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 42,863 um²
+(one-shot), 66,308 um² in all.
+
+![core layout](doc/core_layout.png)
 
 ## Commands
 
-On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45 and the `signoff` command:
+On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout and the
+`signoff` command:
 
-    make sim     # the whole circuit at the typical corner: prints its figures
-    make test    # rule check of the cells, unit tests, signoff run on each configuration, pending list
+    make sim     # draws the core, then simulates the whole circuit at the typical corner
+    make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list
 
-`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took 1657 s (28 minutes) on 8 cores and ended in SIGNOFF OPEN.
+`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took
+1747 s (29 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
+
+Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
+above, from the built GDS), and `make crossings` (about 6 minutes on 8 cores with
+`CROSSINGS_JOBS=8`).
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
 last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -78,6 +102,8 @@ met or not built yet.
 |---|---|
 | `cells/` | one subcircuit a block (`bias`, `comparator`, `oneshot`, `driver`) and the top cell `blotrig` |
 | `benches/` | ngspice decks, the board models in `board.spice`, and one bench for each block |
-| `signoff/` | the locked limits, the configuration with the project's own rows, and `pending` |
-| `tools/`, `tests/` | the rule check of the cells and its tests, with its inputs in `tests/cases/` |
-| `doc/` | design review, design notes and the recorded results |
+| `layout/` | the Magic script that draws the comparator and the one-shot, and the layout picture's script |
+| `signoff/` | the locked limits, the whole circuit's configuration, the drawn core's (`core.toml`), and `pending` |
+| `crossings/` | the corner crossings' configuration, run by `make crossings` and never by CI |
+| `tools/`, `tests/` | the cell rule check and the crossings table's generator, their tests and inputs, and the planted faults |
+| `doc/` | design review, design notes, the recorded results and crossings, attempt records, the layout picture |
