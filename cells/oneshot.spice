@@ -40,7 +40,7 @@ xarmednf armednm armed vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218
 * time-out ramp
 * A quarter unit into C_to, compared with the tail's own threshold I_t*R_t, so the time-out is
 * 8*R_t*C_to and moves with the passives alone. A detector at a transistor level followed the
-* supply as well and left 20 to 40 us at the crossings.
+* supply as well and spanned 18.5 to 43 us at the crossings.
 xtimesrc1 timestack1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, stacked four high for a quarter
 xtimesrc2 timestack2 pbias timestack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtimesrc3 timestack3 pbias timestack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
