@@ -85,7 +85,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
     make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list
 
 `.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took
-1747 s (29 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
+1823 s (30 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
 above, from the built GDS), and `make crossings` (about 6 minutes on 8 cores with
