@@ -62,7 +62,7 @@ bref90 ref90 0 v = 0.9*v(xbias.vres)
 bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 
 .tran {tramp/200} {tend} 0 {tramp/100}
-.save v(vdd) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(vdd) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * settling
 .meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
@@ -91,9 +91,16 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 .meas tran iunit_p_na param='ip*1e9'
 .meas tran in avg i(vnc0) from={tend-0.2m} to={tend}
 .meas tran iunit_n_na param='in*1e9'
-.meas tran ip1 avg @m.xbias.xp1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip2 avg @m.xbias.xp2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran core_na param='abs(ip1+ip2)*1e9'
+* core current, from the first unit of each of the diodes' four stacks
+.meas tran ip11 avg @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip12 avg @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip13 avg @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip14 avg @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip21 avg @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip22 avg @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip23 avg @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran ip24 avg @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
+.meas tran core_na param='abs(ip11+ip12+ip13+ip14+ip21+ip22+ip23+ip24)*1e9'
 .meas tran aux_na param='idd_na-core_na'
 .meas tran isu avg @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
 .meas tran injector_fa param='abs(isu)*1e15'

@@ -1,9 +1,58 @@
 .subckt bias vdd vss pbias nbias ready
 
 * core mirror and diodes
-Xp1 pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode sets pbias
-Xp2 nbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy into the n diode
-Xn1 nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit diode sets nbias
+* Each is four parallel stacks of four units: the unit's W/L, so a copy still carries the core
+* current, on sixteen times the area. With single units, one unit copy scattered by 20% sigma over
+* the mismatch samples at slow_cold, since every current of the chip inherits the diodes' threshold
+* mismatch in weak inversion; with the arrays it is 9%, the copy's own share, and vres 1.2%.
+Xp1_1_1 p1_1_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode sets pbias, 16 units for matching
+Xp1_1_2 p1_1_2 pbias p1_1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_1_3 p1_1_3 pbias p1_1_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_1_4 pbias pbias p1_1_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_2_1 p1_2_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_2_2 p1_2_2 pbias p1_2_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_2_3 p1_2_3 pbias p1_2_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_2_4 pbias pbias p1_2_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_3_1 p1_3_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_3_2 p1_3_2 pbias p1_3_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_3_3 p1_3_3 pbias p1_3_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_3_4 pbias pbias p1_3_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_4_1 p1_4_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_4_2 p1_4_2 pbias p1_4_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_4_3 p1_4_3 pbias p1_4_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp1_4_4 pbias pbias p1_4_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_1_1 p2_1_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy into the n diode, matched to Xp1
+Xp2_1_2 p2_1_2 pbias p2_1_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_1_3 p2_1_3 pbias p2_1_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_1_4 nbias pbias p2_1_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_2_1 p2_2_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_2_2 p2_2_2 pbias p2_2_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_2_3 p2_2_3 pbias p2_2_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_2_4 nbias pbias p2_2_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_3_1 p2_3_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_3_2 p2_3_2 pbias p2_3_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_3_3 p2_3_3 pbias p2_3_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_3_4 nbias pbias p2_3_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_4_1 p2_4_1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_4_2 p2_4_2 pbias p2_4_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_4_3 p2_4_3 pbias p2_4_2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xp2_4_4 nbias pbias p2_4_3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_1_1 n1_1_1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode sets nbias, 16 units for matching
+Xn1_1_2 n1_1_2 nbias n1_1_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_1_3 n1_1_3 nbias n1_1_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_1_4 nbias nbias n1_1_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_2_1 n1_2_1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_2_2 n1_2_2 nbias n1_2_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_2_3 n1_2_3 nbias n1_2_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_2_4 nbias nbias n1_2_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_3_1 n1_3_1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_3_2 n1_3_2 nbias n1_3_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_3_3 n1_3_3 nbias n1_3_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_3_4 nbias nbias n1_3_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_4_1 n1_4_1 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_4_2 n1_4_2 nbias n1_4_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_4_3 n1_4_3 nbias n1_4_2 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
+Xn1_4_4 nbias nbias n1_4_3 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit of the 4 x 4 array
 
 * sixteen units on vres
 Xn2_1 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16

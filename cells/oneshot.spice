@@ -38,24 +38,33 @@ xarmedn1 armednm holdsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.
 xarmednf armednm armed vdd vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hysteresis feedback
 
 * time-out ramp
-* A quarter unit into C_to, compared with the tail's own threshold I_t*R_t, so the time-out is
-* 8*R_t*C_to and moves with the passives alone. A detector at a transistor level followed the
-* supply as well and spanned 18.5 to 43 us at the crossings.
-xtimesrc1 timestack1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, stacked four high for a quarter
-xtimesrc2 timestack2 pbias timestack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtimesrc3 timestack3 pbias timestack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtimesrc4 timefeed pbias timestack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* A sixteenth of I_t, from the same mirror gate, charges C_to until it passes the tail's own
+* threshold I_t*R_t, so the time-out is about 16*R_t*C_to and moves with the passives alone. A
+* detector at a transistor level followed the supply and spanned 18.5 to 43 us at the crossings,
+* and a quarter unit copy of pbias spanned 16.6 to 32 us, since it does not track the mirror.
+* At the pulse's start thresh dips about 10 mV below ground (the mirror gate's fall couples into it)
+* and rises only once the long I_t stack conducts. With the ramp from pbias starting at once and 25
+* mV of built-in offset, a third of the mismatch samples at fast, hot and 3.0 V ended the pulse after
+* 0.6 us. This ramp now starts behind I_t, and the comparator keeps 50 mV of offset as well.
+xtimesrc1 timestack1 mirgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ W/L a sixteenth of the mirror diode's
+xtimesrc2 timestack2 mirgate timestack1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc3 timestack3 mirgate timestack2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc4 timestack4 mirgate timestack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc5 timestack5 mirgate timestack4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc6 timestack6 mirgate timestack5 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc7 timestack7 mirgate timestack6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xtimesrc8 timefeed mirgate timestack7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtimeen timeramp activeb timefeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xtimeclr timeramp activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp in well under 1 us
-xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8 $ C_to, time-out near 30 us drawn
+xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=26 l=26 $ C_to, centres the drawn time-out near 29 us
 
 * time-out comparator
 xtotailsrc totailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail
 xtotailen totail activeb totailfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
-xtoinramp todiode timeramp totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the thresh side, so the output stays low while thresh settles
-xtointhresh tocmp thresh totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 25 mV of built-in offset
-xtoloadd todiode todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xtoloado tocmp todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xtoinramp todiode timeramp totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the thresh side, so the output stays low while thresh settles
+xtointhresh tocmp thresh totail vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 50 mV of built-in offset; 25 mV lost the start race (above)
+xtoloadd todiode todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 16 um2 for offset
+xtoloado tocmp todiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 16 um2 for offset
 xtooutclr tocmp activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the first stage low when idle
 xtogain tostage tocmp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
 xtoloadsrc tostagefeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA load
@@ -92,7 +101,7 @@ xthreshsrc4 thresh mirgate threshstack3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2
 * timing capacitor and resistor
 xrampcap ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ about 1 pF
 xrampclr ramp chargeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the ramp at ground until empty
-xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=536.5 $ 4.0 Mohm, one body to keep the solver off false roots; length centres the extracted width
+xthreshres thresh vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=510 $ 3.8 Mohm, one body to keep the solver off false roots; length centres the extracted width
 
 * threshold comparator
 xcmptail1 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias copy, 200 nA tail
@@ -100,10 +109,10 @@ xcmptail2 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58
 xcmptail3 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmptail4 cmptailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmptailen cmptail activeb cmptailfeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch
-xcmpinr cmpdiode ramp cmptail cmptail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair, offset sigma near 6 mV
-xcmpint cmpout thresh cmptail cmptail sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ input pair
-xcmploadd cmpdiode cmpdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
-xcmploado cmpout cmpdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror load
+xcmpinr cmpdiode ramp cmptail cmptail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair, 32 um2: at w=4 l=2 the offset was a 0.13 us delay sigma
+xcmpint cmpout thresh cmptail cmptail sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ input pair
+xcmploadd cmpdiode cmpdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 16 um2 for offset
+xcmploado cmpout cmpdiode vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load, 16 um2 for offset
 xcmpoutclr cmpout activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the first stage low when idle
 xcmpgain cmpgainout cmpout vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage
 xcmpload1 cmploadfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias copy, 200 nA load

@@ -201,26 +201,56 @@ Time-out following the supply
 
 Width centring
    At fixed passives the tail moves by 1.3% (schematic) to 2.8% (extracted) from ss, 0 C to ff,
-   70 C, 3.0 V, so no transistor share was worth removing. The drawn core lengthened the tail by 14%
-   (the ramp's wiring, ``thresh``'s settling, and Magic's metal4 to metal3 overlap over each MIM,
-   84 aF/um², on top of the MIM model's own 2 fF/um²). R_t was cut from 650 um to 537 um in three
-   steps, aiming both ends at the same margin with the resistor's coefficient restored and 3 sigma
-   of mismatch added, from a width sigma of 0.136 us (30 samples, fast_hot, 3.0 V, before the empty
-   detector's repair) and 0.172 us (12 samples, slow_cold, after it). With the final R_t the
-   crossings' ends (``make crossings``, extracted, coefficient restored) are 10.17 us at ff, 3.0 V,
-   70 C with low passives and 13.83 us at slow_cold. Each redrawing moves the ramp's and
-   ``thresh``'s wiring by up to 25 fF, which moved the width at slow_cold by as much as a 1.3%
-   change of R_t. If the MIM overlap is a double count, the real tail is about 4% shorter than the
-   extracted one, which would take about 0.14 us off the short end.
+   70 C, 3.0 V, so no transistor share was worth removing. The drawn core lengthened the tail by
+   14% (the ramp's wiring, ``thresh``'s settling, and Magic's metal4 to metal3 overlap over each
+   MIM, 84 aF/um², on top of the MIM model's own 2 fF/um²). R_t was cut from 650 um to 537 um in
+   three steps, aiming both ends at the same margin with the resistor's coefficient restored and
+   3 sigma of mismatch added, from a width sigma of 0.136 us (30 samples, fast_hot, 3.0 V, before
+   the empty detector's repair) and 0.172 us (12 samples, slow_cold, after it). That R_t gave
+   crossings' ends (``make crossings``, extracted, coefficient restored) of 10.17 us at ff, 3.0
+   V, 70 C with low passives and 13.83 us at slow_cold, and the width margin below took it
+   further. Each redrawing moves the ramp's and ``thresh``'s wiring by up to 25 fF, which moved
+   the width at slow_cold by as much as a 1.3% change of R_t. If the MIM overlap is a double
+   count, the real tail is about 4% shorter than the extracted one, which would take about 0.14
+   us off the short end.
 
 Width spread over mismatch
-   The clean-clone run's 30 samples at slow_cold gave a width sigma of 0.31 us (0.21 us at tt,
-   0.13 us at fast_hot), of which 0.23 us is the tail's own (3.5%) and 0.10 us the empty
-   detection. With the resistor's coefficient restored on top, the long end reaches about 14.8 us,
-   while the short end at fast, hot and 3.0 V stays near 9.7 us, so no R_t fits both. By estimate,
-   not by a run that splits it, most of the tail's spread is the I_c and I_t copies: long
-   p-channel stacks near weak inversion, where 1.9 mV of threshold mismatch (80 um² a side) is
-   about 5% of current, against about 1.5% from the threshold comparator's pair. The width margin
-   stays open in ``signoff/pending``, and the copies are the next thing to bring to strong
-   inversion or degenerate.
+   The clean-clone run before this repair gave a width sigma of 0.31 us over 30 samples at
+   slow_cold, 3.5% of the tail, and with the resistor's coefficient restored and 3 sigma added the
+   long end reached about 14.8 us. The I_c to I_t ratio, first suspected, was not the cause: an
+   operating point of the two stacks over 30 samples at ss, 3.0 V, 0 C gives a ratio sigma of 0.72%,
+   since the stacks run in strong inversion. Probes of four extracted ``trip`` samples split the tail
+   into the ramp's own time, which moved by 2%, and the threshold comparator's decision, which took
+   0.6 us in two samples and 1.2 to 1.3 us in the other two. The decision waits for the ramp's
+   overdrive to charge the first stage's output, so it scales as one over the bias current, and
+   ``thresh`` (I_t·R_t) showed that current at 0.26 to 0.52 V over the four samples. One unit copy
+   of the bias scattered by 20% sigma (operating points of the bias cell, 30 samples, slow_cold),
+   because every copy runs in weak inversion and inherits the threshold mismatch of the single
+   unit diodes that set ``pbias`` and ``nbias``. Those diodes, and the p-channel copy between them,
+   are now arrays of four parallel stacks of four units, the unit's W/L on sixteen times the area.
+   A copy now scatters by 9%, its own share, and the core's resistor voltage by 1.2% against 5.1%.
+   The bias cell is not drawn, so the arrays cost no layout. The threshold comparator's pair went
+   from w=4 l=2 to w=8 l=4, common-centroid with dummies, and its mirror loads from w=1 l=2 to
+   w=2 l=8, which took the decision's own sigma from 0.13 to 0.05 us in the one-shot's block bench
+   (30 samples, slow_cold). Over 30 extracted ``trip`` samples the width's sigma fell to 0.11 us at
+   slow_cold and 0.05 us at fast_hot with vdd 3.0 V.
 
+Time-out ending the pulse at its start
+   While the spread above was measured, the one-shot's block bench with mismatch ended the pulse
+   after 0.6 us in 10 of 30 samples at ff, 3.0 V, 70 C and in 1 of 30 at slow_cold. At the pulse's
+   start ``thresh`` dips about 10 mV below ground, as the mirror gate's fall couples into it, and
+   rises only when the long I_t stack conducts, while the time-out's ramp starts at once. The
+   time-out comparator held it off with only the 25 mV of built-in offset that its 2:1 pair gave,
+   and its small mirror loads added a few mV of mismatch. The pair is now 4:1 (about 50 mV) with
+   w=2 l=8 loads, and C_to went from 19.8 to 19 um a side to keep the time-out centred. No sample of
+   100 at ff, 3.0 V, 70 C ended early (schematic block bench). The ``trip`` bench's samples had not
+   shown it, because their draws differ. The ``oneshot_start`` bench now holds the one-shot alone
+   through one pulse in 30 samples at fast_hot with vdd 3.0 V (rows ``oneshot_tail_samples`` and
+   ``oneshot_start_pulses``).
+
+Width margin
+   With the spread repaired, R_t was cut from 536.5 to 520 um, so that the long end (slow_cold, 3
+   sigma and the coefficient restored) and the short end (fast_hot at 3.0 V, the same) keep about
+   the same margin. The short end keeps a little more, for the 4% that the MIMs' metal overlap
+   takes off the tail if Magic counts it twice. The split at each end is given in the README's
+   results and in ``doc/results.md`` from the clean-clone run.

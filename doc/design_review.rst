@@ -155,8 +155,8 @@ covers it. The rows are in ``signoff/blotrig.toml`` and run on the extracted cor
      - At fast_hot the ``supply`` bench's 3.0 V chain gave a 4.60 us pulse under sign-off and 10.27 us
        in a plain run, because the one-shot's ``seen`` latch (2 fF) flipped inside one time step with
        the default charge tolerance.
-     - ``chgtol=1e-16`` and ``reltol=1e-4`` in the configuration's ``[spice]`` options, for every
-       bench. The 0.45 pF held-state capacitors and the 0.1 pF logic loads were removed, since they
+     - ``method=gear chgtol=1e-16 reltol=3e-4`` in the configuration's ``[spice]`` options, for
+       every bench. The 0.45 pF held-state capacitors and the 0.1 pF logic loads were removed, since they
        only served the simulator.
      - Row ``supply_low_width`` at every corner; convergence run in the design notes (simulator
        settings); ``fire_once_samples`` over 30 samples at every corner.
@@ -165,12 +165,14 @@ covers it. The rows are in ``signoff/blotrig.toml`` and run on the extracted cor
      - The width's low end had no margin: 9.85 us at ff, 3.0 V, 70 C with low passives, 9.50 us with
        the resistor's coefficient restored and about 9.56 us with 3 sigma of mismatch on top.
      - The tail's transistor share at fixed passives was measured again (1.3% on the schematic, 2.8%
-       extracted, too small to be worth removing), and R_t was re-centred on the extracted core so
-       that both ends keep the same margin.
+       extracted, too small to be worth removing). Its spread over mismatch came from the bias:
+       each unit copy inherited the single bias diodes' mismatch, and the threshold comparator's
+       decision scales with that current. The bias diodes are now 4 x 4 arrays, the comparator's
+       pair and loads are larger, and R_t was re-centred on the extracted core so that both ends
+       keep about the same margin (design notes, width spread over mismatch and width margin).
      - Rows ``width_fast_low_supply``, ``width_fast_low_supply_mismatch`` (30 samples, 3 sigma) and
        ``width_fast_low_supply_silicon`` at fast_hot with vdd 3.0 V; ``pulse_width``,
-       ``width_mismatch`` and ``width_silicon_estimate`` at every corner. With the coefficient and
-       3 sigma taken together the long end still misses (``width_margin`` in ``signoff/pending``).
+       ``width_mismatch`` and ``width_silicon_estimate`` at every corner.
    * - B3
      - high
      - ``clear`` grounded ``sense`` in a window after the pulse while node 1 was charging again, so

@@ -35,6 +35,7 @@ set match(oneshot) {
     {name mirror pattern {D A B B A B A A B D}
         A {xchargesrc1 xchargesrc2 xchargesrc3 xchargesrc4}
         B {xthreshsrc1 xthreshsrc2 xthreshsrc3 xthreshsrc4} split 1 dummy vdd}
+    {name cmppair pattern {D A B B A D} A {xcmpinr} B {xcmpint} split 2 dummy vdd}
     {name rt pattern {D R D} R {xthreshres} split 1 dummy vss}
     {name ct pattern {D C D} C {xrampcap} split 1 dummy vss dummyw 4}
 }
