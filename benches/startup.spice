@@ -21,7 +21,10 @@ blevel level 0 v = 0.9 * v(xdut.xbias.vres)
 
 .tran 10n 8m 0 5u
 .meas tran crossed_s when v(delayed)=v(level) cross=last
-.meas tran settle_ms param='(crossed_s-4m)*1e3'
+* a core that never starts also settles to its final value, zero: the time also counts until vres
+* first passes 30 mV (under a third of its settled value, about 100 mV), and gives no figure if it never does
+.meas tran started_s when v(xdut.xbias.vres)=30m rise=1
+.meas tran settle_ms param='max(crossed_s-4m, started_s)*1e3'
 .meas tran vres_late find v(xdut.xbias.vres) at=4m
 .meas tran vres_end find v(xdut.xbias.vres) at=8m
 .meas tran drift_pct param='100*(vres_end/vres_late-1)'

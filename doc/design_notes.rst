@@ -112,6 +112,16 @@ A measured value cannot be a crossing level
    voltage delayed by 4 ms with 90% of its present value, and the delay bench holds ``sense`` in a
    bench sample-and-hold from the first pulse on.
 
+A core that never started met its start-up time
+   The start-up time is the last time the reference voltage crossed 90% of its final value. With
+   the start-up injector's drain tied to pbias (the planted start-up fault), the core stayed off
+   and its final value was zero, so that crossing came at 0.11 ms and the row was met at tt, 3.0 V.
+   The figure now also waits for the reference voltage to pass 30 mV, under a third of its settled
+   value of about 100 mV, and the bench gives no figure when it never does, so a dead reference
+   fails ``startup_time``. Run: ``signoff sim`` of the start-up bench on a patched copy at tt,
+   3.0 V, before and after; and the fault check ``signoff run --only faults``, whose faulted run
+   gave no figure at any of the eight corners.
+
 Simulator set-up differs from a plain run
    The sign-off runs ngspice in the kit's compatibility mode (``ngbehavior=hsa``). The same deck run
    without it gave a different pulse count, so every debugging run here uses that mode too.
