@@ -259,8 +259,8 @@ Time-out ending the pulse at its start
    ``oneshot_start_pulses``).
 
 Width margin
-   With the spread repaired, R_t was cut from 536.5 to 520 um, so that the long end (slow_cold, 3
+   With the spread repaired, R_t was cut from 536.5 to 510 um, so that the long end (slow_cold, 3
    sigma and the coefficient restored) and the short end (fast_hot at 3.0 V, the same) keep about
-   the same margin. The short end keeps a little more, for the 4% that the MIMs' metal overlap
-   takes off the tail if Magic counts it twice. The split at each end is given in the README's
-   results and in ``doc/results.md`` from the clean-clone run.
+   the same margin. In the clean-clone ``.ci/run`` of this configuration (the one in
+   ``doc/results.md``) the long end is 14.07 us, 0.33 us under 14.4 us, and the short end 9.99 us,
+   0.39 us over 9.6 us; the nominal widths are 13.31 us (slow_cold) and 10.56 us (fast_hot).

@@ -45,34 +45,33 @@ greatest figure.
 
 | row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | 151.72 V (3 sigma of 30 samples; 149.45 V at the low end) | slow_hot | yes | core extracted |
-| pulse_width | 9.6 to 14.4 us | 10.57 us (13.39 us at slow_cold) | fast_hot | yes | core extracted |
-| delay | at most 10 us | 4.13 us | slow_cold | yes | core extracted |
+| trip_voltage | 144 to 156 V | 151.60 V (3 sigma of 30 samples; 149.32 V at the low end) | slow_hot | yes | core extracted |
+| pulse_width | 9.6 to 14.4 us | 10.56 us (13.31 us at slow_cold) | fast_hot | yes | core extracted |
+| delay | at most 10 us | 4.09 us | slow_cold | yes | core extracted |
 | gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | core extracted |
 | gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | core extracted |
-| quiescent | at most 1.2 uA | 0.423 uA | tt | yes | core extracted |
-| startup_time | at most 2 ms | 0.079 ms | slow_cold, 3.0 V | yes | core extracted |
+| quiescent | at most 1.2 uA | 0.414 uA | tt | yes | core extracted |
+| startup_time | at most 2 ms | 0.080 ms | slow_cold, 3.0 V | yes | core extracted |
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | core extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | core extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | core extracted |
 | model_width | at most 5% | not built | | no | the model does not exist yet |
-| quiescent_stretch (stretch) | at most 0.6 uA | 0.423 uA | tt | yes | core extracted |
-| width_supply_stretch (stretch) | at most 3% | 0.48% | tt | yes | core extracted |
+| quiescent_stretch (stretch) | at most 0.6 uA | 0.414 uA | tt | yes | core extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.62% | tt | yes | core extracted |
 
 The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples
-at every corner, the width over those samples (14.36 us at 3 sigma at slow_cold, the closest to a
-limit), the width at fast and hot with a 3.0 V supply (10.59 us, 10.15 us at 3 sigma,
-10.17 us with the resistor's coefficient restored), the second trip with charging resumed at once
+at every corner, the width over those samples (13.62 us at 3 sigma at slow_cold), the width at fast and hot with a
+3.0 V supply (10.58 us, 10.40 us at 3 sigma, 10.16 us with the resistor's coefficient restored),
+the width with the coefficient restored and 3 sigma of mismatch at once (14.07 us at slow_cold,
+9.99 us at fast and hot with 3.0 V, the two closest to a limit), the second trip with charging resumed at once
 after the transfer (150.23 to 150.37 V), power-up with node 1 at 155 V, an open switch, the `sense`
 pin's leakage (0.60 pA at fast_hot) and one row for each block alone. All are met except
-`reset_removes_shift`, which is out of reach. The width with the resistor's coefficient restored
-and 3 sigma of mismatch taken together does not fit at slow_cold (about 14.8 us), which stands in
-`signoff/pending` as well. `make crossings` runs each block's
+`reset_removes_shift`, which is out of reach. `make crossings` runs each block's
 shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, where every row is
 met.
 
-The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 42,863 um²
-(one-shot), 66,308 um² in all.
+The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 51,305 um²
+(one-shot), 74,750 um² in all.
 
 ![core layout](doc/core_layout.png)
 
@@ -85,7 +84,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
     make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list
 
 `.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took
-1823 s (30 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
+2216 s (37 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
 above, from the built GDS), and `make crossings` (about 6 minutes on 8 cores with
