@@ -15,7 +15,7 @@ xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
 * runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
-.tran 10n 11m 0 1u
+.tran 10n 11m 0 4u
 .meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip_sense_v find v(sense) when v(gate)={vdd/2} rise=1
 .meas tran width trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1

@@ -150,6 +150,22 @@ Simulator settings
    fast_hot, vdd 3.0 V     10.626 us                       10.625 us                       0.01%
    ======================  ==============================  ==============================  ======
 
+Time-step limit of the trip bench
+   The ``trip`` bench ran with a 1 us step limit and took about 85 s a run on the extracted core,
+   which made its 155 runs three quarters of CI. Most of a run is the power-up, the hold-off and
+   the shot, where the error control sets the step, and the 7 ms of quiet ramp between them were
+   held to 1 us steps by the limit alone. The limit is now 4 us, which took a run to 56 s. The
+   figures stayed put (mismatch sample 1 of the clean-clone run, deck run alone with the limit
+   changed):
+
+   ==========  ======================  ===============================  ==============================
+   corner      step limit              trip_v (V)                       width_us
+   ==========  ======================  ===============================  ==============================
+   tt          1 us, 4 us, 10 us       150.8350, 150.8348, 150.8351     11.9603, 11.9603, 11.9603
+   slow_cold   1 us, 4 us, 10 us       150.8496, 150.8495, 150.8495     13.4859, 13.4860, 13.4859
+   fast_hot    1 us, 4 us, 10 us       150.8589, 150.8585, 150.8579     10.6467, 10.6467, 10.6467
+   ==========  ======================  ===============================  ==============================
+
 Charge erased after the transfer
    ``clear`` grounded ``sense`` in a window that opened after the pulse, while the doubler's burst
    was already charging node 1 again, so the second trip landed up to 14.6 V high. ``clear`` now

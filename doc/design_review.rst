@@ -41,7 +41,8 @@ First review
        9.6 to 14.4 us at both ends.
      - The R·C tail starts once node 1 is empty, so the transfer time, set by L and C12, carries
        half the width. A time-out covers a transfer that never empties node 1.
-     - ``trip`` bench, row ``pulse_width`` at every corner. The ``model`` bench does not exist yet.
+     - ``trip`` bench, row ``pulse_width`` at every corner; ``model`` bench (row ``model_width``), which
+       splits the width into the transfer, k·R_t·C_t and the comparator delays at every corner.
    * - F4
      - high
      - A five-transistor OTA alone needs about 31 us to flip at slow_cold with the 0.16 mV/us ramp at
