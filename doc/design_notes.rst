@@ -166,6 +166,10 @@ Time-step limit of the trip bench
    fast_hot    1 us, 4 us, 10 us       150.8589, 150.8585, 150.8579     10.6467, 10.6467, 10.6467
    ==========  ======================  ===============================  ==============================
 
+   The ``supply`` bench, whose two chains ran 200 to 300 s each, took the same limit. Its widths
+   moved by at most 0.9 ns (tt, slow_cold and fast_hot, 1 us against 4 us), and the stretch row's
+   change from 3.0 V to 4.5 V by at most 0.003 percentage points.
+
 Charge erased after the transfer
    ``clear`` grounded ``sense`` in a window that opened after the pulse, while the doubler's burst
    was already charging node 1 again, so the second trip landed up to 14.6 V high. ``clear`` now

@@ -1,0 +1,246 @@
+blotrig datasheet
+=================
+
+blotrig is a trip-and-pulse controller for the unstable Bennet-doubler battery charger of an
+electrostatic vibration harvester, on SKY130 with the kit's 5 V devices. It watches the doubler's
+storage node (node 1) through an off-chip 125:1 capacitive divider, compares the divider tap with a
+1.20 V reference, and when node 1 reaches 150 V it fires one gate pulse into the external
+discharge switch. The switch empties node 1 into the battery through a 2.9 mH inductor. The pulse
+ends a fixed R·C time after node 1 has been emptied, so it is long enough for every transfer and
+short enough for the doubler to resume at once. The controller draws about 0.4 uA while it waits.
+
+Operation
+---------
+
+After power-up the bias block's reference current settles and raises ``ready``. The one-shot then
+holds off for about 1.6 ms and arms. While armed, the comparator follows ``sense``. When ``sense``
+passes ``vref`` plus the comparator's built-in offset (about 3 mV, 0.37 V at node 1), the
+comparator trips, and the one-shot raises ``gate`` within 30 ns. The switch closes, node 1
+discharges through the inductor, and the comparator's empty detector flags ``empty`` once ``sense``
+falls below about 43 mV. From ``empty`` a matched current charges a 1 pF MIM capacitor up to the
+drop of a matched current across a 3.8 MOhm res_xhigh_po resistor. When the ramp passes that
+threshold the pulse ends. While the tail runs, the chip's reset switch grounds ``sense``, which
+removes charge that the divider has gathered since the last shot. The one-shot then holds off
+again, so node 1 can be recharged, and re-arms.
+
+The pulse width is therefore the transfer time plus k·R_t·C_t plus the threshold comparator's
+delay, where k is the ratio of the threshold current to the charge current. The transfer is a
+quarter period of the inductor with C12 and takes about 6.4 us on the board of the benches.
+
+Pins
+----
+
+==========  =========  ===========================================================================
+pin         type       function
+==========  =========  ===========================================================================
+``vdd``     supply     3.0 to 4.5 V, the harvester's battery
+``vss``     ground
+``sense``   input      divider tap, node 1 / 125; grounded by the chip from ``empty`` to the pulse's end
+``vref``    input      1.20 V reference, source impedance up to 10 kOhm
+``gate``    output     0 to vdd pulse into the discharge switch's drive (C13 and the level shift)
+==========  =========  ===========================================================================
+
+Operating conditions
+--------------------
+
+=================================  ========================================================
+condition                          value
+=================================  ========================================================
+supply                             3.0 to 4.5 V
+temperature                        0 to 70 C
+node-1 divider                     47 pF over 5.83 nF (125:1), C12 = 5.6 nF on node 1
+node-1 slope at the trip           up to 20 V/ms (the slope of every transistor bench)
+gate load                          C13 = 15 nF into a level-shift n-MOSFET and a 250 V
+                                   high-side p-MOSFET, about 200 pF x vdd of gate charge
+trim                               none; every figure below is untrimmed
+=================================  ========================================================
+
+Sources of the figures
+----------------------
+
+Each figure carries a tag for the netlist that made it:
+
+- **E**: the comparator and the one-shot from their drawn and extracted layouts (Magic,
+  capacitance extracted), the bias block and the driver from their schematics. This is the
+  configuration that every sign-off bench simulates.
+- **S**: the schematics alone.
+- **M**: the real-number SystemVerilog model with its parameters from E block runs at the same
+  corner.
+
+Unless a figure names another, it comes from the sign-off run ``signoff run
+signoff/blotrig.toml`` whose table is ``doc/results.md`` and whose run is named there. Corners are
+tt (3.6 V, 27 C), slow_cold (ss, 3.0 V, 0 C, high resistors), slow_hot (ss, 3.0 V, 70 C, high
+resistors) and fast_hot (ff, 4.5 V, 70 C, low resistors). Mismatch figures are 3 sigma about the
+mean of 30 fixed-seed samples.
+
+Electrical characteristics
+--------------------------
+
+=====================================================  =======  =======  =======  =====  ===  ====================================
+characteristic                                         min      typ      max      unit   tag  conditions
+=====================================================  =======  =======  =======  =====  ===  ====================================
+trip voltage at node 1, 3 sigma of mismatch            149.32   150.4    151.60   V      E    20 V/ms from 0 V, all corners
+static rising threshold at ``sense``, above ``vref``   2.87              3.75     mV     E    comparator alone, all corners
+hysteresis at ``sense``                                8.30     8.51     10.66    mV     E    comparator alone, all corners
+delay, node 1 at its static level to ``gate``                            4.09     us     E    20 V/ms, slow_cold
+pulse width                                            10.56    11.83    13.31    us     E    all corners
+pulse width, 3 sigma of mismatch                       10.40             13.62    us     E    all corners and fast_hot at 3.0 V
+pulse width, silicon estimate                          9.99              14.07    us     E    coefficient restored and 3 sigma
+pulse width change, 3.0 V to 4.5 V                     0.23     0.62     1.01     %      E    all corners
+pulse width, model against transistors                 0.99              1.93     %      M/E  all corners
+gate rise, 10 to 90%                                   43.0              71.4     ns     E    into the switch model
+gate fall, 90 to 10%                                   34.7              45.2     ns     E    into the switch model
+supply current, armed                                  0.334    0.414    0.562    uA     E    divider excluded, all corners
+supply current while pulsing                           50       77       114      uA     E    mostly the gate drive into C13
+start-up, reference within 90%                         0.054             0.080    ms     E    100 us supply ramp, both supplies
+hold-off, ready to armed                               1.37              1.96     ms     E    one-shot alone, all corners
+time-out, pulse with node 1 never emptied              20.8              37.6     us     E    open switch, all corners
+``sense`` leakage at 1.2 V, reset switch off           0.25              0.60     pA     E    slow_hot and fast_hot
+=====================================================  =======  =======  =======  =====  ===  ====================================
+
+The supply current while pulsing is from the model bench's transistor chain (E). The rising
+threshold and the hysteresis are the comparator's block bench, which feeds the model.
+
+Trip-error budget
+-----------------
+
+The specification allows 150 V ± 6 V at node 1. The contributions, referred to node 1 through the
+125:1 divider:
+
+==========================================================  ====================  ===  ==========================================
+contribution                                                at node 1             tag  how
+==========================================================  ====================  ===  ==========================================
+comparator offset, 3 sigma of mismatch                      ±1.09 V               E    half the 3 sigma spread of trip_v, worst
+                                                                                       corner (slow_hot, 149.42 to 151.60 V)
+built-in rising threshold (the upper side of the            +0.36 to +0.47 V      E    2.87 to 3.75 mV at ``sense`` x 125
+hysteresis window)
+delay at 20 V/ms                                            +0.06 to +0.08 V      E    2.88 to 4.09 us x 20 V/ms (delay bench)
+leakage at 70 C over 18 s between shots                     0 to +0.23 V          E    0.60 pA x 18 s on the 5.88 nF at
+                                                                                       ``sense``, 1.8 mV x 125
+sum of the parts about 150.0 V                              149.33 to 151.87 V
+measured total, 3 sigma                                     149.32 to 151.60 V    E    trip_voltage row, every corner
+==========================================================  ====================  ===  ==========================================
+
+The hysteresis matters to the trip only through the rising threshold above. The falling threshold
+(8.3 to 10.7 mV lower) decides when the comparator releases, which happens while the switch
+empties node 1. The leakage figure is the pin's own current at 1.2 V with the reset switch off,
+flowing into the pin, which lowers ``sense`` against node 1 and so delays the trip. It acts only
+between two resets, and 18 s between shots is the design review's case. The shots of the harvest
+run below came every 3.35 s. The trip bench's ramp lasts 7.5 ms, so its measured total holds
+almost none of the leakage.
+
+Pulse-width budget
+------------------
+
+==========================================  ==================  ===  ====================================================
+part                                        figure              tag  how
+==========================================  ==================  ===  ====================================================
+transfer, gate rise to node 1 below 5 V     6.39 to 6.43 us     E    model bench's chain at every corner; the model's own
+                                                                     transfer equations give 6.54 to 6.58 us
+empty detection                             0.24 to 0.34 us     E    comparator alone, ``sense`` falling through ~43 mV
+ramp to threshold, k·R_t·C_t                3.28 to 5.55 us     E    one-shot alone: k = 1.11 to 1.13, R_t = 3.20 to
+                                                                     4.33 MOhm, C_t = 0.91 to 1.15 pF
+threshold comparator and driver fall        0.68 to 1.01 us     E    one-shot alone, t_os = tail less the ramp
+trip to gate rise                           23 to 29 ns         E    one-shot and driver alone
+mismatch                                    ±0.15 to ±0.34 us   E    3 sigma of 30 samples, fast_hot to slow_cold
+silicon estimate                            9.99 to 14.07 us    E    see below
+==========================================  ==================  ===  ====================================================
+
+ngspice drops res_xhigh_po's temperature coefficient of -2.47e-3/K, so R_t does not move with
+temperature in any simulation here. The ``trip`` bench measures the part of the pulse from
+``empty`` to the pulse's end, which is R_t·C_t and the comparator's delay, and scales it by
+-2.47e-3/K times the difference of the die temperature from 27 C. That gives the silicon estimate
+at each corner. Adding the 3 sigma spread of the same 30 samples to it gives 9.99 us at fast_hot
+with a 3.0 V supply and 14.07 us at slow_cold, against the limits of 9.6 and 14.4 us.
+
+Model
+-----
+
+``model/blotrig.sv`` is a real-number SystemVerilog model of the controller, and
+``model/board.sv`` models the switch drive and the transfer through the inductor with its own
+equations, so the transfer time comes out of the model. ``model/doubler.sv`` is the Bennet
+doubler on the two-phase charge-conservation equations. The sign-off run's ``model`` bench
+simulates the blocks at each corner, writes the model's parameters, runs the model with them, and
+compares its width with a transistor chain at the same corner:
+
+==========  ===========  ================  ============  ============  ===========
+corner      model width  transistor width  width error   model k       model tail
+==========  ===========  ================  ============  ============  ===========
+tt          11.99 us     11.83 us          1.36%         1.117         5.17 us
+slow_cold   13.44 us     13.30 us          0.99%         1.112         6.56 us
+slow_hot    13.34 us     13.11 us          1.69%         1.109         6.46 us
+fast_hot    10.75 us     10.55 us          1.93%         1.132         3.96 us
+==========  ===========  ================  ============  ============  ===========
+
+The model's transfer is about 0.15 us longer than the transistor chain's at every corner, which is
+most of its error.
+
+Harvest
+-------
+
+``make harvest`` runs the controller model with the doubler for 200 s (4000 doubler cycles, Ca and
+Cb from 10 to 100 pF at 20 Hz, 0.6 V diodes) with the parameters of the extracted core at tt, and
+writes ``doc/harvest.md``. Node 1 reached 151.5 V at each shot after the first, and each of the 55
+shots delivered 11.2 uC to the 3.6 V battery, 154 nC per doubler cycle on average. The controller
+drew 83.6 uC in the same time, mostly its idle current, which is 13.6% of the harvested power (M).
+
+Plots
+-----
+
+.. image:: plots/shot.png
+
+One shot of the transistor chain at tt (E): node 1, ``sense`` and ``gate``.
+
+.. image:: plots/trip_corners.png
+
+Trip voltage over the corners with the 3 sigma spread of 30 mismatch samples (E).
+
+.. image:: plots/width_corners.png
+
+Pulse width over the corners and supplies (E), with the model's error (M).
+
+.. image:: plots/quiescent_corners.png
+
+Supply current while armed over the corners (E).
+
+.. image:: plots/harvest.png
+
+The 200 s harvest run (M).
+
+.. image:: core_layout.png
+
+The drawn core: the comparator (23,445 um²) and the one-shot (51,305 um²), 74,750 um² of
+bounding boxes in all. The bias block and the driver are not drawn.
+
+Start-up
+--------
+
+The bias block is a beta multiplier on res_xhigh_po with an active start-up injector. With a
+100 us supply ramp its current is within 90% of its final value after 0.054 to 0.080 ms at every
+corner and both supplies (E), and no pulse fires during the ramp or the hold-off. With node 1
+already at 155 V when the supply comes up, the controller fires exactly one pulse once it is armed
+(E, tt, slow_hot and fast_hot).
+
+After a failed transfer
+-----------------------
+
+If the switch does not close, node 1 is never emptied and ``empty`` never rises. The pulse then
+ends by its time-out, 20.8 to 37.6 us after its start, and the one-shot holds off and re-arms. With
+node 1 still above the threshold it fires again, 1.59 to 1.76 ms after the first pulse (E, open
+switch bench). The gate's duty cycle in this state is 1 to 2.5%, and the controller keeps trying
+until the switch works or node 1 falls.
+
+Limits of the models
+--------------------
+
+- The level shift, the high-side switch, the inductor, the diodes and the battery are bench
+  models (``benches/board.spice``), so the transfer time is that of those models.
+- ngspice drops res_xhigh_po's temperature coefficient. The silicon estimate above restores it
+  on the R·C part only.
+- Noise is not simulated in transient. The comparator's input-referred noise is not part of the
+  trip budget.
+- The model's comparator delay follows one slope law fitted at 20 V/ms, and its supply current is
+  two levels, idle and pulsing.
+- The reset of ``sense`` removes less than half of a 2.5 V shift at fast_hot with a 3.0 V supply
+  (0.69 V against the 1.25 V that the design review's case asks for), because a switch large enough
+  to do it in the pulse's tail leaks more than 1 pA at 70 C. That row stays open.

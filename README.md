@@ -9,7 +9,11 @@ until it reaches the drop of a matched copy across a matched high-resistance pol
 pulse's tail is set by R·C and not by the supply. The tail starts only once node 1 has been
 emptied, so the transfer through the inductor carries the part of the width that the chip's
 passive corners cannot move. Every block is a hand-written SPICE subcircuit on the kit's
-g5v0d10v5 devices.
+g5v0d10v5 devices. A real-number SystemVerilog model of the controller, the board's transfer path
+and the Bennet doubler takes its parameters from the blocks at each corner.
+
+The datasheet, with the trip-error and pulse-width budgets and the main curves, is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
              125:1 divider
@@ -55,7 +59,7 @@ greatest figure.
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | core extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | core extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | core extracted |
-| model_width | at most 5% | not built | | no | the model does not exist yet |
+| model_width | at most 5% | 1.93% (0.99% at slow_cold) | fast_hot | yes | model against core extracted |
 | quiescent_stretch (stretch) | at most 0.6 uA | 0.414 uA | tt | yes | core extracted |
 | width_supply_stretch (stretch) | at most 3% | 0.62% | tt | yes | core extracted |
 
@@ -69,6 +73,12 @@ pin's leakage (0.60 pA at fast_hot) and one row for each block alone. All are me
 `reset_removes_shift`, which is out of reach. `make crossings` runs each block's
 shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, where every row is
 met.
+
+Three planted faults, each a patch under `tests/faults/` applied by the sign-off to a copy, must be
+caught: the bias start-up injector tied to `pbias` (fails `startup_time`), one device of the
+one-shot's I_t stack drawn at a tenth of its length (fails `pulse_width` at slow_cold, and moves the
+model's width there from 13.44 to 15.00 us), and a capacitor strap on the wrong plate in the layout
+script (fails LVS).
 
 The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 51,305 um²
 (one-shot), 74,750 um² in all.
@@ -87,8 +97,12 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
 2216 s (37 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
-above, from the built GDS), and `make crossings` (about 6 minutes on 8 cores with
-`CROSSINGS_JOBS=8`).
+above, from the built GDS), `make crossings` (about 6 minutes on 8 cores with
+`CROSSINGS_JOBS=8`), `make harvest` (the model with the doubler for 200 s of harvest, about 10 s,
+written to `doc/harvest.md`), and `make plots` (the datasheet's plots in `doc/plots/` from a
+sign-off run's `values.csv`, the model bench's transistor chain at tt and the harvest run). The
+plots need matplotlib, which the machine lacks (`python3 -m pip install matplotlib==3.9.2`); CI
+does not draw them.
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
 last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -104,5 +118,6 @@ met or not built yet.
 | `layout/` | the Magic script that draws the comparator and the one-shot, and the layout picture's script |
 | `signoff/` | the locked limits, the whole circuit's configuration, the drawn core's (`core.toml`), and `pending` |
 | `crossings/` | the corner crossings' configuration, run by `make crossings` and never by CI |
-| `tools/`, `tests/` | the cell rule check and the crossings table's generator, their tests and inputs, and the planted faults |
-| `doc/` | design review, design notes, the recorded results and crossings, attempt records, the layout picture |
+| `model/` | the controller, board and doubler models, their testbenches, and the model bench with its decks |
+| `tools/`, `tests/` | the cell rule check, the crossings table's, harvest report's and plots' generators, their tests and inputs, and the planted faults |
+| `doc/` | the datasheet and its plots, design review, design notes, the recorded results, crossings and harvest run, attempt records, the layout picture |
