@@ -93,8 +93,11 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
     make sim     # draws the core, then simulates the whole circuit at the typical corner
     make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list
 
-`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone, took
-2216 s (37 minutes) on 8 cores and ended in SIGNOFF OPEN for `blotrig` and SIGNOFF PASS for `core`.
+`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone of
+commit f06478a, spent 2031 s (34 minutes) in `make test` on 8 cores and ended in SIGNOFF OPEN for
+`blotrig` and SIGNOFF PASS for `core`. That is over the 30 minutes that CI aims at. Three quarters of
+the simulation time is the `trip` bench's 155 runs (30 mismatch samples at four corners, and 30 at
+fast_hot with a 3.0 V supply), each about 59 s on the extracted core.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
 above, from the built GDS), `make crossings` (about 6 minutes on 8 cores with

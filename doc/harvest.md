@@ -16,7 +16,7 @@ The controller model, the board model and a real-number Bennet doubler run toget
 | doubler diode drop | 0.6 V |
 | seed across Cb | 3 V |
 | C12, C11, divider bottom | 5.6 nF, 47 pF, 5.828 nF |
-| simulation wall time | 4.8 s |
+| simulation wall time | 6.0 s |
 
 ## Results
 

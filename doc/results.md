@@ -1,6 +1,6 @@
 # Results
 
-Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` in a `.ci/run` on a clean clone, and copied here unchanged. The comparator and the one-shot are simulated from their extracted layouts and the bias block and the driver from their schematics, although the table's status column reads "on the schematic" for every whole-circuit row.
+Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` in the `.ci/run` of commit f06478a on a clean clone, and copied here unchanged. The comparator and the one-shot are simulated from their extracted layouts and the bias block and the driver from their schematics, although the table's status column reads "on the schematic" for every whole-circuit row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -14,9 +14,9 @@ Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` in a `.ci/r
 | gate pulses during the supply ramp and the reference's settling | at least 0, at most 0 | 0 | pulses | tt vdd=3.0 | 0 | 0 | met on the schematic |
 | whole circuit on transistors: power-up, node 1 ramped through the threshold and emptied by the switch | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
 | whole circuit on transistors: power-up, node 1 ramped through the threshold and emptied by the switch | at least 1, at most 1 | 1 | pulses | tt | 1 | 1 | met on the schematic |
-| real-number model's pulse width against the transistors' at the same corner | at most 5 |  | % |  |  |  | not measured |
+| real-number model's pulse width against the transistors' at the same corner | at most 5 | 1.93 | % | fast_hot | 0.9862 | 1.93 | met on the schematic |
 | quiescent_stretch | at most 0.6 | 0.41371 | uA | tt | 0.41371 | 0.41371 | met on the schematic (stretch) |
-| pulse width change from 3.0 V to 4.5 V | at most 3 | 0.62473 | % | tt | 0.62473 | 0.62473 | met on the schematic (stretch) |
+| pulse width change from 3.0 V to 4.5 V | at most 3 | 0.62146 | % | tt | 0.62146 | 0.62146 | met on the schematic (stretch) |
 | pulse width over the trip bench's mismatch samples, I_c against I_t and R_t against C_t | at least 9.6, at most 14.4 | 13.621 | us | slow_cold, 3sigma of 30 samples | 10.397 | 13.621 | met on the schematic |
 | pulse width with res_xhigh_po's -2.47e-3/K restored on the R_t*C_t part, which ngspice drops | at least 9.6, at most 14.4 | 10.139 | us | fast_hot | 10.139 | 13.746 | met on the schematic |
 | first of two ramps, sense lifted by 20 mV before it | at least 144, at most 156 | 147.9 | V | tt vdd=4.5 | 147.9 | 148.02 | met on the schematic |
@@ -37,7 +37,7 @@ Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` in a `.ci/r
 | delay bench: one pulse on each of its two ramps and none between them | at least 2, at most 2 | 2 | pulses | slow_cold | 2 | 2 | met on the schematic |
 | pulse width of the supply bench's chain at 3.0 V, whatever the corner's supply | at least 9.6, at most 14.4 | 10.579 | us | fast_hot | 10.579 | 13.31 | met on the schematic |
 | pulse width of the supply bench's chain at 4.5 V, whatever the corner's supply | at least 9.6, at most 14.4 | 10.555 | us | fast_hot | 10.555 | 13.176 | met on the schematic |
-| bias core's resistor voltage at the end of the start-up run, about 115 mV when running; settle_ms alone also settles on a core that never started | at least 60 | 100.23 | mV | slow_cold vdd=3.0 | 100.23 | 125.47 | met on the schematic |
+| bias core's resistor voltage at the end of the start-up run, about 115 mV when running; the level the core settles at, which settle_ms does not judge | at least 60 | 100.23 | mV | slow_cold vdd=3.0 | 100.23 | 125.47 | met on the schematic |
 | bias block alone, loaded by unit copies: 90% of the final core current after a 100 us supply ramp | at most 2 | 0.069111 | ms | slow_cold | 0.047241 | 0.069111 | met on the schematic |
 | comparator alone: static rising threshold to trip at 0.16 mV/us, its share of the delay budget | at most 8 | 4.1006 | us | slow_hot | 3.3238 | 4.1006 | met |
 | comparator alone: rising less falling threshold at sense | at least 5, at most 15 | 8.3018 | mV | slow_cold | 8.3018 | 10.661 | met |
@@ -49,4 +49,4 @@ Written by `signoff run signoff/blotrig.toml` as its `spec/table.md` in a `.ci/r
 | the gate_rise row's bench at every corner, printed only | at most 200 | 71.389 | ns | slow_hot | 42.992 | 71.389 | met on the schematic (stretch) |
 | the gate_fall row's bench at every corner, printed only | at most 200 | 45.172 | ns | slow_hot | 34.686 | 45.172 | met on the schematic (stretch) |
 | the quiescent row's bench at every corner, printed only | at most 1.2 | 0.5615 | uA | fast_hot | 0.33416 | 0.5615 | met on the schematic (stretch) |
-| the supply bench at every corner, printed only; the chains run at 3.0 V and 4.5 V whatever the corner's supply | at most 3 | 1.0105 | % | slow_cold | 0.2285 | 1.0105 | met on the schematic (stretch) |
+| the supply bench at every corner, printed only; the chains run at 3.0 V and 4.5 V whatever the corner's supply | at most 3 | 1.0101 | % | slow_cold | 0.22627 | 1.0101 | met on the schematic (stretch) |
