@@ -94,7 +94,7 @@ supply current, armed                                  0.334    0.414    0.562  
 supply current while pulsing                           50       77       114      uA     E    mostly the gate drive into C13
 start-up, reference within 90%                         0.054             0.080    ms     E    100 us supply ramp, both supplies
 hold-off, ready to armed                               1.37              1.96     ms     E    one-shot alone, all corners
-time-out, pulse with node 1 never emptied              20.8              37.6     us     E    open switch, all corners
+time-out, pulse with node 1 never emptied              20.8              37.6     us     E    open switch, tt and hot corners
 ``sense`` leakage at 1.2 V, reset switch off           0.25              0.60     pA     E    slow_hot and fast_hot
 =====================================================  =======  =======  =======  =====  ===  ====================================
 
