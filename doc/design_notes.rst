@@ -167,7 +167,8 @@ Time-step limit of the trip bench
    ==========  ======================  ===============================  ==============================
 
    The ``supply`` bench, whose two chains ran 200 to 300 s each, took the same limit. Its widths
-   moved by at most 0.9 ns (tt, slow_cold and fast_hot, 1 us against 4 us), and the stretch row's
+   moved by at most 0.9 ns (the sign-off run's decks at tt, slow_cold and fast_hot, extracted core, run
+   alone with 1 us and with 4 us), and the stretch row's
    change from 3.0 V to 4.5 V by at most 0.003 percentage points.
 
 Charge erased after the transfer

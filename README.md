@@ -77,8 +77,9 @@ met.
 Three planted faults, each a patch under `tests/faults/` applied by the sign-off to a copy, must be
 caught: the bias start-up injector tied to `pbias` (fails `startup_time`), one device of the
 one-shot's I_t stack drawn at a tenth of its length (fails `pulse_width` at slow_cold, and moves the
-model's width there from 13.44 to 15.00 us), and a capacitor strap on the wrong plate in the layout
-script (fails LVS).
+model's width there from 13.44 to 15.00 us, extracted core, in `signoff sim signoff/blotrig.toml model
+--corner slow_cold` of an unpatched and a patched copy), and a capacitor strap on the wrong plate in
+the layout script (fails LVS).
 
 The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 51,305 um²
 (one-shot), 74,750 um² in all.
