@@ -1,3 +1,6 @@
+comma := ,
+empty :=
+space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 PYTHON ?= python3
@@ -59,10 +62,11 @@ crossings: layout
 		--output doc/crossings.md || exit 1; \
 	exit $$(cat build/crossings.status)
 
-# the drawn core: layout/core.tcl draws the comparator and the one-shot from cells/*.spice
-# with the kit's generators and writes build/layout/comparator.gds and oneshot.gds
+# the drawn cells: layout/core.tcl draws each block from its floorplan in layout/<cell>.tcl with
+# the kit's generators and writes build/layout/<cell>.gds
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/comparator.gds build/layout/oneshot.gds
+LAYOUT_CELLS := comparator oneshot bias driver
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 .PHONY: layout layout-png
 layout:
@@ -73,7 +77,7 @@ layout:
 # doc/core_layout.png is generated from the built GDS (make layout first) by layout/png.py
 layout-png:
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout-png: $$gds is not built (make layout)"; exit 1; }; done
-	klayout -zz -r layout/png.py -rd gds=build/layout/comparator.gds,build/layout/oneshot.gds -rd out=doc/core_layout.png -rd width=1600
+	klayout -zz -r layout/png.py -rd gds=$(subst $(space),$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png -rd width=1600
 
 # long harvest run of the real-number model with the Bennet doubler, recorded in doc/harvest.md
 HARVEST_PARAMS ?= model/params_tt.txt

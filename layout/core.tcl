@@ -1,66 +1,31 @@
-# layout/core.tcl: draws the comparator and the one-shot as two leaf cells from the kit's
-# device generators, and writes build/layout/<cell>.gds. Run from the project's root (make layout):
+# Each cell is drawn from its floorplan in layout/<cell>.tcl: a stack of bands, each band a
+# row of devices above a wiring channel and a row below it. Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-#
-# The device list is read from cells/<cell>.spice each time, so a changed schematic needs no edit
-# here. Only the matched groups below name devices.
-#
-# Plan of each cell: devices sit in two rows, the top row above a channel and the bottom row below
-# it. Each net has one straight horizontal track on metal3 in the channel, as long as its terminals
-# span; tracks whose spans do not overlap share a height. The high-impedance and bias nets take the
-# odd heights of a band at the channel's bottom, between supply tracks that run the channel's whole
-# length, so that no logic track runs beside them; the band's inner vss tracks join the vss track
-# through a metal2 spine just past the channel's right end. Each terminal gets a vertical strap to its
-# net's track: metal2 from the top row, metal4 from the bottom row, so no two straps can cross. A MIM
-# capacitor's plates are on metal4 already, so capacitors go in the bottom row. A transistor's gate
-# fingers are joined by a metal1 bar on the channel side, its guard ring (the body) is tapped just
-# outside the ring on the left and its gate just outside on the right. Every net's track carries its
-# name as a label, the subcircuit's ports included.
-#
-# The blocks (a device, or a matched group below) start in the netlist's order, which an annealing
-# with a fixed seed then changes to shorten the tracks. A MIM capacitor larger than the generator's
-# 30 um becomes equal ones in parallel. A res_xhigh_po is one snake of an even number of segments,
-# which Magic extracts as one body; its segment length is set so that Magic's extracted l is the
-# schematic's within 0.1%.
+# LAYOUT_CELLS picks cells and LAYOUT_OUT the output folder (default build/layout).
 
-# ---------------------------------------------------------------- matched groups
-# pattern: the order in the row. Each letter takes the next unit of its devices (a device split into
-# `split` parallel units of w/split); D is a dummy: a copy of the first unit with every terminal on
-# the net `dummy` (LVS drops shorted dummies and merges parallel units). For a resistor a dummy is a
-# two-segment snake of the resistor's segment length; for a capacitor it is `dummyw` um wide.
-set match(comparator) {
-    {name inpair pattern {D A B B A D} A {xinsense} B {xinref} split 2 dummy vss}
-}
-set match(oneshot) {
-    {name mirror pattern {D A B B A B A A B D}
-        A {xchargesrc1 xchargesrc2 xchargesrc3 xchargesrc4}
-        B {xthreshsrc1 xthreshsrc2 xthreshsrc3 xthreshsrc4} split 1 dummy vdd}
-    {name cmppair pattern {D A B B A D} A {xcmpinr} B {xcmpint} split 2 dummy vdd}
-    {name rt pattern {D R D} R {xthreshres} split 1 dummy vss}
-    {name ct pattern {D C D} C {xrampcap} split 1 dummy vss dummyw 4}
-}
-
-# nets whose tracks may run long: the placement counts their length little
-set QUIET {vdd vss}
-# high-impedance and bias nets, shielded at the channel's bottom (a net the netlist lacks is
-# reported and skipped)
-set SHIELD(comparator) {sense vref out1 diode1 out2 diode2 pbias nbias level}
-set SHIELD(oneshot) {thresh ramp timeramp holdoff pbias nbias mirgate}
-
-# ---------------------------------------------------------------- sizes (internal units of 5 nm)
-set U 200                ;# internal units per um
-set PITCH 140            ;# track pitch, 0.7 um
-set TW 80                ;# track, strap and pad width, 0.4 um
+# internal units of 5 nm
+set U 200
+set TW 80                ;# strap, tap and pad width, 0.4 um
 set TGAP 100             ;# gap between two tracks at one height
 set MARGIN 320           ;# channel edge to the rows, 1.6 um (keeps metal3 1.34 um from a MIM)
-set GAP 400              ;# between two devices' footprints, 2 um (high-voltage wells)
-set TAPOUT 90            ;# a tap's centre outside the guard ring, 0.45 um
+set GAP 400              ;# between two items of a row, 2 um (high-voltage wells)
+set UNITGAP 60           ;# between two units of one matched group, 0.3 um
+set RINGOFF 200          ;# a group's guard ring centre outside its units, 1 um
+set RINGW 100            ;# its diffusion width, 0.5 um (a narrower one leaves thick oxide under 0.6 um)
+set RINGSPACE 400        ;# room a guard ring takes in the row on each side, 2 um
+set BANDGAP 480          ;# between the rows of two bands, 2.4 um
+set TAPOUT 90            ;# a tap's centre outside a device's own ring, 0.45 um
 set SEGMAX 25.0          ;# longest resistor segment, um
 set CAPMAX 30.0          ;# the MIM generator's largest side, um
 set FAR 1000000          ;# cells are generated this far to the left of the rows, 5 mm
 
+# per cell: track pitch and width (tracks only; straps stay TW)
+set PITCH_DEFAULT 140
+set TRACKW_DEFAULT 80
+
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
+set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)] : [file join $root build layout]}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : {comparator oneshot bias driver}}]
 set scratch [file join $out devices]
 file mkdir $out $scratch
 cd $out
@@ -73,7 +38,6 @@ proc fail {msg} {
     exit 1
 }
 
-# ---------------------------------------------------------------- netlist
 # Returns {ports devices}; each device is a dict: name kind model nets w l nf.
 proc read_subckt {path cell} {
     set f [open $path]
@@ -164,7 +128,6 @@ proc read_subckt {path cell} {
     return [list $ports $devices]
 }
 
-# ---------------------------------------------------------------- units to draw
 # A unit is a dict: name kind gen args nets (and seg for a resistor).
 proc res_generator {w} {
     foreach {width suffix} {0.35 0p35 0.69 0p69 1.41 1p41 2.85 2p85 5.73 5p73} {
@@ -217,92 +180,6 @@ proc units_of {d {split 1}} {
     return $out
 }
 
-proc dummy_of {unit net group idx} {
-    set d [dict create name "[dict get $group name]_dummy$idx" dummy 1 kind [dict get $unit kind] gen [dict get $unit gen]]
-    set args [dict get $unit args]
-    switch [dict get $unit kind] {
-        nmos - pmos {dict set d nets [dict create d $net g $net s $net b $net]}
-        res {
-            dict set args nx 2
-            dict set d nets [dict create a $net b $net body $net]
-            dict set d length [expr {2 * [dict get $args l]}]
-            dict set d nx 2
-        }
-        cap {
-            if {[dict exists $group dummyw]} {dict set args w [dict get $group dummyw]}
-            dict set d nets [dict create top $net bot $net]
-        }
-    }
-    dict set d args $args
-    return $d
-}
-
-# The placement sequence: a list of blocks, each a list of units that stay side by side.
-proc sequence {cell devices} {
-    global match
-    set byname [dict create]
-    foreach d $devices {dict set byname [dict get $d name] $d}
-    set ingroup [dict create]
-    set groups [expr {[info exists match($cell)] ? $match($cell) : {}}]
-    foreach g $groups {
-        foreach letter [lsort -unique [dict get $g pattern]] {
-            if {$letter eq "D"} continue
-            if {![dict exists $g $letter]} {fail "group [dict get $g name]: no devices for $letter"}
-            foreach n [dict get $g $letter] {
-                if {![dict exists $byname $n]} {
-                    fail "the matched group [dict get $g name] names $n, which cells/$cell.spice no longer holds; update the table in layout/core.tcl"
-                }
-                dict set ingroup $n $g
-            }
-        }
-    }
-    set blocks {}
-    set done [dict create]
-    foreach d $devices {
-        set n [dict get $d name]
-        if {![dict exists $ingroup $n]} {
-            lappend blocks [units_of $d]
-            continue
-        }
-        set g [dict get $ingroup $n]
-        if {[dict exists $done [dict get $g name]]} continue
-        dict set done [dict get $g name] 1
-        set split [expr {[dict exists $g split] ? [dict get $g split] : 1}]
-        set pool [dict create]
-        set first {}
-        foreach letter [lsort -unique [dict get $g pattern]] {
-            if {$letter eq "D"} continue
-            set us {}
-            foreach m [dict get $g $letter] {
-                set us [concat $us [units_of [dict get $byname $m] $split]]
-            }
-            dict set pool $letter $us
-        }
-        set block {}
-        set k 0
-        set pattern [dict get $g pattern]
-        foreach letter $pattern {
-            if {$letter ne "D" && $first eq {}} {set first [lindex [dict get $pool $letter] 0]}
-        }
-        foreach letter $pattern {
-            if {$letter eq "D"} {
-                lappend block [dummy_of $first [dict get $g dummy] $g [incr k]]
-            } else {
-                set us [dict get $pool $letter]
-                if {[llength $us] == 0} {fail "group [dict get $g name]: more $letter in the pattern than units"}
-                lappend block [lindex $us 0]
-                dict set pool $letter [lrange $us 1 end]
-            }
-        }
-        dict for {letter us} $pool {
-            if {[llength $us]} {fail "group [dict get $g name]: [llength $us] units of $letter left out of the pattern"}
-        }
-        lappend blocks $block
-    }
-    return $blocks
-}
-
-# ---------------------------------------------------------------- generated cells
 # Rectangles of a generated cell, read back from the .mag that Magic writes: dict layer -> rects.
 proc cell_rects {cellname} {
     global scratch geo
@@ -521,64 +398,7 @@ proc fit_resistor {unit top} {
     return $unit
 }
 
-# The order of the blocks along the rows: from the netlist's, annealed (with a fixed seed, so
-# each run draws the same) to shorten the tracks. A track's cost is its span, the two rows
-# filling side by side; the supplies' tracks count little, and the nets of matched groups (the
-# input pair's, the timing mirror's, R_t's and C_t's) ten times as much as others.
-proc order {gen} {
-    global QUIET
-    set n [llength $gen]
-    if {$n < 3} {return $gen}
-    expr {srand(1)}
-    set cost [span_cost $gen]
-    set first $cost
-    set t [expr {$cost / 200.0}]
-    for {set step 0} {$step < 30000} {incr step} {
-        set i [expr {int(rand() * $n)}]
-        set j [expr {int(rand() * $n)}]
-        if {$i == $j} continue
-        set try [linsert [lreplace $gen $i $i] $j [lindex $gen $i]]
-        set c [span_cost $try]
-        if {$c <= $cost || rand() < exp(($cost - $c) / $t)} {
-            set gen $try
-            set cost $c
-        }
-        set t [expr {$t * 0.9997}]
-    }
-    puts [format "core.tcl: placement: tracks' weighted length %.0f um, from %.0f in the netlist's order" \
-        [expr {$cost / 200.0}] [expr {$first / 200.0}]]
-    return $gen
-}
 
-proc span_cost {gen} {
-    global QUIET MATCHED
-    set rowx(top) 0
-    set rowx(bot) 0
-    array set lo {}
-    array set hi {}
-    foreach g $gen {
-        lassign $g - width nets cap
-        set row [expr {$cap || $rowx(bot) < $rowx(top) ? "bot" : "top"}]
-        set centre [expr {$rowx($row) + $width / 2}]
-        incr rowx($row) $width
-        foreach net $nets {
-            if {![info exists lo($net)]} {
-                set lo($net) $centre
-                set hi($net) $centre
-            } elseif {$centre > $hi($net)} {
-                set hi($net) $centre
-            } elseif {$centre < $lo($net)} {
-                set lo($net) $centre
-            }
-        }
-    }
-    set cost 0.0
-    foreach net [array names lo] {
-        set w [expr {$net in $QUIET ? 0.05 : ([info exists MATCHED($net)] ? 10.0 : 1.0)}]
-        set cost [expr {$cost + $w * ($hi($net) - $lo($net))}]
-    }
-    return $cost
-}
 
 # Left-edge packing of spans {net a b} onto heights base, base+step, ...; returns
 # {count {net {height a b} ...}}.
@@ -596,134 +416,307 @@ proc pack {spans base step} {
     return [list [llength $ends] $trackof]
 }
 
-# ---------------------------------------------------------------- one cell
-proc draw {cell} {
-    global root out U PITCH TW TGAP MARGIN GAP FAR SHIELD
-    lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
-    set blocks [sequence $cell $devices]
+proc dummy_of {unit net gname idx dummyw} {
+    set d [dict create name "${gname}_dummy$idx" dummy 1 letter D kind [dict get $unit kind] gen [dict get $unit gen]]
+    set args [dict get $unit args]
+    switch [dict get $unit kind] {
+        nmos - pmos {dict set d nets [dict create d $net g $net s $net b $net]}
+        res {
+            dict set args nx 2
+            dict set d nets [dict create a $net b $net body $net]
+            dict set d length [expr {2 * [dict get $args l]}]
+            dict set d nx 2
+        }
+        cap {
+            if {$dummyw ne ""} {dict set args w $dummyw}
+            dict set d nets [dict create top $net bot $net]
+        }
+    }
+    dict set d args $args
+    return $d
+}
 
+# Devices drawn as one: fingers of one generated device, w and nf summed.
+proc merged {gname names byname} {
+    set first [dict get $byname [lindex $names 0]]
+    set w 0.0
+    set nf 0
+    foreach n $names {
+        set d [dict get $byname $n]
+        if {[dict get $d nets] ne [dict get $first nets] || [dict get $d l] != [dict get $first l]} {
+            fail "group $gname merges $n, whose nets or length differ from [dict get $first name]"
+        }
+        set w [expr {$w + [dict get $d w]}]
+        incr nf [dict get $d nf]
+    }
+    return [dict create name $gname kind [dict get $first kind] model [dict get $first model] \
+        nets [dict get $first nets] w $w l [dict get $first l] nf $nf]
+}
+
+# The floorplan with every entry resolved to units: a list of bands, each a dict of rows (top,
+# bottom), each row a list of items {group NAME units {...}}; a single device is a group "".
+proc expand {cell devices} {
+    global floorplan groups
+    if {![info exists floorplan($cell)]} {fail "layout/$cell.tcl sets no floorplan($cell)"}
+    set byname [dict create]
+    foreach d $devices {dict set byname [dict get $d name] $d}
+    set used [dict create]
+
+    set pools [dict create]
+    set table [expr {[info exists groups($cell)] ? $groups($cell) : {}}]
+    dict for {gname g} $table {
+        set split [expr {[dict exists $g split] ? [dict get $g split] : 1}]
+        set letters {}
+        dict for {key names} $g {
+            if {![regexp {^[A-CE-Z]$} $key]} continue
+            foreach n $names {
+                if {![dict exists $byname $n]} {fail "group $gname names $n, which cells/$cell.spice does not hold"}
+                if {[dict exists $used $n]} {fail "$n is in two groups of $cell"}
+                dict set used $n $gname
+            }
+            if {[dict exists $g merge]} {
+                set units [units_of [merged $gname $names $byname]]
+            } else {
+                set units {}
+                foreach n $names {set units [concat $units [units_of [dict get $byname $n] $split]]}
+            }
+            set tagged {}
+            foreach u $units {
+                dict set u letter $key
+                dict set u group $gname
+                lappend tagged $u
+            }
+            dict set pools $gname $key $tagged
+            lappend letters $key
+        }
+        if {![llength $letters]} {fail "group $gname of $cell has no devices"}
+        dict set pools $gname first [lindex [dict get $pools $gname [lindex [lsort $letters] 0]] 0]
+    }
+
+    set placedby [dict create]
+    set dummies [dict create]
+    set bands {}
+    foreach band $floorplan($cell) {
+        set rows [dict create]
+        foreach side {top bottom} {
+            set items {}
+            foreach entry [expr {[dict exists $band $side] ? [dict get $band $side] : {}}] {
+                if {[llength $entry] == 1} {
+                    set n [lindex $entry 0]
+                    if {![dict exists $byname $n]} {fail "the floorplan of $cell places $n, which cells/$cell.spice does not hold"}
+                    if {[dict exists $used $n]} {fail "the floorplan of $cell places $n, which is in group [dict get $used $n], on its own"}
+                    if {[dict exists $placedby $n]} {fail "the floorplan of $cell places $n twice"}
+                    dict set placedby $n 1
+                    lappend items [dict create group "" units [units_of [dict get $byname $n]]]
+                    continue
+                }
+                lassign $entry gname pattern
+                if {![dict exists $pools $gname]} {fail "the floorplan of $cell uses group $gname, which groups($cell) does not define"}
+                set g [dict get $table $gname]
+                set units {}
+                foreach letter $pattern {
+                    if {$letter eq "D"} {
+                        if {![dict exists $g dummy]} {fail "group $gname has dummies but no dummy net"}
+                        dict incr dummies $gname
+                        set dummyw [expr {[dict exists $g dummyw] ? [dict get $g dummyw] : ""}]
+                        set d [dummy_of [dict get $pools $gname first] [dict get $g dummy] $gname [dict get $dummies $gname] $dummyw]
+                        dict set d group $gname
+                        lappend units $d
+                        continue
+                    }
+                    if {![dict exists $pools $gname $letter]} {fail "group $gname has no $letter"}
+                    set pool [dict get $pools $gname $letter]
+                    if {![llength $pool]} {fail "group $gname: more $letter in the floorplan than units"}
+                    lappend units [lindex $pool 0]
+                    dict set pools $gname $letter [lrange $pool 1 end]
+                }
+                lappend items [dict create group $gname units $units]
+            }
+            dict set rows $side $items
+        }
+        lappend bands $rows
+    }
+
+    dict for {gname letters} $pools {
+        dict for {letter pool} $letters {
+            if {$letter ne "first" && [llength $pool]} {
+                fail "group $gname: [llength $pool] units of $letter are not in the floorplan of $cell"
+            }
+        }
+    }
+    foreach d $devices {
+        set n [dict get $d name]
+        if {![dict exists $used $n] && ![dict exists $placedby $n]} {fail "$n of cells/$cell.spice is not in the floorplan"}
+    }
+    return $bands
+}
+
+proc draw {cell} {
+    global root out U TW TGAP MARGIN GAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
+    global PITCH_DEFAULT TRACKW_DEFAULT style
+    lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
+    set bands [expand $cell $devices]
+    set PITCH $PITCH_DEFAULT
+    set TRACKW $TRACKW_DEFAULT
+    if {[info exists style($cell)]} {
+        if {[dict exists $style($cell) pitch]} {set PITCH [expr {int([dict get $style($cell) pitch] * $U)}]}
+        if {[dict exists $style($cell) track]} {set TRACKW [expr {int([dict get $style($cell) track] * $U)}]}
+    }
+
+    # the resistors' segment lengths first, so that each extracts with the schematic's l
     load $cell
     select top cell
-    # the resistors' segment lengths first, so that each extracts with the schematic's l
     set fitted {}
-    foreach block $blocks {
-        set nb {}
-        foreach u $block {
-            if {[dict get $u kind] eq "res" && ![dict exists $u dummy]} {set u [fit_resistor $u $cell]}
-            lappend nb $u
+    foreach band $bands {
+        set rows [dict create]
+        foreach side {top bottom} {
+            set items {}
+            foreach item [dict get $band $side] {
+                set units {}
+                foreach u [dict get $item units] {
+                    if {[dict get $u kind] eq "res" && ![dict exists $u dummy]} {set u [fit_resistor $u $cell]}
+                    lappend units $u
+                }
+                dict set item units $units
+                lappend items $item
+            }
+            dict set rows $side $items
         }
-        lappend fitted $nb
+        lappend fitted $rows
     }
-    set blocks $fitted
+    set bands $fitted
     load $cell
 
-    global MATCHED
-    array unset MATCHED
-    # generate every cell, each at a place of its own far from the rows (Magic places no cell
-    # on an exact copy of itself), and note each block's width and nets
+    # every unit generated far from the rows (Magic places no cell on an exact copy of itself),
+    # then laid along its row from the left
     set n 0
-    set gen {}
-    foreach block $blocks {
-        set width 0
-        set nets {}
-        set gb {}
-        foreach u $block {
-            set gy [expr {[incr n] * 40000}]
-            set cellname [generate $u $gy]
-            lassign [dict get [template $u $cellname up] box] x1 y1 x2 y2
-            incr width [expr {$x2 - $x1 + $GAP}]
-            dict for {role net} [dict get $u nets] {lappend nets $net}
-            lappend gb [list $u $cellname $gy]
-        }
-        set cap 0
-        foreach u $block {if {[dict get $u kind] eq "cap"} {set cap 1}}
-        lappend gen [list $gb $width [lsort -unique $nets] $cap]
-        if {[llength $block] > 1} {
-            foreach net $nets {set MATCHED($net) 1}
-        }
-    }
-    set gen [order $gen]
-
-    # rows: a block goes to the shorter row; capacitors always to the bottom row
-    set rowx(top) 0
-    set rowx(bot) 0
     set placed {}
-    foreach g $gen {
-        set row top
-        foreach item [lindex $g 0] {if {[dict get [lindex $item 0] kind] eq "cap"} {set row bot}}
-        if {$row eq "top" && $rowx(bot) < $rowx(top)} {set row bot}
-        foreach item [lindex $g 0] {
-            lassign $item u cellname gy
-            set t [template $u $cellname [expr {$row eq "top" ? "down" : "up"}]]
-            lassign [dict get $t box] x1 y1 x2 y2
-            # the instance's origin, with the footprint's left edge at the row's end
-            set ox [expr {$rowx($row) - $x1}]
-            lappend placed [dict create unit $u cell $cellname row $row t $t ox $ox gy $gy]
-            set rowx($row) [expr {$rowx($row) + ($x2 - $x1) + $GAP}]
+    set nbands [llength $bands]
+    for {set b 0} {$b < $nbands} {incr b} {
+        foreach side {top bottom} {
+            set x 0
+            set hmax 0
+            set ringed 0
+            foreach item [dict get [lindex $bands $b] $side] {
+                set units [dict get $item units]
+                set ring [expr {[dict get $item group] ne "" && [llength $units] > 1}]
+                if {$ring} {
+                    incr x $RINGSPACE
+                    set ringed 1
+                }
+                set k 0
+                foreach u $units {
+                    if {[incr k] > 1} {incr x $UNITGAP}
+                    set gy [expr {[incr n] * 40000}]
+                    set cellname [generate $u $gy]
+                    set t [template $u $cellname [expr {$side eq "top" ? "down" : "up"}]]
+                    lassign [dict get $t box] x1 y1 x2 y2
+                    lappend placed [dict create unit $u cell $cellname band $b row $side t $t ox [expr {$x - $x1}] gy $gy \
+                        group [dict get $item group]]
+                    incr x [expr {$x2 - $x1}]
+                    set hmax [expr {max($hmax, $y2 - $y1)}]
+                }
+                if {$ring} {incr x $RINGSPACE}
+                incr x $GAP
+            }
+            set rowheight($b,$side) [expr {$hmax + ($ringed ? $RINGSPACE : 0)}]
+            puts [format "core.tcl: %s: band %d, %s row %.1f um long, %.1f um high" $cell [expr {$b + 1}] $side \
+                [expr {($x - $GAP) / double($U)}] [expr {$rowheight($b,$side) / double($U)}]]
         }
     }
 
-    # straps: net -> list of {x row y metal}
-    set straps [dict create]
+    # straps: band -> net -> list of {x row y metal name}
+    set xright 0
+    for {set b 0} {$b < $nbands} {incr b} {set straps($b) [dict create]}
     foreach p $placed {
         set u [dict get $p unit]
         set nets [dict get $u nets]
         foreach term [dict get $p t terms] {
             lassign $term role x y metal
-            dict lappend straps [dict get $nets $role] [list [expr {$x + [dict get $p ox]}] [dict get $p row] $y $metal [dict get $u name]]
+            set x [expr {$x + [dict get $p ox]}]
+            dict lappend straps([dict get $p band]) [dict get $nets $role] [list $x [dict get $p row] $y $metal [dict get $u name]]
+            set xright [expr {max($xright, $x + $TW / 2)}]
         }
     }
 
-    # tracks: left-edge packing, one net per track
-    set spans {}
-    dict for {net ss} $straps {
-        set xs {}
-        foreach s $ss {lappend xs [lindex $s 0]}
-        set a [expr {[tcl::mathfunc::min {*}$xs] - $TW / 2}]
-        set b [expr {[tcl::mathfunc::max {*}$xs] + $TW / 2}]
-        if {$b - $a < 300} {set b [expr {$a + 300}]}
-        lappend spans [list $net $a $b]
+    # nets in more than one band, and the supplies, rise on spines past the right end
+    set bandsof [dict create]
+    for {set b 0} {$b < $nbands} {incr b} {
+        foreach net [dict keys $straps($b)] {dict lappend bandsof $net $b}
     }
-    set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 1}]]
-    set x2 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 2}]]
-    set spine [expr {$x2 + $TGAP + $TW / 2}]
+    foreach net {vdd vss} {
+        if {![dict exists $bandsof $net]} {fail "$cell has no $net"}
+    }
+    set xshield [expr {$xright + $TGAP + $TW / 2}]
+    set spines {}
+    if {$nbands > 1} {
+        foreach net [lsort [dict keys $bandsof]] {
+            if {$net in {vdd vss} || [llength [dict get $bandsof $net]] > 1} {lappend spines $net}
+        }
+    }
+    set spinex [dict create]
+    set k 0
+    foreach net $spines {dict set spinex $net [expr {$xshield + [incr k] * max($PITCH, 140)}]}
 
-    # the shielded band at the channel's bottom: vss at height 0, the sensitive nets packed at the
-    # odd heights, and a vss shield above each of those but the last, which vdd covers
     set shielded {}
+    if {![info exists SHIELD($cell)]} {set SHIELD($cell) {}}
     foreach net $SHIELD($cell) {
-        if {[dict exists $straps $net]} {
+        if {[dict exists $bandsof $net]} {
             lappend shielded $net
         } else {
             puts "core.tcl: $cell: no net $net in cells/$cell.spice, so it is not shielded"
         }
     }
-    foreach net {vdd vss} {
-        if {![dict exists $straps $net]} {fail "$cell has no $net to shield with"}
-    }
-    set band {}
-    set rest {}
-    foreach s $spans {
-        set net [lindex $s 0]
-        if {$net in $shielded} {lappend band $s} elseif {$net ni {vdd vss}} {lappend rest $s}
-    }
-    lassign [pack $band 1 2] nband shieldof
-    set vddk [expr {max(1, 2 * $nband)}]
-    lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
-    set trackof [dict merge $trackof $shieldof \
-        [dict create vss [list 0 $x1 [expr {$spine + $TW / 2}]] vdd [list $vddk $x1 $x2]]]
-    set ntracks [expr {$vddk + 1 + $nrest}]
-    set height [expr {$ntracks * $PITCH}]
-    set ytop [expr {$height + $MARGIN}]
-    set ybot [expr {-$MARGIN}]
 
-    # place the devices
+    # tracks of each band: left-edge packing, one net a track; the high-impedance and bias nets
+    # at the odd heights of the channel's bottom with a vss shield between each two, vdd above
+    # the last
+    for {set b 0} {$b < $nbands} {incr b} {
+        set spans {}
+        dict for {net ss} $straps($b) {
+            set xs {}
+            foreach s $ss {lappend xs [lindex $s 0]}
+            set a [expr {[tcl::mathfunc::min {*}$xs] - $TW / 2 - 100}]
+            set e [expr {[tcl::mathfunc::max {*}$xs] + $TW / 2}]
+            if {$e - $a < 300} {set e [expr {$a + 300}]}
+            if {[dict exists $spinex $net]} {set e [expr {[dict get $spinex $net] + $TRACKW / 2}]}
+            lappend spans [list $net $a $e]
+        }
+        set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 1}]]
+        set x2 [tcl::mathfunc::max {*}[lmap s $spans {lindex $s 2}]]
+        set band {}
+        set rest {}
+        foreach s $spans {
+            set net [lindex $s 0]
+            if {$net in $shielded} {lappend band $s} elseif {$net ni {vdd vss}} {lappend rest $s}
+        }
+        lassign [pack $band 1 2] nband shieldof
+        set vddk [expr {max(1, 2 * $nband)}]
+        lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
+        set vssend [expr {([dict exists $spinex vss] ? [dict get $spinex vss] : $xshield) + $TRACKW / 2}]
+        set vddend [expr {[dict exists $spinex vdd] ? [dict get $spinex vdd] + $TRACKW / 2 : $x2}]
+        set trackof [dict merge $trackof $shieldof [dict create vss [list 0 $x1 $vssend] vdd [list $vddk $x1 $vddend]]]
+        set tracks($b) $trackof
+        set vddat($b) $vddk
+        set channel($b) [expr {($vddk + 1 + $nrest) * $PITCH}]
+        set xleft($b) $x1
+    }
+
+    # bands from the top down: each band's channel bottom at boff
+    set boff(0) 0
+    for {set b 1} {$b < $nbands} {incr b} {
+        set above [expr {$boff([expr {$b - 1}]) - $MARGIN - $rowheight([expr {$b - 1}],bottom)}]
+        set boff($b) [expr {$above - $BANDGAP - $rowheight($b,top) - $MARGIN - $channel($b)}]
+    }
+
+    # devices
+    set boxes {}
     foreach p $placed {
         lassign [dict get $p t box] x1 y1 x2 y2
         set u [dict get $p unit]
-        # the generator put the FIXED_BBOX's lower left at 0 0
+        set b [dict get $p band]
         lassign [lindex [dict get [cell_rects [dict get $p cell]] FIXED_BBOX] 0] fx1 fy1
-        set oy [expr {[dict get $p row] eq "top" ? $ytop - $y1 : $ybot - $y2}]
+        set oy [expr {[dict get $p row] eq "top" ? $boff($b) + $channel($b) + $MARGIN - $y1 : $boff($b) - $MARGIN - $y2}]
         select cell [dict get $u name]
         set dx [expr {[dict get $p ox] - (-$FAR - $fx1)}]
         set dy [expr {$oy - ([dict get $p gy] - $fy1)}]
@@ -731,68 +724,182 @@ proc draw {cell} {
         if {$dy > 0} {move n $dy} elseif {$dy < 0} {move s [expr {-$dy}]}
         select clear
         foreach pt [dict get $p t paint] {
-            lassign $pt layer a b c e
-            paintbox $layer [expr {$a + [dict get $p ox]}] [expr {$b + $oy}] [expr {$c + [dict get $p ox]}] [expr {$e + $oy}]
+            lassign $pt layer a c e f
+            paintbox $layer [expr {$a + [dict get $p ox]}] [expr {$c + $oy}] [expr {$e + [dict get $p ox]}] [expr {$f + $oy}]
         }
         dict set oys [dict get $u name] $oy
+        lappend boxes [list $u [expr {$x1 + [dict get $p ox]}] [expr {$y1 + $oy}] [expr {$x2 + [dict get $p ox]}] [expr {$y2 + $oy}] $b]
     }
 
     # tracks, straps and vias
     set h [expr {$TW / 2}]
-    dict for {net ss} $straps {
-        lassign [dict get $trackof $net] k a b
-        set yt [expr {$k * $PITCH + $PITCH / 2}]
-        paintbox metal3 $a [expr {$yt - $h}] $b [expr {$yt + $h}]
-        foreach s $ss {
-            lassign $s x row y metal name
-            set y [expr {$y + [dict get $oys $name]}]
-            if {$row eq "top"} {
-                paintbox metal2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$y + $h}]
-                square metal1 $x $y $TW
-                square via1 $x $y 52
-                square via2 $x $yt 56
-            } else {
-                paintbox metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$yt + $h}]
-                if {$metal eq "m1"} {
+    set ht [expr {$TRACKW / 2}]
+    set labelled {}
+    set trackys [dict create]
+    for {set b 0} {$b < $nbands} {incr b} {
+        dict for {net ss} [dict merge [dict create vdd {} vss {}] $straps($b)] {
+            lassign [dict get $tracks($b) $net] k a e
+            set yt [expr {$boff($b) + $k * $PITCH + $PITCH / 2}]
+            dict lappend trackys $net $yt
+            paintbox metal3 $a [expr {$yt - $ht}] $e [expr {$yt + $ht}]
+            foreach s $ss {
+                lassign $s x row y metal name
+                set y [expr {$y + [dict get $oys $name]}]
+                if {$row eq "top"} {
+                    paintbox metal2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$y + $h}]
                     square metal1 $x $y $TW
-                    square metal2 $x $y $TW
-                    paintbox metal3 [expr {$x - $h}] [expr {$y - 62}] [expr {$x + $h}] [expr {$y + 62}]
                     square via1 $x $y 52
-                    square via2 $x $y 56
-                    square via3 $x $y 64
+                    square via2 $x $yt 56
+                } else {
+                    paintbox metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$yt + $h}]
+                    if {$metal eq "m1"} {
+                        square metal1 $x $y $TW
+                        square metal2 $x $y $TW
+                        paintbox metal3 [expr {$x - $h}] [expr {$y - 62}] [expr {$x + $h}] [expr {$y + 62}]
+                        square via1 $x $y 52
+                        square via2 $x $y 56
+                        square via3 $x $y 64
+                    }
+                    square via3 $x $yt 64
                 }
-                square via3 $x $yt 64
+            }
+            box values [expr {$a + 10}] [expr {$yt - $h + 10}] [expr {$a + 70}] [expr {$yt + $h - 10}]
+            label $net c metal3
+            if {$net in $ports && $net ni $labelled} {
+                port make [expr {[lsearch $ports $net] + 1}]
+                lappend labelled $net
             }
         }
-        # the net's name on its track; ports become ports of the cell
-        box values [expr {$a + 10}] [expr {$yt - $h + 10}] [expr {$a + 70}] [expr {$yt + $h - 10}]
-        label $net c metal3
-        if {$net in $ports} {
-            port make [expr {[lsearch $ports $net] + 1}]
+
+        # shields: the band's inner vss tracks, joined to its vss track by a metal2 spine just
+        # past the rows' right end, clear of every strap
+        set vddk $vddat($b)
+        set x1 $xleft($b)
+        for {set k 2} {$k < $vddk} {incr k 2} {
+            set yt [expr {$boff($b) + $k * $PITCH + $PITCH / 2}]
+            paintbox metal3 $x1 [expr {$yt - $ht}] [expr {$xshield + $h}] [expr {$yt + $ht}]
+            square via2 $xshield $yt 56
+        }
+        if {$vddk > 2} {
+            set y0 [expr {$boff($b) + $PITCH / 2}]
+            paintbox metal2 [expr {$xshield - $h}] [expr {$y0 - $h}] [expr {$xshield + $h}] [expr {$yt + $h}]
+            square via2 $xshield $y0 56
         }
     }
-    # shields: the band's inner vss tracks, joined to the vss track by a metal2 spine just past
-    # the channel's right end, clear of every strap
-    for {set k 2} {$k < $vddk} {incr k 2} {
-        set yt [expr {$k * $PITCH + $PITCH / 2}]
-        paintbox metal3 $x1 [expr {$yt - $h}] [expr {$spine + $h}] [expr {$yt + $h}]
-        square via2 $spine $yt 56
-    }
-    if {$vddk > 2} {
-        paintbox metal2 [expr {$spine - $h}] [expr {$PITCH / 2 - $h}] [expr {$spine + $h}] [expr {$yt + $h}]
-        square via2 $spine [expr {$PITCH / 2}] 56
+
+    # spines
+    dict for {net x} $spinex {
+        set ys [dict get $trackys $net]
+        set ya [tcl::mathfunc::min {*}$ys]
+        set ye [tcl::mathfunc::max {*}$ys]
+        paintbox metal2 [expr {$x - $h}] [expr {$ya - $h}] [expr {$x + $h}] [expr {$ye + $h}]
+        foreach y $ys {square via2 $x $y 56}
     }
 
+    guard_rings $cell $boxes
+
     foreach port $ports {
-        if {![dict exists $straps $port]} {fail "port $port of $cell reaches no device"}
+        if {![dict exists $bandsof $port]} {fail "port $port of $cell reaches no device"}
     }
     select top cell
     lassign [box values] bx1 by1 bx2 by2
-    puts [format "core.tcl: %s: %d devices drawn, %d tracks, %.2f x %.2f um" $cell [llength $placed] $ntracks \
+    puts [format "core.tcl: %s: %d devices drawn in %d bands, %.2f x %.2f um" $cell [llength $placed] $nbands \
         [expr {($bx2 - $bx1) / double($U)}] [expr {($by2 - $by1) / double($U)}]]
     gds write [file join $out $cell.gds]
 }
 
-draw comparator
-draw oneshot
+# A tap ring on the centre lines x1 y1 x2 y2: p tap in the substrate, or n tap with its n well
+proc ring {x1 y1 x2 y2 nwell} {
+    global RINGW
+    set h [expr {$RINGW / 2}]
+    tech unlock *
+    if {$nwell} {
+        paintbox nwell [expr {$x1 - $h - 66}] [expr {$y1 - $h - 66}] [expr {$x2 + $h + 66}] [expr {$y2 + $h + 66}]
+        set diff mvnsd
+        set cont mvnsc
+    } else {
+        set diff mvpsd
+        set cont mvpsc
+    }
+    foreach side [list [list $x1 $y1 $x1 $y2] [list $x2 $y1 $x2 $y2] [list $x1 $y1 $x2 $y1] [list $x1 $y2 $x2 $y2]] {
+        lassign $side a b c d
+        paintbox $diff [expr {$a - $h}] [expr {$b - $h}] [expr {$c + $h}] [expr {$d + $h}]
+        paintbox locali [expr {$a - 17}] [expr {$b - 17}] [expr {$c + 17}] [expr {$d + 17}]
+        if {$a == $c} {
+            paintbox $cont [expr {$a - 17}] [expr {$b + 60}] [expr {$c + 17}] [expr {$d - 60}]
+        } else {
+            paintbox $cont [expr {$a + 60}] [expr {$b - 17}] [expr {$c - 60}] [expr {$d + 17}]
+        }
+    }
+    tech revert
+}
+
+# One guard ring around each matched group, after checking that the centroids of its letters
+# agree and that no other device sits inside the ring.
+proc guard_rings {cell boxes} {
+    global RINGOFF U
+    set members [dict create]
+    foreach entry $boxes {
+        set u [lindex $entry 0]
+        if {[dict exists $u group] && [dict get $u group] ne ""} {dict lappend members [dict get $u group] $entry}
+    }
+    dict for {gname list} $members {
+        if {[llength $list] < 2} continue
+        set kinds [lsort -unique [lmap e $list {dict get [lindex $e 0] kind}]]
+        set bandsin [lsort -unique [lmap e $list {lindex $e 5}]]
+        if {[llength $bandsin] > 1} {fail "group $gname of $cell spans two bands"}
+        if {"pmos" in $kinds && [llength $kinds] > 1} {fail "group $gname of $cell mixes p devices with others"}
+
+        set sums [dict create]
+        foreach e $list {
+            lassign $e u x1 y1 x2 y2
+            set letter [dict get $u letter]
+            if {$letter eq "D"} continue
+            if {![dict exists $sums $letter,n]} {dict set sums $letter,n 0; dict set sums $letter,x 0.0; dict set sums $letter,y 0.0}
+            dict incr sums $letter,n
+            dict set sums $letter,x [expr {[dict get $sums $letter,x] + ($x1 + $x2) / 2.0}]
+            dict set sums $letter,y [expr {[dict get $sums $letter,y] + ($y1 + $y2) / 2.0}]
+        }
+        set centres {}
+        foreach key [lsort [dict keys $sums *,n]] {
+            set letter [lindex [split $key ,] 0]
+            set count [dict get $sums $key]
+            lappend centres [list $letter [expr {[dict get $sums $letter,x] / $count}] [expr {[dict get $sums $letter,y] / $count}]]
+        }
+        lassign [lindex $centres 0] l0 cx0 cy0
+        foreach c [lrange $centres 1 end] {
+            lassign $c letter cx cy
+            if {abs($cx - $cx0) > 2 || abs($cy - $cy0) > 2} {
+                fail [format "group %s of %s: the centroid of %s is %.3f, %.3f um from that of %s" $gname $cell \
+                    $letter [expr {($cx - $cx0) / double($U)}] [expr {($cy - $cy0) / double($U)}] $l0]
+            }
+        }
+        puts [format "core.tcl: %s: group %s, %d units, centroids of %s agree" $cell $gname [llength $list] \
+            [join [lmap c $centres {lindex $c 0}] ", "]]
+
+        set rx1 1e12; set ry1 1e12; set rx2 -1e12; set ry2 -1e12
+        foreach e $list {
+            lassign $e u x1 y1 x2 y2
+            set rx1 [expr {min($rx1, $x1)}]; set ry1 [expr {min($ry1, $y1)}]
+            set rx2 [expr {max($rx2, $x2)}]; set ry2 [expr {max($ry2, $y2)}]
+        }
+        set rx1 [expr {int($rx1) - $RINGOFF}]; set ry1 [expr {int($ry1) - $RINGOFF}]
+        set rx2 [expr {int($rx2) + $RINGOFF}]; set ry2 [expr {int($ry2) + $RINGOFF}]
+        foreach e $boxes {
+            lassign $e u x1 y1 x2 y2
+            if {[dict exists $u group] && [dict get $u group] eq $gname} continue
+            if {$x1 < $rx2 && $rx1 < $x2 && $y1 < $ry2 && $ry1 < $y2} {
+                fail "[dict get $u name] of $cell lies inside the guard ring of group $gname"
+            }
+        }
+        ring $rx1 $ry1 $rx2 $ry2 [expr {"pmos" in $kinds}]
+    }
+}
+
+foreach cell $cells {
+    set source [file join $root layout $cell.tcl]
+    if {![file exists $source]} {fail "no floorplan for $cell: $source is missing"}
+    source $source
+    draw $cell
+}
 quit -noprompt
