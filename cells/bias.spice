@@ -111,10 +111,4 @@ Xcupb upb vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ upb follows the ramp, so read
 Xi2p ready upb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the oneshot gates
 Xi2n ready upb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* wire loads
-Cwvres vres vss 3f $ ideal, estimated wire load
-Cwdetp detp vss 2f $ ideal, estimated wire load
-Cwup up vss 2f $ ideal, estimated wire load
-Cwupb upb vss 2f $ ideal, estimated wire load
-Cwkick kick vss 1f $ ideal, estimated wire load
 .ends bias

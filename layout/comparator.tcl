@@ -1,30 +1,33 @@
-# comparator: the input stage, gain stage and latch share the first band, so out1, diode1, out2
-# and diode2 stay on one short channel; the empty detector and the hysteresis stack below it,
-# the logic of the empty gate last
+# comparator: the input stage and the gain pair share the first band and the second stage's loads
+# sit above the latch at the right of the second, so out1, diode1, out2 and diode2 stay short;
+# the hysteresis stack and the references next, the empty detector last
 
 set groups(comparator) {
+    stage1 {A xload1 B xload2 C {xlimit1a xlimit1b} E {xlimit2a xlimit2b} split {A 2 B 2} dummy vdd}
     inpair {A xinsense B xinref split 2 dummy vss}
-    loads1 {A xload1 B xload2 split 2 dummy vdd}
-    limits1 {A {xlimit1a xlimit1b} B {xlimit2a xlimit2b} dummy vdd}
     gainpair {A xgainp B xgainn split 2 dummy vss}
-    loads2 {A xload3 B xload4 split 2 dummy vdd}
-    limits2 {A {xlimit3a xlimit3b} B {xlimit4a xlimit4b} dummy vdd}
+    stage2 {A xload3 B xload4 C {xlimit3a xlimit3b} E {xlimit4a xlimit4b} split {A 2 B 2} dummy vdd}
     latchn {A {xlatchdn1 xlatchdn2} B {xhold1 xhold2} dummy vss}
+    emmirror {A xempd B xemtail split 2 dummy vdd}
     empair {A xemsense B xemlevel split 2 dummy vdd}
     emloads {A xemloadd B xemloadm split 2 dummy vss}
-    emmirror {A xempd B xemtail split 2 dummy vdd}
 }
 
-set SHIELD(comparator) {sense vref out1 diode1 out2 diode2 pbias nbias level}
+set SHIELD(comparator) {sense vref out1 diode1 out2 diode2 latch latchb pbias nbias level}
 
 set floorplan(comparator) {
-    {top {{loads1 {D A B B A D}} {limits1 {D A B B A D}} {loads2 {D A B B A D}} {limits2 {D A B B A D}}
-          xlatchin xinvlp xinvp xoutlp xoutp}
-     bottom {{inpair {D A B B A D}} xtail1 xsteerrise xsteerfall {gainpair {D A B B A D}} xtail2
-          {latchn {D A B B A D}} xholdsw xinvn xinvln xoutn xoutln}}
-    {top {xemsrc xemsw {emmirror {D A B B A D}} xref1 xref2 xrefsw {empair {D A B B A D}} xemwait1 xemwait2
-          xemcsload xempre}
-     bottom {xhyst1 xhyst2 xhyst3 xhyst4 xhyst5 xemnd xemnoff xemnm {emloads {D A B B A D}} xemhold xemok
-          xemcs xrefres xreset}}
-    {top {xwakep xnorp1 xnorp2} bottom {xwaken xnorn1 xnorn2}}
+    {top {{stage1 {D A C B E E B C A D}} xtail1 xtail2}
+     bottom {{gainpair {D A B B A D}} xsteerfall xsteerrise {inpair {D A B B A D}}}}
+    {top {{stage2 {D A C B E E B C A D}} xlatchin xinvp xinvlp xoutp xoutlp xwakep xnorp1 xnorp2}
+     bottom {{latchn {D A B B A D}} xholdsw xinvn xinvln xoutn xoutln xwaken xnorn1 xnorn2}}
+    {top {xhyst1 xhyst2 xhyst3 xhyst4 xhyst5}
+     bottom {xreset xref1 xref2 xrefsw xemsrc xemsw xrefres}}
+    {top {{emmirror {D A B B A D}} {empair {D A B B A D}} xemwait1 xemwait2 xemcsload xempre}
+     bottom {xemnd xemnoff xemnm {emloads {D A B B A D}} xemhold xemok xemcs}}
 }
+
+# the second stage's nets and the latch cross between the first two bands at the left
+set LEFTSPINE(comparator) {out2 diode2 latch latchb}
+
+# the high-impedance nets lie between empty heights rather than vss shields, to keep their load low
+set style(comparator) {shield gap}

@@ -375,9 +375,17 @@ proc extracted_length {cellname} {
 }
 
 proc fit_resistor {unit top} {
+    global fits
     set want [dict get $unit length]
     set nx [dict get $unit nx]
     set args [dict get $unit args]
+    set key [list [dict get $unit gen] $args $want]
+    if {[info exists fits($key)]} {
+        lassign $fits($key) bestargs best
+        dict set unit args $bestargs
+        dict set unit extracted $best
+        return $unit
+    }
     for {set pass 0} {$pass < 4} {incr pass} {
         load probe_[dict get $unit name]_$pass
         box 0 0 0 0
@@ -393,6 +401,7 @@ proc fit_resistor {unit top} {
         dict set args l [format %.3f [expr {[dict get $args l] - ($got - $want) / $nx}]]
     }
     load $top
+    set fits($key) [list $bestargs $best]
     dict set unit args $bestargs
     dict set unit extracted $best
     return $unit
@@ -465,10 +474,15 @@ proc expand {cell devices} {
     set pools [dict create]
     set table [expr {[info exists groups($cell)] ? $groups($cell) : {}}]
     dict for {gname g} $table {
-        set split [expr {[dict exists $g split] ? [dict get $g split] : 1}]
         set letters {}
         dict for {key names} $g {
             if {![regexp {^[A-CE-Z]$} $key]} continue
+            # split is one count for every letter, or a count for each letter named
+            set split 1
+            if {[dict exists $g split]} {
+                set split [dict get $g split]
+                if {[llength $split] > 1} {set split [expr {[dict exists $split $key] ? [dict get $split $key] : 1}]}
+            }
             foreach n $names {
                 if {![dict exists $byname $n]} {fail "group $gname names $n, which cells/$cell.spice does not hold"}
                 if {[dict exists $used $n]} {fail "$n is in two groups of $cell"}
@@ -553,12 +567,14 @@ proc expand {cell devices} {
 
 proc draw {cell} {
     global root out U TW TGAP MARGIN GAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
-    global PITCH_DEFAULT TRACKW_DEFAULT style
+    global PITCH_DEFAULT TRACKW_DEFAULT style LEFTSPINE
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
     set bands [expand $cell $devices]
     set PITCH $PITCH_DEFAULT
     set TRACKW $TRACKW_DEFAULT
+    set shieldstyle vss
     if {[info exists style($cell)]} {
+        if {[dict exists $style($cell) shield]} {set shieldstyle [dict get $style($cell) shield]}
         if {[dict exists $style($cell) pitch]} {set PITCH [expr {int([dict get $style($cell) pitch] * $U)}]}
         if {[dict exists $style($cell) track]} {set TRACKW [expr {int([dict get $style($cell) track] * $U)}]}
     }
@@ -613,6 +629,10 @@ proc draw {cell} {
                     lassign [dict get $t box] x1 y1 x2 y2
                     lappend placed [dict create unit $u cell $cellname band $b row $side t $t ox [expr {$x - $x1}] gy $gy \
                         group [dict get $item group]]
+                    if {[info exists ::env(LAYOUT_VERBOSE)]} {
+                        puts [format "core.tcl: %s: %s %.2f x %.2f um at %.2f" $cell [dict get $u name] \
+                            [expr {($x2 - $x1) / double($U)}] [expr {($y2 - $y1) / double($U)}] [expr {$x / double($U)}]]
+                    }
                     incr x [expr {$x2 - $x1}]
                     set hmax [expr {max($hmax, $y2 - $y1)}]
                 }
@@ -627,6 +647,7 @@ proc draw {cell} {
 
     # straps: band -> net -> list of {x row y metal name}
     set xright 0
+    set xleftmost 1e12
     for {set b 0} {$b < $nbands} {incr b} {set straps($b) [dict create]}
     foreach p $placed {
         set u [dict get $p unit]
@@ -636,10 +657,12 @@ proc draw {cell} {
             set x [expr {$x + [dict get $p ox]}]
             dict lappend straps([dict get $p band]) [dict get $nets $role] [list $x [dict get $p row] $y $metal [dict get $u name]]
             set xright [expr {max($xright, $x + $TW / 2)}]
+            set xleftmost [expr {min($xleftmost, $x - $TW / 2 - 100)}]
         }
     }
 
-    # nets in more than one band, and the supplies, rise on spines past the right end
+    # nets in more than one band, and the supplies, rise on spines past the right end, or past the
+    # left end for the nets that the floorplan names
     set bandsof [dict create]
     for {set b 0} {$b < $nbands} {incr b} {
         foreach net [dict keys $straps($b)] {dict lappend bandsof $net $b}
@@ -655,8 +678,20 @@ proc draw {cell} {
         }
     }
     set spinex [dict create]
-    set k 0
-    foreach net $spines {dict set spinex $net [expr {$xshield + [incr k] * max($PITCH, 140)}]}
+    set right 0
+    set left 0
+    set leftnets [expr {[info exists LEFTSPINE($cell)] ? $LEFTSPINE($cell) : {}}]
+    # spines two pitches apart, since they run the height of the cell side by side
+    foreach net $spines {
+        if {$net in $leftnets} {
+            dict set spinex $net [expr {int($xleftmost) - $TGAP - [incr left] * 2 * max($PITCH, 140)}]
+        } else {
+            dict set spinex $net [expr {$xshield + [incr right] * 2 * max($PITCH, 140)}]
+        }
+    }
+    foreach net $leftnets {
+        if {![dict exists $spinex $net]} {fail "$cell: $net is named for a left spine but stays in one band"}
+    }
 
     set shielded {}
     if {![info exists SHIELD($cell)]} {set SHIELD($cell) {}}
@@ -679,7 +714,11 @@ proc draw {cell} {
             set a [expr {[tcl::mathfunc::min {*}$xs] - $TW / 2 - 100}]
             set e [expr {[tcl::mathfunc::max {*}$xs] + $TW / 2}]
             if {$e - $a < 300} {set e [expr {$a + 300}]}
-            if {[dict exists $spinex $net]} {set e [expr {[dict get $spinex $net] + $TRACKW / 2}]}
+            if {$net in $leftnets && [dict exists $spinex $net]} {
+                set a [expr {[dict get $spinex $net] - $TRACKW / 2}]
+            } elseif {[dict exists $spinex $net]} {
+                set e [expr {[dict get $spinex $net] + $TRACKW / 2}]
+            }
             lappend spans [list $net $a $e]
         }
         set x1 [tcl::mathfunc::min {*}[lmap s $spans {lindex $s 1}]]
@@ -690,8 +729,13 @@ proc draw {cell} {
             set net [lindex $s 0]
             if {$net in $shielded} {lappend band $s} elseif {$net ni {vdd vss}} {lappend rest $s}
         }
-        lassign [pack $band 1 2] nband shieldof
-        set vddk [expr {max(1, 2 * $nband)}]
+        if {$shieldstyle eq "gap"} {
+            lassign [pack $band 2 2] nband shieldof
+            set vddk [expr {2 * $nband + 2}]
+        } else {
+            lassign [pack $band 1 2] nband shieldof
+            set vddk [expr {max(1, 2 * $nband)}]
+        }
         lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
         set vssend [expr {([dict exists $spinex vss] ? [dict get $spinex vss] : $xshield) + $TRACKW / 2}]
         set vddend [expr {[dict exists $spinex vdd] ? [dict get $spinex vdd] + $TRACKW / 2 : $x2}]
@@ -763,7 +807,8 @@ proc draw {cell} {
                     square via3 $x $yt 64
                 }
             }
-            box values [expr {$a + 10}] [expr {$yt - $h + 10}] [expr {$a + 70}] [expr {$yt + $h - 10}]
+            set xl [expr {$net in $leftnets ? $a + $TRACKW + 20 : $a + 10}]
+            box values $xl [expr {$yt - $h + 10}] [expr {$xl + 60}] [expr {$yt + $h - 10}]
             label $net c metal3
             if {$net in $ports && $net ni $labelled} {
                 port make [expr {[lsearch $ports $net] + 1}]
@@ -772,9 +817,11 @@ proc draw {cell} {
         }
 
         # shields: the band's inner vss tracks, joined to its vss track by a metal2 spine just
-        # past the rows' right end, clear of every strap
+        # past the rows' right end, clear of every strap; a cell drawn with empty shield heights
+        # keeps them clear of metal instead, which adds less capacitance to the nets between
         set vddk $vddat($b)
         set x1 $xleft($b)
+        if {$shieldstyle eq "gap"} continue
         for {set k 2} {$k < $vddk} {incr k 2} {
             set yt [expr {$boff($b) + $k * $PITCH + $PITCH / 2}]
             paintbox metal3 $x1 [expr {$yt - $ht}] [expr {$xshield + $h}] [expr {$yt + $ht}]
@@ -850,32 +897,37 @@ proc guard_rings {cell boxes} {
         if {[llength $bandsin] > 1} {fail "group $gname of $cell spans two bands"}
         if {"pmos" in $kinds && [llength $kinds] > 1} {fail "group $gname of $cell mixes p devices with others"}
 
+        # letters are compared with those of the same footprint, the devices that must match
         set sums [dict create]
         foreach e $list {
             lassign $e u x1 y1 x2 y2
             set letter [dict get $u letter]
             if {$letter eq "D"} continue
-            if {![dict exists $sums $letter,n]} {dict set sums $letter,n 0; dict set sums $letter,x 0.0; dict set sums $letter,y 0.0}
-            dict incr sums $letter,n
-            dict set sums $letter,x [expr {[dict get $sums $letter,x] + ($x1 + $x2) / 2.0}]
-            dict set sums $letter,y [expr {[dict get $sums $letter,y] + ($y1 + $y2) / 2.0}]
+            set key [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+            if {![dict exists $sums $key $letter]} {dict set sums $key $letter {0 0.0 0.0}}
+            lassign [dict get $sums $key $letter] count sx sy
+            dict set sums $key $letter [list [incr count] [expr {$sx + ($x1 + $x2) / 2.0}] [expr {$sy + ($y1 + $y2) / 2.0}]]
         }
-        set centres {}
-        foreach key [lsort [dict keys $sums *,n]] {
-            set letter [lindex [split $key ,] 0]
-            set count [dict get $sums $key]
-            lappend centres [list $letter [expr {[dict get $sums $letter,x] / $count}] [expr {[dict get $sums $letter,y] / $count}]]
-        }
-        lassign [lindex $centres 0] l0 cx0 cy0
-        foreach c [lrange $centres 1 end] {
-            lassign $c letter cx cy
-            if {abs($cx - $cx0) > 2 || abs($cy - $cy0) > 2} {
-                fail [format "group %s of %s: the centroid of %s is %.3f, %.3f um from that of %s" $gname $cell \
-                    $letter [expr {($cx - $cx0) / double($U)}] [expr {($cy - $cy0) / double($U)}] $l0]
+        set checked {}
+        dict for {key letters} $sums {
+            set first ""
+            foreach letter [lsort [dict keys $letters]] {
+                lassign [dict get $letters $letter] count sx sy
+                set cx [expr {$sx / $count}]
+                set cy [expr {$sy / $count}]
+                if {$first eq ""} {
+                    lassign [list $letter $cx $cy] first cx0 cy0
+                    continue
+                }
+                if {abs($cx - $cx0) > 2 || abs($cy - $cy0) > 2} {
+                    fail [format "group %s of %s: the centroid of %s is %.3f, %.3f um from that of %s" $gname $cell \
+                        $letter [expr {($cx - $cx0) / double($U)}] [expr {($cy - $cy0) / double($U)}] $first]
+                }
+                lappend checked "$first=$letter"
             }
         }
-        puts [format "core.tcl: %s: group %s, %d units, centroids of %s agree" $cell $gname [llength $list] \
-            [join [lmap c $centres {lindex $c 0}] ", "]]
+        puts [format "core.tcl: %s: group %s, %d units, centroids agree: %s" $cell $gname [llength $list] \
+            [expr {[llength $checked] ? [join $checked ", "] : "one letter"}]]
 
         set rx1 1e12; set ry1 1e12; set rx2 -1e12; set ry2 -1e12
         foreach e $list {
