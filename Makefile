@@ -74,6 +74,22 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 
+# wire capacitance of the high-impedance nets from a hierarchical extraction of the built cells, in
+# which each generated device keeps its own capacitance (layout/wirecap.tcl, tools/wirecap.py)
+WIRECAP_COMPARATOR := out1=15 diode1=15 out2=15 diode2=15 latch=15 latchb=15
+WIRECAP_ONESHOT := ramp=30 thresh=30 timeramp=30
+
+.PHONY: wirecap
+wirecap:
+	@for gds in build/layout/comparator.gds build/layout/oneshot.gds; do test -s $$gds || { echo "wirecap: $$gds is not built (make layout)"; exit 1; }; done
+	WIRECAP_CELLS="comparator oneshot" magic -dnull -noconsole -rcfile $(MAGICRC) layout/wirecap.tcl < /dev/null > build/wirecap.log 2>&1
+	@status=0; \
+	echo "comparator"; $(PYTHON) tools/wirecap.py build/wirecap/comparator.spice --cell comparator \
+		$(WIRECAP_COMPARATOR:%=--target %) || status=1; \
+	echo "oneshot"; $(PYTHON) tools/wirecap.py build/wirecap/oneshot.spice --cell oneshot \
+		$(WIRECAP_ONESHOT:%=--target %) || status=1; \
+	exit $$status
+
 # doc/core_layout.png is generated from the built GDS (make layout first) by layout/png.py
 layout-png:
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout-png: $$gds is not built (make layout)"; exit 1; }; done

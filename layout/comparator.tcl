@@ -31,3 +31,6 @@ set LEFTSPINE(comparator) {out2 diode2 latch latchb}
 
 # the high-impedance nets lie between empty heights rather than vss shields, to keep their load low
 set style(comparator) {shield gap}
+
+# the reference resistor folded short, so that it sets no row's height
+set SEGMENT(comparator) {xrefres 8}

@@ -8,7 +8,8 @@ set U 200
 set TW 80                ;# strap, tap and pad width, 0.4 um
 set TGAP 100             ;# gap between two tracks at one height
 set MARGIN 320           ;# channel edge to the rows, 1.6 um (keeps metal3 1.34 um from a MIM)
-set GAP 400              ;# between two items of a row, 2 um (high-voltage wells)
+set GAP 400              ;# beside a p device, 2 um (high-voltage wells)
+set NGAP 120             ;# between two other devices, 0.6 um
 set UNITGAP 60           ;# between two units of one matched group, 0.3 um
 set RINGOFF 200          ;# a group's guard ring centre outside its units, 1 um
 set RINGW 100            ;# its diffusion width, 0.5 um (a narrower one leaves thick oxide under 0.6 um)
@@ -141,7 +142,7 @@ proc fmt {x} {return [format %.4g $x]}
 # The units of one schematic device: a transistor or resistor is one unit, a capacitor larger
 # than the generator's limit becomes an array of equal ones in parallel.
 proc units_of {d {split 1}} {
-    global SEGMAX CAPMAX
+    global SEGMAX CAPMAX SEGMENT current
     set name [dict get $d name]
     set nets [dict get $d nets]
     set out {}
@@ -157,7 +158,11 @@ proc units_of {d {split 1}} {
         }
         res {
             set l [dict get $d l]
-            set nx [expr {int(ceil($l / $SEGMAX))}]
+            set segmax $SEGMAX
+            if {[info exists SEGMENT($current)] && [dict exists $SEGMENT($current) $name]} {
+                set segmax [dict get $SEGMENT($current) $name]
+            }
+            set nx [expr {int(ceil($l / $segmax))}]
             if {$nx < 2} {set nx 2}
             if {$nx % 2} {incr nx}
             lappend out [dict create name $name kind res gen [res_generator [dict get $d w]] \
@@ -566,9 +571,10 @@ proc expand {cell devices} {
 }
 
 proc draw {cell} {
-    global root out U TW TGAP MARGIN GAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
+    global root out U TW TGAP MARGIN GAP NGAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
     global PITCH_DEFAULT TRACKW_DEFAULT style LEFTSPINE
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
+    set ::current $cell
     set bands [expand $cell $devices]
     set PITCH $PITCH_DEFAULT
     set TRACKW $TRACKW_DEFAULT
@@ -613,9 +619,14 @@ proc draw {cell} {
             set x 0
             set hmax 0
             set ringed 0
+            set lastkind ""
             foreach item [dict get [lindex $bands $b] $side] {
                 set units [dict get $item units]
                 set ring [expr {[dict get $item group] ne "" && [llength $units] > 1}]
+                # p devices keep the high-voltage well spacing; others need only their rings apart
+                set firstkind [dict get [lindex $units 0] kind]
+                if {$lastkind ne ""} {incr x [expr {"pmos" in [list $lastkind $firstkind] ? $GAP : $NGAP}]}
+                set lastkind [dict get [lindex $units end] kind]
                 if {$ring} {
                     incr x $RINGSPACE
                     set ringed 1
@@ -636,12 +647,14 @@ proc draw {cell} {
                     incr x [expr {$x2 - $x1}]
                     set hmax [expr {max($hmax, $y2 - $y1)}]
                 }
-                if {$ring} {incr x $RINGSPACE}
-                incr x $GAP
+                if {$ring} {
+                    incr x $RINGSPACE
+                    set lastkind pmos
+                }
             }
             set rowheight($b,$side) [expr {$hmax + ($ringed ? $RINGSPACE : 0)}]
             puts [format "core.tcl: %s: band %d, %s row %.1f um long, %.1f um high" $cell [expr {$b + 1}] $side \
-                [expr {($x - $GAP) / double($U)}] [expr {$rowheight($b,$side) / double($U)}]]
+                [expr {$x / double($U)}] [expr {$rowheight($b,$side) / double($U)}]]
         }
     }
 
@@ -730,19 +743,40 @@ proc draw {cell} {
             if {$net in $shielded} {lappend band $s} elseif {$net ni {vdd vss}} {lappend rest $s}
         }
         if {$shieldstyle eq "gap"} {
-            lassign [pack $band 2 2] nband shieldof
-            set vddk [expr {2 * $nband + 2}]
+            # vss, the nets mostly of the bottom row, the high-impedance nets from the bottom row's
+            # to the top row's with an empty height around each, the other nets, vdd: so that each
+            # strap stays short
+            set lower {}
+            set upper {}
+            set ranked {}
+            foreach sp $rest {
+                if {[topness [dict get $straps($b) [lindex $sp 0]]] < 0.5} {lappend lower $sp} else {lappend upper $sp}
+            }
+            foreach sp $band {lappend ranked [list [topness [dict get $straps($b) [lindex $sp 0]]] $sp]}
+            lassign [pack $lower 1 1] nlower trackof
+            set k [expr {$nlower + 2}]
+            set shieldof [dict create]
+            foreach item [lsort -real -index 0 $ranked] {
+                lassign [lindex $item 1] net a e
+                dict set shieldof $net [list $k $a $e]
+                incr k 2
+            }
+            lassign [pack $upper $k 1] nupper upperof
+            set trackof [dict merge $trackof $upperof]
+            set vddk [expr {$k + $nupper}]
+            set nrest 0
         } else {
             lassign [pack $band 1 2] nband shieldof
             set vddk [expr {max(1, 2 * $nband)}]
+            lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
         }
-        lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
         set vssend [expr {([dict exists $spinex vss] ? [dict get $spinex vss] : $xshield) + $TRACKW / 2}]
         set vddend [expr {[dict exists $spinex vdd] ? [dict get $spinex vdd] + $TRACKW / 2 : $x2}]
         set trackof [dict merge $trackof $shieldof [dict create vss [list 0 $x1 $vssend] vdd [list $vddk $x1 $vddend]]]
         set tracks($b) $trackof
         set vddat($b) $vddk
         set channel($b) [expr {($vddk + 1 + $nrest) * $PITCH}]
+        puts [format "core.tcl: %s: band %d, channel of %d tracks" $cell [expr {$b + 1}] [expr {$vddk + 1 + $nrest}]]
         set xleft($b) $x1
     }
 
@@ -879,6 +913,13 @@ proc ring {x1 y1 x2 y2 nwell} {
         }
     }
     tech revert
+}
+
+# The share of a net's straps that come from the top row.
+proc topness {straps} {
+    set top 0
+    foreach strap $straps {if {[lindex $strap 1] eq "top"} {incr top}}
+    return [expr {double($top) / [llength $straps]}]
 }
 
 # One guard ring around each matched group, after checking that the centroids of its letters

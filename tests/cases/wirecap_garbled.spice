@@ -1,0 +1,3 @@
+.subckt top out1 diode1
+C0 out1 diode1 lots
+.ends

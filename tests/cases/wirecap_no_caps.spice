@@ -1,0 +1,3 @@
+.subckt top out1 diode1
+X0 out1 diode1 device
+.ends
