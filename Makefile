@@ -90,6 +90,12 @@ wirecap:
 		$(WIRECAP_ONESHOT:%=--target %) || status=1; \
 	exit $$status
 
+# the wires between the drawn cells, estimated from their port labels for cells/blotrig.spice
+.PHONY: interconnect
+interconnect:
+	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "interconnect: $$gds is not built (make layout)"; exit 1; }; done
+	klayout -zz -r layout/ports.py -rd gds=build/layout
+
 # doc/core_layout.png is generated from the built GDS (make layout first) by layout/png.py
 layout-png:
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout-png: $$gds is not built (make layout)"; exit 1; }; done
