@@ -289,7 +289,7 @@ proc template {unit cellname side} {
         set gates {}
         foreach v $vias {
             foreach c [layer_rects $rects mvndiffc mvpdiffc] {
-                if {[overlaps $v $c]} {lappend sd [centre $v]}
+                if {[overlaps $v $c]} {lappend sd [list {*}[centre $v] [lindex $v 1] [lindex $v 3]]}
             }
             foreach c [layer_rects $rects polycont] {
                 if {[overlaps $v $c]} {lappend gates $v}
@@ -299,7 +299,8 @@ proc template {unit cellname side} {
         # Stripes alternate source, drain, source ... (LVS may swap the two).
         set i 0
         foreach p $sd {
-            lappend terms [list [expr {$i % 2 ? "d" : "s"}] {*}$p m1]
+            lassign $p x y y1 y2
+            lappend terms [list [expr {$i % 2 ? "d" : "s"}] $x $y m1 $y1 $y2]
             incr i
         }
         # The gate pads on the channel side, joined by a metal1 bar that runs out past the ring.
@@ -579,7 +580,9 @@ proc draw {cell} {
     set PITCH $PITCH_DEFAULT
     set TRACKW $TRACKW_DEFAULT
     set shieldstyle vss
+    set widenets {}
     if {[info exists style($cell)]} {
+        if {[dict exists $style($cell) wide]} {set widenets [dict get $style($cell) wide]}
         if {[dict exists $style($cell) shield]} {set shieldstyle [dict get $style($cell) shield]}
         if {[dict exists $style($cell) pitch]} {set PITCH [expr {int([dict get $style($cell) pitch] * $U)}]}
         if {[dict exists $style($cell) track]} {set TRACKW [expr {int([dict get $style($cell) track] * $U)}]}
@@ -666,9 +669,10 @@ proc draw {cell} {
         set u [dict get $p unit]
         set nets [dict get $u nets]
         foreach term [dict get $p t terms] {
-            lassign $term role x y metal
+            lassign $term role x y metal y1 y2
             set x [expr {$x + [dict get $p ox]}]
-            dict lappend straps([dict get $p band]) [dict get $nets $role] [list $x [dict get $p row] $y $metal [dict get $u name]]
+            dict lappend straps([dict get $p band]) [dict get $nets $role] \
+                [list $x [dict get $p row] $y $metal [dict get $u name] $y1 $y2]
             set xright [expr {max($xright, $x + $TW / 2)}]
             set xleftmost [expr {min($xleftmost, $x - $TW / 2 - 100)}]
         }
@@ -821,22 +825,45 @@ proc draw {cell} {
             dict lappend trackys $net $yt
             paintbox metal3 $a [expr {$yt - $ht}] $e [expr {$yt + $ht}]
             foreach s $ss {
-                lassign $s x row y metal name
-                set y [expr {$y + [dict get $oys $name]}]
+                lassign $s x row y metal name y1 y2
+                set oy [dict get $oys $name]
+                set y [expr {$y + $oy}]
+                # a wide net's strap runs the length of its source or drain stripe, on a via array
+                set along [expr {$net in $widenets && $y1 ne ""}]
+                if {$along} {
+                    set ya [expr {$y1 + $oy}]
+                    set ye [expr {$y2 + $oy}]
+                    paintbox metal1 [expr {$x - $h}] $ya [expr {$x + $h}] $ye
+                } else {
+                    set ya $y
+                    set ye $y
+                }
                 if {$row eq "top"} {
-                    paintbox metal2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$y + $h}]
+                    paintbox metal2 [expr {$x - $h}] [expr {$yt - $h}] [expr {$x + $h}] [expr {$ye + $h}]
                     square metal1 $x $y $TW
-                    square via1 $x $y 52
+                    if {$along} {
+                        paintbox via1 [expr {$x - 26}] [expr {$ya + 10}] [expr {$x + 26}] [expr {$ye - 10}]
+                    } else {
+                        square via1 $x $y 52
+                    }
                     square via2 $x $yt 56
                 } else {
-                    paintbox metal4 [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$yt + $h}]
+                    paintbox metal4 [expr {$x - $h}] [expr {$ya - $h}] [expr {$x + $h}] [expr {$yt + $h}]
                     if {$metal eq "m1"} {
                         square metal1 $x $y $TW
-                        square metal2 $x $y $TW
-                        paintbox metal3 [expr {$x - $h}] [expr {$y - 62}] [expr {$x + $h}] [expr {$y + 62}]
-                        square via1 $x $y 52
-                        square via2 $x $y 56
-                        square via3 $x $y 64
+                        if {$along} {
+                            paintbox metal2 [expr {$x - $h}] [expr {$ya - $h}] [expr {$x + $h}] [expr {$ye + $h}]
+                            paintbox metal3 [expr {$x - $h}] [expr {$ya - 62}] [expr {$x + $h}] [expr {$ye + 62}]
+                            paintbox via1 [expr {$x - 26}] [expr {$ya + 10}] [expr {$x + 26}] [expr {$ye - 10}]
+                            paintbox via2 [expr {$x - 28}] [expr {$ya + 10}] [expr {$x + 28}] [expr {$ye - 10}]
+                            paintbox via3 [expr {$x - 32}] [expr {$ya + 10}] [expr {$x + 32}] [expr {$ye - 10}]
+                        } else {
+                            square metal2 $x $y $TW
+                            paintbox metal3 [expr {$x - $h}] [expr {$y - 62}] [expr {$x + $h}] [expr {$y + 62}]
+                            square via1 $x $y 52
+                            square via2 $x $y 56
+                            square via3 $x $y 64
+                        }
                     }
                     square via3 $x $yt 64
                 }

@@ -9,7 +9,7 @@ set groups(driver) {
 
 set SHIELD(driver) {}
 
-set style(driver) {pitch 1.4 track 1.0}
+set style(driver) {pitch 1.4 track 1.0 wide {out vdd vss n3}}
 
 set floorplan(driver) {
     {top {xp1 xp2 {p3 A} {p4 A}} bottom {xn1 xn2 {n3 A} {n4 A}}}
