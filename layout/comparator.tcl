@@ -9,11 +9,11 @@ set groups(comparator) {
     stage2 {A xload3 B xload4 C {xlimit3a xlimit3b} E {xlimit4a xlimit4b} split {A 2 B 2} dummy vdd}
     latchn {A {xlatchdn1 xlatchdn2} B {xhold1 xhold2} dummy vss}
     emmirror {A xempd B xemtail split 2 dummy vdd}
-    empair {A xemsense B xemlevel split 2 dummy vdd}
+    empair {A xemsense B xemlevel split 4 dummy vdd}
     emloads {A xemloadd B xemloadm split 2 dummy vss}
 }
 
-set SHIELD(comparator) {sense vref out1 diode1 out2 diode2 latch latchb pbias nbias level}
+set SHIELD(comparator) {out1 diode1 out2 diode2 latch latchb}
 
 set floorplan(comparator) {
     {top {{stage1 {D A C B E E B C A D}} xtail1 xtail2}
@@ -22,7 +22,7 @@ set floorplan(comparator) {
      bottom {{latchn {D A B B A D}} xholdsw xinvn xinvln xoutn xoutln xwaken xnorn1 xnorn2}}
     {top {xhyst1 xhyst2 xhyst3 xhyst4 xhyst5}
      bottom {xreset xref1 xref2 xrefsw xemsrc xemsw xrefres}}
-    {top {{emmirror {D A B B A D}} {empair {D A B B A D}} xemwait1 xemwait2 xemcsload xempre}
+    {top {{emmirror {D A B B A D}} {empair {D A B B A A B B A D}} xemwait1 xemwait2 xemcsload xempre}
      bottom {xemnd xemnoff xemnm {emloads {D A B B A D}} xemhold xemok xemcs}}
 }
 
@@ -33,4 +33,7 @@ set LEFTSPINE(comparator) {out2 diode2 latch latchb}
 set style(comparator) {shield gap}
 
 # the reference resistor folded short, so that it sets no row's height
-set SEGMENT(comparator) {xrefres 8}
+set SEGMENT(comparator) {xrefres 6}
+
+# the wide current sources folded, so that they set no row's height
+set FOLD(comparator) {xinvlp 2 xinvln 2}

@@ -142,13 +142,14 @@ proc fmt {x} {return [format %.4g $x]}
 # The units of one schematic device: a transistor or resistor is one unit, a capacitor larger
 # than the generator's limit becomes an array of equal ones in parallel.
 proc units_of {d {split 1}} {
-    global SEGMAX CAPMAX SEGMENT current
+    global SEGMAX CAPMAX SEGMENT FOLD current
     set name [dict get $d name]
     set nets [dict get $d nets]
     set out {}
     switch [dict get $d kind] {
         nmos - pmos {
             set nf [dict get $d nf]
+            if {[info exists FOLD($current)] && [dict exists $FOLD($current) $name]} {set nf [dict get $FOLD($current) $name]}
             set wf [expr {[dict get $d w] / double($nf) / $split}]
             set gen sky130::sky130_fd_pr__[expr {[dict get $d kind] eq "nmos" ? "nfet" : "pfet"}]_g5v0d10v5
             for {set i 1} {$i <= $split} {incr i} {
