@@ -67,7 +67,10 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 * settling
 .meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
 .meas tran tlast when v(dlate)=v(ref90) cross=last
-.meas tran settle_ms param='(tlast-tlook)*1e3'
+* A core that never starts settles too, at zero. The time also waits for vres to pass 30 mV, under
+* a third of its running level, and gives no figure when it never does.
+.meas tran started_s when v(xbias.vres)=30m rise=1
+.meas tran settle_ms param='max(tlast-tlook, started_s)*1e3'
 .meas tran vres_look avg v(xbias.vres) from={tlook} to={tlook+0.2m}
 .meas tran drift_pct param='100*(vres_end/vres_look-1)'
 .meas tran vres_mv param='vres_end*1e3'
@@ -104,6 +107,7 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 .meas tran aux_na param='idd_na-core_na'
 .meas tran isu avg @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
 .meas tran injector_fa param='abs(isu)*1e15'
+
 
 .control
 set num_threads=1

@@ -14,6 +14,12 @@ xswitch gate node1 battery switch
 .tran 10n 10m 0 5u
 .meas tran ivdd avg i(vdd) from=8m to=10m
 .meas tran iq_ua param='-ivdd*1e6'
+
+* armed and biased while averaged, so that a dead bias core cannot pass on its low current
+.meas tran armed_low min v(xdut.xoneshot.armed) from=8m to=10m
+.meas tran armed param='armed_low/vdd'
+.meas tran vres_end avg v(xdut.xbias.vres) from=8m to=10m
+.meas tran vres_mv param='vres_end*1e3'
 .control
 set num_threads=1
 .endc
