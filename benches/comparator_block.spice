@@ -1,15 +1,13 @@
 comparator block: thresholds, delay, empty detector, reset switch, idle current
-
-* bias stand-in at the bias block's current for each supply corner
-.param unit = {vdd < 3.3 ? 40n : (vdd < 4.0 ? 50n : 60n)}
+.include cells/bias.spice
 
 * supply and bias
+* The bias cell runs outside vmeter, so the idle and awake currents are the comparator's own.
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vmeter vdd vddcell 0
-ipbias pbias 0 pwl(0 0 100u {unit})
-xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-inbias vdd nbias pwl(0 0 100u {unit})
-xnbias nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias vdd 0 pbias nbias ready bias
+cpbias pbias vdd 20f
+cnbias nbias 0 20f
 
 * reference
 vreference refsource 0 pwl(0 0 100u 1.2)

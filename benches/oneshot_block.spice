@@ -1,20 +1,18 @@
 oneshot block bench: hold-off, pulse, time-out, sense reset and idle current
+.include cells/bias.spice
 
-.param tready=0.6m tedge=100n tripedge=10n
+.param tedge=100n tripedge=10n
 .param ttrip1=3.6m ttrip2=7.0m ttripoff=11.5m tstop=11.6m
 .param tempty=6.3u
 
-* supply and bias stand-ins
+* supply and bias
+* The bias cell has its own supply, so the idle current is the one-shot's own, and it raises ready
+* as in the chip, once its core passes half current.
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbias vbias 0 pwl(0 0 100u {vdd})
-ipbias pbias 0 pwl(0 0 100u 50n)
-inbias vbias nbias pwl(0 0 100u 50n)
-xpdiode pbias pbias vbias vbias sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xndiode nbias nbias 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ready rises after the supply, then stays
-vready readysrc 0 pwl(0 0 {tready} 0 {tready+tedge} {vdd})
-rready readysrc ready 10k
+xbias vbias 0 pbias nbias ready bias
+cpbias pbias vbias 20f
+cnbias nbias 0 20f
 
 * trip: once with empty, then held high with no empty (time-out, open switch)
 vtrip tripsrc 0 pwl(0 0 {ttrip1} 0 {ttrip1+tripedge} {vdd} {ttrip1+40u} {vdd} {ttrip1+40u+tripedge} 0
@@ -34,7 +32,8 @@ xoneshot vdd 0 trip empty ready pbias nbias wake clear pulse oneshot
 * next-stage loads
 cpulse pulse 0 100f
 cwake wake 0 20f
-cclear clear 0 10f
+* the comparator's reset switch, drain on sense near ground while clear is high
+xclearload 0 clear 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=12 l=4 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * edge counters
 apulseadc [pulse clear] [pulsedigital cleardigital] counteradc
@@ -76,9 +75,10 @@ bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
 .meas tran clear_end_ns param='tclear_end*1e9'
 .meas tran timeout_us param='ttimeout*1e6'
 .meas tran repeat_ms param='trepeat*1e3'
+
 .meas tran idle_current avg i(vdd) from={ttrip1-400u} to={ttrip1-100u}
 .meas tran iq_na param='-idle_current*1e9'
-.meas tran pulses_before_ready find v(pulsecount) at={tready}
+.meas tran pulses_before_ready find v(pulsecount) when v(ready)={vdd/2} rise=1
 .meas tran pulses find v(pulsecount) at={tstop}
 .meas tran clears find v(clearcount) at={tstop}
 
