@@ -2,6 +2,7 @@ bias block bench: supply ramp from 0 V, start-up, settling, unit current and sup
 
 .param tramp=100u tlook={tramp+2.5m} tend={2*tlook}
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+btemperature temperature 0 v = temper
 vblock vdd vddbias 0
 xbias vddbias 0 pbias nbias ready bias
 
@@ -62,7 +63,7 @@ bref90 ref90 0 v = 0.9*v(xbias.vres)
 bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 
 .tran {tramp/200} {tend} 0 {tramp/100}
-.save v(vdd) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(vdd) v(temperature) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 * settling
 .meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
@@ -108,6 +109,14 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 .meas tran isu avg @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
 .meas tran injector_fa param='abs(isu)*1e15'
 
+* silicon estimate of the unit current
+* ngspice drops the core resistor's body coefficient, so R stays at its 25 C value. The kit's card
+* gives tc1 = -1.47e-3 - 5e-7*var_mult*rsheet, and var_mult*rsheet is the corner's sheet
+* resistance less 2000 ohm/sq. The current goes as Ut*ln(K)/R, so it is divided by R(T)/R(25 C).
+.param restc1 = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
+.meas tran die_c find v(temperature) at={tlook}
+.meas tran rfactor param='1 + restc1*(die_c-25) + 2.7e-6*(die_c-25)*(die_c-25)'
+.meas tran unit_na_tc param='iunit_p_na/rfactor'
 
 .control
 set num_threads=1

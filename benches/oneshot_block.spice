@@ -10,6 +10,7 @@ oneshot block bench: hold-off, pulse, time-out, sense reset and idle current
 * as in the chip, once its core passes half current.
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbias vbias 0 pwl(0 0 100u {vdd})
+btemperature temperature 0 v = temper
 xbias vbias 0 pbias nbias ready bias
 cpbias pbias vbias 20f
 cnbias nbias 0 20f
@@ -75,6 +76,15 @@ bclearcount clearcount 0 v=v(clearbit0)+2*v(clearbit1)
 .meas tran clear_end_ns param='tclear_end*1e9'
 .meas tran timeout_us param='ttimeout*1e6'
 .meas tran repeat_ms param='trepeat*1e3'
+
+* The time-out is about 16*R_t*C_to, and ngspice drops R_t's body coefficient (kit card: tc1 =
+* -1.47e-3 - 5e-7*var_mult*rsheet, var_mult*rsheet the corner's sheet less 2000 ohm/sq, tc2 = 2.7e-6,
+* about 25 C), so the silicon estimate scales it by R(T)/R(25 C). Its comparator delay, under a
+* microsecond, is scaled with it.
+.param restc1 = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
+.meas tran die_c find v(temperature) at={ttrip1}
+.meas tran rfactor param='1 + restc1*(die_c-25) + 2.7e-6*(die_c-25)*(die_c-25)'
+.meas tran timeout_tc_us param='timeout_us*rfactor'
 
 .meas tran idle_current avg i(vdd) from={ttrip1-400u} to={ttrip1-100u}
 .meas tran iq_na param='-idle_current*1e9'

@@ -3,6 +3,7 @@ blotrig open discharge switch: node 1 stays above the threshold
 .include benches/board.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
+btemperature temperature 0 v = temper
 vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
@@ -20,6 +21,13 @@ xcount gate count counter vdd={vdd}
 .meas tran gap_ms param='(second_s-first_s)*1e3'
 .meas tran timeout trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
 .meas tran timeout_us param='timeout*1e6'
+
+* silicon estimate: the time-out goes as R_t, scaled by R(T)/R(25 C) as in the trip bench
+.param restc1 = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
+.meas tran die_c find v(temperature) at=1m
+.meas tran rfactor param='1 + restc1*(die_c-25) + 2.7e-6*(die_c-25)*(die_c-25)'
+.meas tran timeout_tc_us param='timeout_us*rfactor'
+
 .meas tran count_end find v(count) at=20m
 .meas tran pulses param='floor(count_end+0.5)'
 .control

@@ -24,10 +24,13 @@ xcount gate count counter vdd={vdd}
 .meas tran gate_on_s when v(gate)={vdd/2} rise=1
 .meas tran empty_us param='(empty_s-gate_on_s)*1e6'
 
-* ngspice drops res_xhigh_po's -2.47e-3/K, so the R_t*C_t part is scaled back by it here
+* ngspice drops res_xhigh_po's body coefficient, so the R_t*C_t part is scaled back by R(T)/R(25 C)
+* from the kit's card: tc1 = -1.47e-3 - 5e-7*var_mult*rsheet, var_mult*rsheet being the corner's
+* sheet resistance less 2000 ohm/sq, and tc2 = 2.7e-6
+.param restc1 = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
 .meas tran die_c find v(temperature) at=1m
 .meas tran rc_s trig v(xdut.empty) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
-.meas tran width_tc_us param='(width + rc_s*(-2.47e-3)*(die_c-27))*1e6'
+.meas tran width_tc_us param='(width + rc_s*(restc1*(die_c-25) + 2.7e-6*(die_c-25)*(die_c-25)))*1e6'
 .meas tran count_end find v(count) at=11m
 .meas tran pulses param='floor(count_end+0.5)'
 .control
