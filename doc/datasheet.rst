@@ -85,7 +85,7 @@ hysteresis at ``sense``                                8.30     8.51     10.66  
 delay, node 1 at its static level to ``gate``                            4.09     us     E    20 V/ms, slow_cold
 pulse width                                            10.56    11.83    13.31    us     E    all corners
 pulse width, 3 sigma of mismatch                       10.40             13.62    us     E    all corners and fast_hot at 3.0 V
-pulse width, silicon estimate                          9.99              14.07    us     E    coefficient restored and 3 sigma
+pulse width, silicon estimate                          10.35             13.59    us     E    coefficient restored, design notes
 pulse width change, 3.0 V to 4.5 V                     0.23     0.62     1.01     %      E    all corners
 pulse width, model against transistors                 0.99              1.93     %      M/E  all corners
 gate rise, 10 to 90%                                   43.0              71.4     ns     E    into the switch model
@@ -95,6 +95,7 @@ supply current while pulsing                           50       77       114    
 start-up, reference within 90%                         0.054             0.080    ms     E    100 us supply ramp, both supplies
 hold-off, ready to armed                               1.37              1.96     ms     E    one-shot alone, all corners
 time-out, pulse with node 1 never emptied              20.8              37.6     us     E    open switch, tt and hot corners
+time-out, silicon estimate                             19.71             35.11    us     E    coefficient restored, design notes
 ``sense`` leakage at 1.2 V, reset switch off           0.25              0.60     pA     E    slow_hot and fast_hot
 =====================================================  =======  =======  =======  =====  ===  ====================================
 
@@ -143,15 +144,20 @@ ramp to threshold, k·R_t·C_t                3.28 to 5.55 us     E    one-shot 
 threshold comparator and driver fall        0.68 to 1.01 us     E    one-shot alone, t_os = tail less the ramp
 trip to gate rise                           23 to 29 ns         E    one-shot and driver alone
 mismatch                                    ±0.15 to ±0.34 us   E    3 sigma of 30 samples, fast_hot to slow_cold
-silicon estimate                            9.99 to 14.07 us    E    see below
+silicon estimate                            10.35 to 13.59 us   E    see below
 ==========================================  ==================  ===  ====================================================
 
-ngspice drops res_xhigh_po's temperature coefficient of -2.47e-3/K, so R_t does not move with
-temperature in any simulation here. The ``trip`` bench measures the part of the pulse from
-``empty`` to the pulse's end, which is R_t·C_t and the comparator's delay, and scales it by
--2.47e-3/K times the difference of the die temperature from 27 C. That gives the silicon estimate
-at each corner. Adding the 3 sigma spread of the same 30 samples to it gives 9.99 us at fast_hot
-with a 3.0 V supply and 14.07 us at slow_cold, against the limits of 9.6 and 14.4 us.
+ngspice drops the body's temperature coefficient of res_xhigh_po, so R_t does not move with
+temperature in any simulation here. The kit's card gives it as tc1 = -1.47e-3 - 5e-7 x var_mult x
+rsheet and tc2 = 2.7e-6 about 25 C, which is -1.32e-3, -1.47e-3 and -1.62e-3/K at the low, typical
+and high resistor corners. The ``trip`` bench measures the part of the pulse from ``empty`` to the
+pulse's end, which is R_t·C_t and the comparator's delay, and scales it by R(T)/R(25 C) at the
+corner's temperature and resistor corner. That gives the silicon estimate at each corner, 10.35 us
+at fast_hot to 13.59 us at slow_cold (extracted core, ``signoff sim`` of the ``trip`` bench at the
+four corners, design notes, resistor temperature coefficient). The 3 sigma spread of 30 samples on
+top of it was last run with the project's former coefficient, which gave 9.99 us at fast_hot
+with a 3.0 V supply and 14.07 us at slow_cold. The card's coefficient moves those ends inwards by
+0.21 us and 0.16 us.
 
 Model
 -----
@@ -217,7 +223,16 @@ Start-up
 
 The bias block is a beta multiplier on res_xhigh_po with an active start-up injector. With a
 100 us supply ramp its current is within 90% of its final value after 0.054 to 0.080 ms at every
-corner and both supplies (E), and no pulse fires during the ramp or the hold-off. With node 1
+corner and both supplies (E), and no pulse fires during the ramp or the hold-off.
+
+The beta multiplier's current is n·Ut·ln(K)/R, and ngspice keeps its core resistor at the 25 C
+value. The bias block's bench therefore divides the simulated unit current by the resistor's
+factor R(T)/R(25 C) from the kit's coefficient at the corner. That gives 36.8 nA at 0 C
+(slow_cold, 38.3 nA as simulated), 50.0 nA at 70 C with high resistors (slow_hot, 46.6 nA) and
+73.7 nA at 70 C with low resistors (fast_hot, 69.7 nA), from ``bias_block.unit_na_tc`` (design
+notes, resistor temperature coefficient). The estimate is first
+order, since the core runs in moderate inversion, where the current depends on R a little less
+than inversely. With node 1
 already at 155 V when the supply comes up, the controller fires exactly one pulse once it is armed
 (E, tt, slow_hot and fast_hot).
 
@@ -235,8 +250,9 @@ Limits of the models
 
 - The level shift, the high-side switch, the inductor, the diodes and the battery are bench
   models (``benches/board.spice``), so the transfer time is that of those models.
-- ngspice drops res_xhigh_po's temperature coefficient. The silicon estimate above restores it
-  on the R·C part only.
+- ngspice drops res_xhigh_po's temperature coefficient. The silicon estimates restore it on the
+  width's R·C part, on the time-out and on the bias current, and nowhere else. The time-out's
+  estimate at fast_hot is 19.71 us, under its 20 us limit, and that row is open.
 - Noise is not simulated in transient. The comparator's input-referred noise is not part of the
   trip budget.
 - The model's comparator delay follows one slope law fitted at 20 V/ms, and its supply current is

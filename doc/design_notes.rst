@@ -25,6 +25,21 @@ Injector gated from the wrong node
    ``ready`` at low supply. Both were dropped for a p-channel injector into ``nbias`` gated by the
    detector itself.
 
+A dead core met the bias block's settling time
+   The bias block's settling time is the last crossing of 90% of the final core resistor voltage,
+   and a core that never starts has a final value of zero. With the start-up injector's drain tied
+   to pbias (the planted start-up fault) the bench gave no figures only because ``ready`` never
+   rose and the missing ``ready`` time voided the run. With that measure taken out it gave 0.10 ms
+   and met ``bias_settle_block``. The settling time now also waits for the voltage to pass 30 mV, as the start-up bench
+   does, and the ``bias_running_block`` row holds the voltage at the end of the run to at least
+   80 mV. The core runs at 100.2 mV (slow_cold), 109.9 mV (tt), 122.4 mV (slow_hot) and 125.5 mV
+   (fast_hot), so 80 mV leaves 20% under the lowest corner and lies far above the 0.1 mV or less of a
+   dead core. Runs: ``signoff sim signoff/blotrig.toml bias_block quiescent --corner
+   tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2`` on the repaired benches, and the same at tt and
+   slow_cold on a scratch copy with the fault patch applied. That copy gave no settling time and no
+   figure at all from ``bias_block`` (started_s found nothing), so both bias rows fail. The old deck
+   on the same copy, without its ``ready`` measure, gave 0.10 ms and a core voltage of 0.08 mV.
+
 Comparator
 ----------
 
@@ -285,3 +300,97 @@ Width margin
    the same margin. In the clean-clone ``.ci/run`` of this configuration (the one in
    ``doc/results.md``) the long end is 14.07 us, 0.33 us under 14.4 us, and the short end 9.99 us,
    0.39 us over 9.6 us; the nominal widths are 13.31 us (slow_cold) and 10.56 us (fast_hot).
+
+A dead bias met the quiescent current
+   The quiescent bench judged only the supply current, and a bias that never starts leaves the
+   controller unarmed and almost idle. With the planted start-up fault it drew 0.18 uA at
+   slow_cold, under the 1.2 uA of the every-corner row, though 3.1 uA at tt. The bench now prints the lowest level of the one-shot's ``armed`` node over the
+   averaging window as a share of vdd (``armed``) and the core resistor voltage there
+   (``vres_mv``), held by the rows ``quiescent_armed`` (at least 0.9) and
+   ``quiescent_bias_running`` (at least 80 mV). The repaired bench gives ``armed`` = 1 and 109.9,
+   100.2, 122.4 and 125.5 mV at tt, slow_cold, slow_hot and fast_hot, and on the faulted copy
+   ``armed`` below 1e-7 and at most 0.05 mV at tt and slow_cold, so both rows fail there (the
+   faulted-copy runs under Bias).
+
+Block benches on fixed unit currents
+   The comparator and one-shot block benches and the one-shot start bench drew their bias from
+   50 nA sources (40 to 60 nA by supply in the comparator's), so their figures did not follow the
+   core resistor's corner or the temperature. They now instantiate the bias cell, with the 20 fF
+   bias-line loads of the top level, on a supply of its own so that the measured idle currents
+   stay the block's. The one-shot takes ``ready`` from the bias cell, as in the chip, in place of
+   a bench step at 0.6 ms, so the hold-off now starts from the core's half-current point with the
+   bias still settling. The benches include the bias schematic, which a configuration that draws
+   the bias cell replaces with its extracted netlist. The block rows stay met
+   (``signoff sim signoff/blotrig.toml comparator_block oneshot_block oneshot_start --corner
+   CORNER --samples 0 -j 2`` at each corner, extracted core, against the same on the previous
+   commit):
+
+   ==================================  ==============================  ==============================
+   figure                              unit sources (tt, sc, sh, fh)   bias cell (tt, sc, sh, fh)
+   ==================================  ==============================  ==============================
+   comparator delay (us)               3.39, 3.87, 4.10, 3.32          3.52, 4.02, 3.70, 3.17
+   hysteresis (mV)                     8.51, 8.30, 10.66, 9.15         8.53, 8.32, 10.39, 9.00
+   one-shot time-out (us)              29.19, 36.51, 38.04, 23.24      28.02, 36.81, 37.53, 20.73
+   hold-off, ready to armed (ms)       1.63, 1.37, 1.41, 1.96          1.71, 1.79, 1.54, 1.55
+   empty to pulse end (us)             5.28, 6.53, 6.58, 4.22          5.15, 6.55, 6.44, 3.94
+   ==================================  ==============================  ==============================
+
+   The one-shot start bench fired once in each of its 30 samples at fast_hot with vdd 3.0 V, with
+   ``empty`` to the pulse's end from 3.88 to 3.98 us (``--samples 30 --at vdd=3.0``). The drawn
+   rows of ``signoff/core.toml`` gave 8.32 to 9.00 mV of hysteresis and a time-out of 20.73 to
+   36.81 us at tt, slow_cold and fast_hot. The time-out at fast_hot fell from 23.2 to 20.7 us,
+   because the unit source held 50 nA where the bias cell gives 70 nA.
+
+``clear`` loaded by a plain capacitor
+   The one-shot benches loaded ``clear`` with 10 fF, which is far less than the comparator's reset
+   switch (w=12 l=4, two fingers). They now load it with that device, its drain and source on
+   ground, as ``sense`` is near ground while ``clear`` is high. ``clear`` now rises 3.8 to 7.0 ns
+   after ``empty`` (2.8 to 5.1 ns before) and falls 0.9 to 1.6 ns after the pulse (0.1 to 0.25 ns),
+   over the four corners of the block runs above.
+
+Resistor temperature coefficient
+   ngspice drops the body coefficient of res_xhigh_po, and the benches restored it as
+   -2.47e-3/K about 27 C. The kit's discrete card (sky130_fd_pr__res_xhigh_po.model.spice) gives
+   the body tc1 = -1.47e-3 - 5e-7 x var_mult x rsheet and tc2 = 2.7e-6 about 25 C, with var_mult at
+   -0.15, 0 and +0.15 at the low, typical and high resistor corners and rsheet 2000 ohm/sq, so tc1
+   is -1.32e-3, -1.47e-3 and -1.62e-3/K. The continuous models that the sign-off loads write the
+   same term as 5e-7 x the corner's whole sheet resistance, which gives the old -2.47e-3/K at
+   typical. The estimates follow the discrete card, where the term is the sheet's departure from
+   2000 ohm/sq. Each deck takes that departure from the kit's parameter
+   ``sw_sky130_fd_pr__res_xhigh_po_rs`` (1700, 2000 and 2300 ohm/sq), so the coefficient follows
+   the corner, and scales by R(T)/R(25 C) = 1 + tc1 (T - 25) + tc2 (T - 25)². One w=0.35 l=39
+   body moved by 0.004% from 0 to 70 C (operating points in a plain ngspice run with the sign-off's
+   tt model header), which confirms that the body's coefficient is dropped. The
+   factor is 1.0422 at slow_cold, 0.9971 at tt, 0.9326 at slow_hot and 0.9461 at fast_hot. It
+   scales the tail from ``empty`` to the pulse's end in the trip bench (``width_tc_us``), the
+   whole time-out in the one-shot and open-switch benches (``timeout_tc_us``, about 16 R_t C_to,
+   with the comparator's delay scaled along), and divides the unit current in the bias block
+   (``unit_na_tc``, since the beta multiplier's current goes as Ut ln K / R). Figures
+   (``signoff sim signoff/blotrig.toml trip open_switch --corner tt,slow_cold,slow_hot,fast_hot
+   --samples 0 -j 2``, which also runs the trip bench at vdd 3.0 V, and the block runs above):
+
+   ===========================  ==========  ==========  ==========  ==========  ================
+   figure                       tt          slow_cold   slow_hot    fast_hot    fast_hot, 3.0 V
+   ===========================  ==========  ==========  ==========  ==========  ================
+   width (us)                   11.83       13.31       13.12       10.56       10.58
+   width, estimate (us)         11.82       13.59       12.69       10.35       10.37
+   same with -2.47e-3/K (us)    11.83       13.75       12.44       10.14       10.16
+   time-out, one-shot (us)      27.94       38.36       35.00       19.61
+   time-out, open switch (us)   28.31       38.87       35.11       19.71
+   unit current (nA)            49.63       38.32       46.61       69.68
+   unit current, estimate (nA)  49.78       36.77       49.98       73.65
+   ===========================  ==========  ==========  ==========  ==========  ================
+
+   The rows with 3 sigma of mismatch on top of the width's estimate were not run again. The
+   correction alone moves their ends inwards, by 0.16 us at slow_cold and by 0.21 us at fast_hot
+   with vdd 3.0 V, from the 14.07 and 9.99 us of the last sign-off run.
+
+Time-out under 20 us in silicon
+   The time-out is centred on the simulated R_t, and the card's coefficient shortens it by 5.4% at
+   70 C with low passives. On the bias cell the one-shot's time-out at fast_hot is 20.73 us, and
+   its silicon estimate 19.61 us, so ``oneshot_timeout_silicon`` and
+   ``open_switch_timeout_silicon`` (19.71 us) are missed there. Over the one-shot bench's corners the
+   estimate spans 19.61 to 38.36 us, and the open switch's rows reach 37.65 us as simulated, so a
+   C_to larger by 2.0 to 4.3% (26 um to 26.3 to 26.5 um a side) meets every time-out row. At 3%
+   (about 26.4 um) each end keeps about 1%. The change belongs to the one-shot's next drawing, and
+   both rows stand in the pending list until then.

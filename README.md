@@ -74,6 +74,14 @@ pin's leakage (0.60 pA at fast_hot) and one row for each block alone. All are me
 shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, where every row is
 met.
 
+Since that run the silicon estimates take res_xhigh_po's temperature coefficient from the kit's
+card at each resistor corner (tc1 of -1.32e-3 to -1.62e-3/K and a small square term, about 25 C).
+That moves the coefficient-restored widths above inwards, to 10.37 us at fast and hot with 3.0 V
+and 13.59 us at slow_cold before mismatch. The time-out's own estimate is 19.61 us at fast_hot,
+under its 20 us limit, and stands in `signoff/pending`. The bias and quiescent benches now fail a
+bias core that never starts, and the block benches take their bias from the bias cell. The design
+notes give the runs.
+
 Three planted faults, each a patch under `tests/faults/` applied by the sign-off to a copy, must be
 caught: the bias start-up injector tied to `pbias` (fails `startup_time`), one device of the
 one-shot's I_t stack drawn at a tenth of its length (fails `pulse_width` at slow_cold, and moves the
