@@ -339,7 +339,11 @@ Block benches on fixed unit currents
    ``empty`` to the pulse's end from 3.88 to 3.98 us (``--samples 30 --at vdd=3.0``). The drawn
    rows of ``signoff/core.toml`` gave 8.32 to 9.00 mV of hysteresis and a time-out of 20.73 to
    36.81 us at tt, slow_cold and fast_hot. The time-out at fast_hot fell from 23.2 to 20.7 us,
-   because the unit source held 50 nA where the bias cell gives 70 nA.
+   because the unit source held 50 nA where the bias cell gives 70 nA. The model bench, which runs
+   the comparator's block bench for the model's settings, still works with the bias cell's
+   schematic on top of the configured one (ngspice keeps the first definition) and gave a width
+   error of 1.54% at tt (``signoff sim signoff/blotrig.toml model --corner tt``), against 1.36% in
+   the last sign-off run.
 
 ``clear`` loaded by a plain capacitor
    The one-shot benches loaded ``clear`` with 10 fF, which is far less than the comparator's reset
