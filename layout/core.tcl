@@ -10,6 +10,7 @@ set TGAP 100             ;# gap between two tracks at one height
 set MARGIN 320           ;# channel edge to the rows, 1.6 um (keeps metal3 1.34 um from a MIM)
 set GAP 400              ;# between two items of a row, 2 um (high-voltage wells)
 set UNITGAP 60           ;# between two units of one matched group, 0.3 um
+set CAPGAP 280           ;# between two MIM units, 1.4 um (capm.11: metal3 1.34 um from a MIM)
 set RINGOFF 200          ;# a group's guard ring centre outside its units, 1 um
 set RINGW 100            ;# its diffusion width, 0.5 um (a narrower one leaves thick oxide under 0.6 um)
 set RINGSPACE 400        ;# room a guard ring takes in the row on each side, 2 um
@@ -478,7 +479,12 @@ proc expand {cell devices} {
                 set units [units_of [merged $gname $names $byname]]
             } else {
                 set units {}
-                foreach n $names {set units [concat $units [units_of [dict get $byname $n] $split]]}
+                foreach n $names {
+                    set d [dict get $byname $n]
+                    # unitw: each device as parallel units of about that width, so unequal devices match
+                    set k [expr {[dict exists $g unitw] ? max(1, round([dict get $d w] / double([dict get $g unitw]))) : $split}]
+                    set units [concat $units [units_of $d $k]]
+                }
             }
             set tagged {}
             foreach u $units {
@@ -552,7 +558,7 @@ proc expand {cell devices} {
 }
 
 proc draw {cell} {
-    global root out U TW TGAP MARGIN GAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
+    global root out U TW TGAP MARGIN GAP UNITGAP CAPGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
     global PITCH_DEFAULT TRACKW_DEFAULT style
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
     set bands [expand $cell $devices]
@@ -606,7 +612,7 @@ proc draw {cell} {
                 }
                 set k 0
                 foreach u $units {
-                    if {[incr k] > 1} {incr x $UNITGAP}
+                    if {[incr k] > 1} {incr x [expr {[dict get $u kind] eq "cap" ? $CAPGAP : $UNITGAP}]}
                     set gy [expr {[incr n] * 40000}]
                     set cellname [generate $u $gy]
                     set t [template $u $cellname [expr {$side eq "top" ? "down" : "up"}]]
