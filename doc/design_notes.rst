@@ -208,6 +208,13 @@ Coupling onto the tail's threshold
    fast_hot, which ended the pulse within a microsecond. The layout script now puts each
    high-impedance net between two supply tracks.
 
+MIM units too close together
+   The hold-off capacitor is larger than the MIM generator's 30 um side, so the layout script draws
+   it as four units, and C_t sits between two narrow dummy units. All of them were placed 0.3 um
+   apart, the gap of matched transistor units, and DRC reported each unit's MIM within 1.34 um of
+   the next unit's metal3 plate (capm.11) and the plates within 0.4 um of each other (met3.3d). The
+   units of a capacitor are now placed 1.4 um apart.
+
 Comparator slowed by the drawn nodes
    The drawn comparator's internal nodes carry 40 to 60 fF against the 2 to 3 fF estimated, and
    its decision at slow_hot took 11.7 us (block bench), so the whole chain's delay was 11.2 us at
