@@ -11,6 +11,7 @@ set MARGIN 320           ;# channel edge to the rows, 1.6 um (keeps metal3 1.34 
 set GAP 400              ;# beside a p device, 2 um (high-voltage wells)
 set NGAP 120             ;# between two other devices, 0.6 um
 set UNITGAP 60           ;# between two units of one matched group, 0.3 um
+set CAPGAP 280           ;# between two MIM units, 1.4 um (capm.11: metal3 1.34 um from a MIM)
 set RINGOFF 200          ;# a group's guard ring centre outside its units, 1 um
 set RINGW 100            ;# its diffusion width, 0.5 um (a narrower one leaves thick oxide under 0.6 um)
 set RINGSPACE 400        ;# room a guard ring takes in the row on each side, 2 um
@@ -499,7 +500,12 @@ proc expand {cell devices} {
                 set units [units_of [merged $gname $names $byname]]
             } else {
                 set units {}
-                foreach n $names {set units [concat $units [units_of [dict get $byname $n] $split]]}
+                foreach n $names {
+                    set d [dict get $byname $n]
+                    # unitw: each device as parallel units of about that width, so unequal devices match
+                    set k [expr {[dict exists $g unitw] ? max(1, round([dict get $d w] / double([dict get $g unitw]))) : $split}]
+                    set units [concat $units [units_of $d $k]]
+                }
             }
             set tagged {}
             foreach u $units {
@@ -573,7 +579,7 @@ proc expand {cell devices} {
 }
 
 proc draw {cell} {
-    global root out U TW TGAP MARGIN GAP NGAP UNITGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
+    global root out U TW TGAP MARGIN GAP NGAP UNITGAP CAPGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
     global PITCH_DEFAULT TRACKW_DEFAULT style LEFTSPINE
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
     set ::current $cell
@@ -627,9 +633,13 @@ proc draw {cell} {
             foreach item [dict get [lindex $bands $b] $side] {
                 set units [dict get $item units]
                 set ring [expr {[dict get $item group] ne "" && [llength $units] > 1}]
-                # p devices keep the high-voltage well spacing; others need only their rings apart
+                # p devices keep the high-voltage well spacing, a MIM its metal3 spacing; others need
+                # only their rings apart
                 set firstkind [dict get [lindex $units 0] kind]
-                if {$lastkind ne ""} {incr x [expr {"pmos" in [list $lastkind $firstkind] ? $GAP : $NGAP}]}
+                if {$lastkind ne ""} {
+                    set pair [list $lastkind $firstkind]
+                    incr x [expr {"pmos" in $pair ? $GAP : ("cap" in $pair ? max($CAPGAP, $NGAP) : $NGAP)}]
+                }
                 set lastkind [dict get [lindex $units end] kind]
                 if {$ring} {
                     incr x $RINGSPACE
@@ -637,7 +647,7 @@ proc draw {cell} {
                 }
                 set k 0
                 foreach u $units {
-                    if {[incr k] > 1} {incr x $UNITGAP}
+                    if {[incr k] > 1} {incr x [expr {[dict get $u kind] eq "cap" ? $CAPGAP : $UNITGAP}]}
                     set gy [expr {[incr n] * 40000}]
                     set cellname [generate $u $gy]
                     set t [template $u $cellname [expr {$side eq "top" ? "down" : "up"}]]
