@@ -528,6 +528,14 @@ proc expand {cell devices} {
         foreach side {top bottom} {
             set items {}
             foreach entry [expr {[dict exists $band $side] ? [dict get $band $side] : {}}] {
+                if {[lindex $entry 0] eq "gap"} {
+                    lappend items [dict create group "" units {} gap [lindex $entry 1]]
+                    continue
+                }
+                if {[lindex $entry 0] eq "join"} {
+                    lappend items [dict create group "" units {} join [lrange $entry 1 end]]
+                    continue
+                }
                 if {[llength $entry] == 1} {
                     set n [lindex $entry 0]
                     if {![dict exists $byname $n]} {fail "the floorplan of $cell places $n, which cells/$cell.spice does not hold"}
@@ -623,6 +631,7 @@ proc draw {cell} {
     # then laid along its row from the left
     set n 0
     set placed {}
+    set joins {}
     set nbands [llength $bands]
     for {set b 0} {$b < $nbands} {incr b} {
         foreach side {top bottom} {
@@ -631,6 +640,23 @@ proc draw {cell} {
             set ringed 0
             set lastkind ""
             foreach item [dict get [lindex $bands $b] $side] {
+                if {[dict exists $item gap]} {
+                    incr x [expr {int([dict get $item gap] * $U)}]
+                    continue
+                }
+                # a join: a free column where the nets it names rise to the next band on metal2
+                if {[dict exists $item join]} {
+                    if {$lastkind ne ""} {incr x $NGAP}
+                    set facing [expr {$side eq "bottom" ? $b + 1 : $b - 1}]
+                    if {$facing < 0 || $facing >= $nbands} {fail "$cell: a join in band [expr {$b + 1}] faces no band"}
+                    foreach net [dict get $item join] {
+                        incr x [expr {2 * $PITCH}]
+                        lappend joins [list $net [expr {min($b, $facing)}] $x]
+                    }
+                    incr x [expr {2 * $PITCH}]
+                    set lastkind ""
+                    continue
+                }
                 set units [dict get $item units]
                 set ring [expr {[dict get $item group] ne "" && [llength $units] > 1}]
                 # p devices keep the high-voltage well spacing, a MIM its metal3 spacing; others need
@@ -699,10 +725,31 @@ proc draw {cell} {
         if {![dict exists $bandsof $net]} {fail "$cell has no $net"}
     }
     set xshield [expr {$xright + $TGAP + $TW / 2}]
+    set joined [dict create]
+    foreach j $joins {
+        lassign $j net b x
+        if {![dict exists $bandsof $net]} {fail "$cell: a join names $net, which no device reaches"}
+        dict lappend joined $net $b
+    }
     set spines {}
     if {$nbands > 1} {
         foreach net [lsort [dict keys $bandsof]] {
-            if {$net in {vdd vss} || [llength [dict get $bandsof $net]] > 1} {lappend spines $net}
+            set bs [lsort -integer -unique [dict get $bandsof $net]]
+            set linked 1
+            for {set i 1} {$i < [llength $bs]} {incr i} {
+                for {set b [lindex $bs [expr {$i - 1}]]} {$b < [lindex $bs $i]} {incr b} {
+                    if {![dict exists $joined $net] || $b ni [dict get $joined $net]} {set linked 0}
+                }
+            }
+            if {$net in {vdd vss} || ([llength $bs] > 1 && !$linked)} {lappend spines $net}
+        }
+    }
+    foreach j $joins {
+        lassign $j net b x
+        if {$net in $spines} {fail "$cell: $net is joined between bands [expr {$b + 1}] and [expr {$b + 2}] but still needs a spine"}
+        foreach band [list $b [expr {$b + 1}]] {
+            if {![dict exists $straps($band) $net]} {fail "$cell: the join of $net reaches band [expr {$band + 1}], where $net has no device"}
+            dict lappend straps($band) $net [list $x join 0 none join]
         }
     }
     set spinex [dict create]
@@ -837,6 +884,7 @@ proc draw {cell} {
             paintbox metal3 $a [expr {$yt - $ht}] $e [expr {$yt + $ht}]
             foreach s $ss {
                 lassign $s x row y metal name y1 y2
+                if {$row eq "join"} continue
                 set oy [dict get $oys $name]
                 set y [expr {$y + $oy}]
                 # a wide net's strap runs the length of its source or drain stripe, on a via array
@@ -904,6 +952,33 @@ proc draw {cell} {
             paintbox metal2 [expr {$xshield - $h}] [expr {$y0 - $h}] [expr {$xshield + $h}] [expr {$yt + $h}]
             square via2 $xshield $y0 56
         }
+    }
+
+    # joins between two bands: the metal2 keeps clear of the metal2 straps of the upper band's top
+    # row that reach below the net's track, of every strap of its bottom row and of the lower band's
+    # top row
+    foreach j $joins {
+        lassign $j net b x
+        set b2 [expr {$b + 1}]
+        foreach band [list $b $b2] {
+            set k [lindex [dict get $tracks($band) $net] 0]
+            dict for {other ss} $straps($band) {
+                if {$other eq $net} continue
+                foreach strap $ss {
+                    lassign $strap sx row
+                    if {abs($sx - $x) >= $TW + 60 || $row eq "join"} continue
+                    set below [expr {[lindex [dict get $tracks($band) $other] 0] < $k}]
+                    if {($band == $b && ($row eq "bottom" || $below)) || ($band == $b2 && $row eq "top")} {
+                        fail "$cell: the join of $net at [expr {$x / double($U)}] um meets a strap of $other in band [expr {$band + 1}]"
+                    }
+                }
+            }
+        }
+        set ya [expr {$boff($b) + [lindex [dict get $tracks($b) $net] 0] * $PITCH + $PITCH / 2}]
+        set ye [expr {$boff($b2) + [lindex [dict get $tracks($b2) $net] 0] * $PITCH + $PITCH / 2}]
+        paintbox metal2 [expr {$x - $h}] [expr {$ye - $h}] [expr {$x + $h}] [expr {$ya + $h}]
+        square via2 $x $ya 56
+        square via2 $x $ye 56
     }
 
     # spines

@@ -12,7 +12,7 @@ dict set groups(oneshot) mirref {A {xmirref1 xmirref2 xmirref3 xmirref4 xmirref5
 dict set groups(oneshot) cmptail {A {xcmptail1 xcmptail2 xcmptail3 xcmptail4} merge 1}
 dict set groups(oneshot) cmpload {A {xcmpload1 xcmpload2 xcmpload3 xcmpload4} merge 1}
 
-set SHIELD(oneshot) {ramp thresh timeramp holdoff}
+set SHIELD(oneshot) {ramp thresh timeramp holdoff cmpout cmpdiode todiode tocmp}
 
 set floorplan(oneshot) {}
 
@@ -26,14 +26,14 @@ lappend floorplan(oneshot) {
 # ramp, threshold and time-out ramp
 lappend floorplan(oneshot) {
     top {{chgthr {D A B B A B A A B D}}}
-    bottom {{ct {D C D}} xrampclr {cmppair {D A B B A D}} {rt {D R D}} {topair {D A A B A A D}} xtimeen xtimeclr
-        xtimecap}
+    bottom {{ct {D C D}} xrampclr {cmppair {D A B B A D}} {join cmpout cmpdiode} {rt {D R D}}
+        {topair {D A A B A A D}} {join todiode tocmp} xtimeen xtimeclr xtimecap}
 }
 
 # keeper bias copies, mirror, comparator loads and second stages
 lappend floorplan(oneshot) {
     top {xendkeepp1 xendkeepn2 xfirekeepp1 xfirekeepn2 xmirdiode xmirup {cmptail A} xcmptailen xtotailsrc xtotailen
-        {cmpload A} xcmploaden xcmpgainup xtoloadsrc xtoloaden xtostageup xdonep xdonen xtimeoutp xtimeoutn
+        {cmpload A} xcmploaden xcmpgainup xtoloadsrc xtoloaden xtostageup xdonep xdonen xtimeoutp {gap 12} xtimeoutn
         xtimeoutbp xtimeoutbn}
     bottom {{mirref A} xmirrefen xcmpgain xcmpoutclr {cmploads {D A B B A D}} xtogain xtooutclr
         {toloads {D A B B A D}}}
