@@ -63,7 +63,7 @@ bref90 ref90 0 v = 0.9*v(xbias.vres)
 bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 
 .tran {tramp/200} {tend} 0 {tramp/100}
-.save v(vdd) v(temperature) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0) @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(vdd) v(temperature) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0)
 
 * settling
 .meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
@@ -95,19 +95,12 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 .meas tran iunit_p_na param='ip*1e9'
 .meas tran in avg i(vnc0) from={tend-0.2m} to={tend}
 .meas tran iunit_n_na param='in*1e9'
-* core current, from the first unit of each of the diodes' four stacks
-.meas tran ip11 avg @m.xbias.xp1_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip12 avg @m.xbias.xp1_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip13 avg @m.xbias.xp1_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip14 avg @m.xbias.xp1_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip21 avg @m.xbias.xp2_1_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip22 avg @m.xbias.xp2_2_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip23 avg @m.xbias.xp2_3_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran ip24 avg @m.xbias.xp2_4_1.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran core_na param='abs(ip11+ip12+ip13+ip14+ip21+ip22+ip23+ip24)*1e9'
+* core current
+* The drawn cell's devices cannot be probed by name, so the core current is taken as the two
+* branches of the unit copy (each diode array has the unit's W/L), and the rest of the supply
+* current as the start-up branch, the detector and the ready buffer.
+.meas tran core_na param='2*iunit_p_na'
 .meas tran aux_na param='idd_na-core_na'
-.meas tran isu avg @m.xbias.xsu2.msky130_fd_pr__pfet_g5v0d10v5[id] from={tend-0.2m} to={tend}
-.meas tran injector_fa param='abs(isu)*1e15'
 
 * silicon estimate of the unit current
 * ngspice drops the core resistor's body coefficient, so R stays at its 25 C value. The kit's card

@@ -208,3 +208,111 @@ covers it. The rows are in ``signoff/blotrig.toml`` and run on the extracted cor
      - The README showed ``fire_once`` at tt alone, and its rows did not say schematic or extracted.
      - Each row of the README's table gives its worst corner and its source.
      - README results table.
+
+Review of the complete specification
+------------------------------------
+
+The complete specification was run again from a clean clone and its cells, benches, layout script,
+model and datasheet were read, with each case checked against the files and the extracted netlists
+of that run. Every locked row was met. The findings are about what the drawing, the model and the
+budgets claim beyond the rows. Findings that later work will cover say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - high
+     - The layout script was a netlist reader, an annealing placer and a channel router, and only
+       five groups were matched. The input pair's loads, the gain stage, the empty detector's pair
+       and loads and both one-shot comparators' loads were placed freely.
+     - Every cell is a floorplan written by hand (``layout/<cell>.tcl``): bands of ordered rows,
+       analog bands apart from logic, and every matched group common-centroid with dummies inside
+       one guard ring. No placer and no general router.
+     - The script's centroid check (it fails when the centroids of a group's matched devices
+       differ); DRC and LVS of all four cells in ``signoff/core.toml``; the rows on the extracted
+       netlists.
+   * - C2
+     - high
+     - Device footprints filled 16 to 18% of the cells, every net's track spanned the cell, and the
+       comparator's currents were doubled to cope with 33 to 52 fF on its high-impedance nodes.
+     - Short bands, the high-impedance nets between empty track heights, joins between bands
+       next to the devices. The figures against the targets are in the design notes (floorplan)
+       and the README. Halving the currents again is open; the work on the quiescent current
+       covers it.
+     - ``make wirecap``; ``quiescent`` at tt.
+   * - C3
+     - high
+     - One CI run spent 12,900 s of ngspice time, about 110 of the 120 minutes that CI may take
+       on a 2-core machine.
+     - See the design notes (simulation time).
+     - ``make ngspice-time`` on the clean-clone run; README table.
+   * - C4
+     - high
+     - The model's tail is the transistor one-shot's tail under another name, so R_t and C_t
+       cancel and a wrong C_t would not move the model's width.
+     - Open. The predicting model covers it.
+     - None yet.
+   * - C5
+     - high
+     - The model starts a pulse only on a fresh crossing, so it fires nothing at power-up with node
+       1 at 155 V and fires too seldom with an open switch.
+     - Open. The predicting model covers it.
+     - None yet.
+   * - C6
+     - medium
+     - Nothing watches the supply. ``ready`` rises at 1.22 to 1.47 V, so a pulse can fire with the
+       gate swinging that far, and a dip to 1.6 V while node 1 rises fires early or fires three
+       times.
+     - Open. The supply supervision covers it.
+     - None yet.
+   * - C7
+     - medium
+     - The reset removes only a share f of a ``sense`` shift each shot, so the leakage error
+       settles at d/f, which the budget does not enter.
+     - Open. The budgets built from measured parts cover it.
+     - ``reset_drift`` figures; none per corner yet.
+   * - C8
+     - medium
+     - The trip-error budget is circular: its offset term is half the measured spread of
+       ``trip_v``.
+     - Open. The budgets built from measured parts cover it.
+     - None yet.
+   * - C9
+     - medium
+     - ``bias_block`` and ``quiescent`` passed a dead bias core, and the block benches set their
+       unit current from vdd alone.
+     - ``bias_block`` gives no settling time unless the core runs, and ``quiescent`` reports
+       ``armed`` and the core's level. The block benches take their bias from the ``bias`` cell,
+       and ``oneshot_block`` loads ``clear`` with the reset switch's gate.
+     - Rows ``bias_running_block``, ``quiescent_armed`` and ``quiescent_bias_running``; the
+       design notes record a run with the start-up injector tied off, in which all of them fail.
+   * - C10
+     - medium
+     - Every silicon estimate used -2.47e-3/K for res_xhigh_po, where the kit's card gives
+       -1.47e-3 - 5e-7·var_mult·rsheet per K and +2.7e-6 per K², at 25 C.
+     - The card's coefficient at each corner's passive corner, applied to the width's R·C part,
+       the time-out and the bias current.
+     - Rows ``width_silicon_estimate`` and the width margin rows, ``oneshot_timeout_silicon``,
+       ``open_switch_timeout_silicon``; ``unit_na_tc`` in ``bias_block``.
+   * - C11
+     - low
+     - No noise estimate and no loop stability of the bias core.
+     - Open.
+     - None yet.
+   * - C12
+     - low
+     - ``model/board.sv`` undoes reverse inductor current with the wrong sign, its energy ledger is
+       not asserted, and the doubler lacks parasitic capacitance and leakage.
+     - Open. The predicting model covers it.
+     - None yet.
+   * - C13
+     - low
+     - Datasheet figures with no file behind them.
+     - Open. One generated results page covers it.
+     - None yet.

@@ -13,7 +13,7 @@ set groups(comparator) {
     emloads {A xemloadd B xemloadm split 2 dummy vss}
 }
 
-set SHIELD(comparator) {out1 diode1 out2 diode2 latch latchb}
+set SHIELD(comparator) {out1 diode1 out2 diode2 latch latchb pbias nbias}
 
 set floorplan(comparator) {
     {top {{stage1 {D A C B E E B C A D}} xtail1 xtail2}
@@ -30,7 +30,7 @@ set floorplan(comparator) {
 set LEFTSPINE(comparator) {out2 diode2 latch latchb}
 
 # the high-impedance nets lie between empty heights rather than vss shields, to keep their load low
-set style(comparator) {shield gap}
+set style(comparator) {shield gap bias {pbias nbias}}
 
 # the reference resistor folded short, so that it sets no row's height
 set SEGMENT(comparator) {xrefres 6}

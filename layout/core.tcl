@@ -596,8 +596,10 @@ proc draw {cell} {
     set TRACKW $TRACKW_DEFAULT
     set shieldstyle vss
     set widenets {}
+    set biaslines {}
     if {[info exists style($cell)]} {
         if {[dict exists $style($cell) wide]} {set widenets [dict get $style($cell) wide]}
+        if {[dict exists $style($cell) bias]} {set biaslines [dict get $style($cell) bias]}
         if {[dict exists $style($cell) shield]} {set shieldstyle [dict get $style($cell) shield]}
         if {[dict exists $style($cell) pitch]} {set PITCH [expr {int([dict get $style($cell) pitch] * $U)}]}
         if {[dict exists $style($cell) track]} {set TRACKW [expr {int([dict get $style($cell) track] * $U)}]}
@@ -814,10 +816,26 @@ proc draw {cell} {
             foreach sp $rest {
                 if {[topness [dict get $straps($b) [lindex $sp 0]]] < 0.5} {lappend lower $sp} else {lappend upper $sp}
             }
-            foreach sp $band {lappend ranked [list [topness [dict get $straps($b) [lindex $sp 0]]] $sp]}
+            set biased {}
+            foreach sp $band {
+                if {[lindex $sp 0] in $biaslines} {
+                    lappend biased $sp
+                } else {
+                    lappend ranked [list [topness [dict get $straps($b) [lindex $sp 0]]] $sp]
+                }
+            }
             lassign [pack $lower 1 1] nlower trackof
-            set k [expr {$nlower + 2}]
+            # bias lines between vss tracks, which shield them and hold them steady
+            set k [expr {$nlower + 1}]
             set shieldof [dict create]
+            set shieldks($b) {}
+            if {[llength $biased]} {
+                lassign [pack $biased [expr {$k + 1}] 2] nbiased biasof
+                set shieldof $biasof
+                for {set i 0} {$i <= $nbiased} {incr i} {lappend shieldks($b) [expr {$k + 2 * $i}]}
+                set k [expr {$k + 2 * $nbiased}]
+            }
+            incr k 2
             foreach item [lsort -real -index 0 $ranked] {
                 lassign [lindex $item 1] net a e
                 dict set shieldof $net [list $k $a $e]
@@ -831,6 +849,8 @@ proc draw {cell} {
             lassign [pack $band 1 2] nband shieldof
             set vddk [expr {max(1, 2 * $nband)}]
             lassign [pack $rest [expr {$vddk + 1}] 1] nrest trackof
+            set shieldks($b) {}
+            for {set k 2} {$k < $vddk} {incr k 2} {lappend shieldks($b) $k}
         }
         set vssend [expr {([dict exists $spinex vss] ? [dict get $spinex vss] : $xshield) + $TRACKW / 2}]
         set vddend [expr {[dict exists $spinex vdd] ? [dict get $spinex vdd] + $TRACKW / 2 : $x2}]
@@ -939,15 +959,13 @@ proc draw {cell} {
         # shields: the band's inner vss tracks, joined to its vss track by a metal2 spine just
         # past the rows' right end, clear of every strap; a cell drawn with empty shield heights
         # keeps them clear of metal instead, which adds less capacitance to the nets between
-        set vddk $vddat($b)
         set x1 $xleft($b)
-        if {$shieldstyle eq "gap"} continue
-        for {set k 2} {$k < $vddk} {incr k 2} {
+        foreach k $shieldks($b) {
             set yt [expr {$boff($b) + $k * $PITCH + $PITCH / 2}]
             paintbox metal3 $x1 [expr {$yt - $ht}] [expr {$xshield + $h}] [expr {$yt + $ht}]
             square via2 $xshield $yt 56
         }
-        if {$vddk > 2} {
+        if {[llength $shieldks($b)]} {
             set y0 [expr {$boff($b) + $PITCH / 2}]
             paintbox metal2 [expr {$xshield - $h}] [expr {$y0 - $h}] [expr {$xshield + $h}] [expr {$yt + $h}]
             square via2 $xshield $y0 56

@@ -12,7 +12,7 @@ dict set groups(oneshot) mirref {A {xmirref1 xmirref2 xmirref3 xmirref4 xmirref5
 dict set groups(oneshot) cmptail {A {xcmptail1 xcmptail2 xcmptail3 xcmptail4} merge 1}
 dict set groups(oneshot) cmpload {A {xcmpload1 xcmpload2 xcmpload3 xcmpload4} merge 1}
 
-set SHIELD(oneshot) {ramp thresh timeramp holdoff cmpout cmpdiode todiode tocmp}
+set SHIELD(oneshot) {ramp thresh timeramp holdoff cmpout cmpdiode todiode tocmp pbias nbias}
 
 set floorplan(oneshot) {}
 
