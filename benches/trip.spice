@@ -14,8 +14,10 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
+.option klu
+
 * runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
-.tran 10n 11m 0 4u
+.tran 10n 11m 0 10u
 .meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip_sense_v find v(sense) when v(gate)={vdd/2} rise=1
 .meas tran width trig v(gate) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
@@ -32,5 +34,7 @@ xcount gate count counter vdd={vdd}
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end
