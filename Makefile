@@ -40,6 +40,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# elapsed ngspice time per bench of the last signoff run, from its folders under build/signoff
+.PHONY: ngspice-time
+ngspice-time:
+	$(PYTHON) tools/ngspice_time.py build/signoff
+
 # crossings of the corners, outside CI, recorded in doc/crossings.md
 CROSSINGS_CONFIG := crossings/blotrig_crossings.toml
 CROSSINGS_BENCHES := bias_block comparator_block oneshot_block edges trip

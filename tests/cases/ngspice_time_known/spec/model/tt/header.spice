@@ -1,0 +1,1 @@
+.option seed=1

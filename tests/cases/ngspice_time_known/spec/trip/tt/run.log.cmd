@@ -1,0 +1,1 @@
+cd spec/trip/tt && ngspice -b run.sp

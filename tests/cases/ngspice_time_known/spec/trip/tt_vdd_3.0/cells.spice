@@ -1,0 +1,2 @@
+.subckt blotrig vdd vss
+.ends

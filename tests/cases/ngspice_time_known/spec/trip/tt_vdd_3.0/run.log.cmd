@@ -1,0 +1,1 @@
+cd spec/trip/tt_vdd_3.0 && ngspice -b run.sp
