@@ -13,7 +13,7 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
-.tran 10n 4m 0 4u
+.option klu
 .save v(node1) v(sense) v(gate) i(vdd) v(count)
 .meas tran t145 when v(node1)=145 rise=1
 .meas tran t148 when v(node1)=148 rise=1
@@ -33,7 +33,10 @@ xcount gate count counter vdd={vdd}
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
-run
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
+* In batch mode a .tran line runs once more after this block, so the analysis is started here alone.
+tran 10n 4m 0 4u
 write chain.raw v(node1) v(sense) v(gate)
 .endc
 .end
