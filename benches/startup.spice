@@ -19,6 +19,8 @@ tdelay delay_line 0 delayed 0 z0=1k td=4m
 rdelayed delayed 0 1k
 blevel level 0 v = 0.9 * v(xdut.xbias.vres)
 
+.option klu
+
 .tran 10n 8m 0 5u
 .meas tran crossed_s when v(delayed)=v(level) cross=last
 * a core that never starts also settles to its final value, zero: the time also counts until vres
@@ -33,5 +35,7 @@ blevel level 0 v = 0.9 * v(xdut.xbias.vres)
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end

@@ -11,12 +11,16 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
+.option klu
+
 * stops 2.5 ms after a typical trip, well before node 1 could reach the threshold again
-.tran 10n 11m 0 2u
+.tran 10n 11m 0 10u
 .meas tran count_end find v(count) at=11m
 .meas tran pulses param='floor(count_end+0.5)'
 .meas tran node1_end_v find v(node1) at=11m
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end
