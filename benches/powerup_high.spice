@@ -13,11 +13,15 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
-.tran 10n 20m 0 5u
+.option klu
+
+.tran 10n 20m 0 10u
 .meas tran node1_start_v find v(node1) at=8m
 .meas tran count_end find v(count) at=20m
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end

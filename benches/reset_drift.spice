@@ -18,6 +18,8 @@ ishift 0 sense pwl(0 0 0.2m 0 0.201m 1.176u 0.3m 1.176u 0.301m 0)
 * leakage stand-in between the ramps
 ileak 0 sense pwl(0 0 8.2m 0 8.21m 30p 9.9m 30p 9.91m 0)
 
+.option klu
+
 .tran 10n 18.5m 0 2u
 .meas tran trip1_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip2_v find v(node1) when v(gate)={vdd/2} rise=2
@@ -26,5 +28,7 @@ ileak 0 sense pwl(0 0 8.2m 0 8.21m 30p 9.9m 30p 9.91m 0)
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end

@@ -11,9 +11,11 @@ xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
+.option klu
+
 * The doubler's burst goes on after a trip, so charge arrives while the controller re-arms. Only
 * what sense held before the transfer may be reset, never the charge that follows it.
-.tran 10n 17m 0 1u
+.tran 10n 17m 0 4u
 .meas tran trip1_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip2_v find v(node1) when v(gate)={vdd/2} rise=2
 .meas tran floor_v min v(node1) from=8m to=8.2m
@@ -21,5 +23,7 @@ xcount gate count counter vdd={vdd}
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
+* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
+set xtrtol=7
 .endc
 .end

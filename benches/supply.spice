@@ -18,6 +18,8 @@ xcharge_high node1_high gate_high charger vdd=4.5 tstart=0.5m
 xdut_high vdd_high 0 sense_high vref gate_high blotrig
 xswitch_high gate_high node1_high vdd_high switch
 
+.option klu
+
 .tran 10n 8.8m 0 4u
 .meas tran width_low trig v(gate_low) val=1.5 rise=1 targ v(gate_low) val=1.5 fall=1
 .meas tran width_high trig v(gate_high) val=2.25 rise=1 targ v(gate_high) val=2.25 fall=1
