@@ -285,3 +285,193 @@ Width margin
    the same margin. In the clean-clone ``.ci/run`` of this configuration (the one in
    ``doc/results.md``) the long end is 14.07 us, 0.33 us under 14.4 us, and the short end 9.99 us,
    0.39 us over 9.6 us; the nominal widths are 13.31 us (slow_cold) and 10.56 us (fast_hot).
+
+Simulation time
+---------------
+
+A CI run simulates every row of both configurations at its corners, supplies and mismatch
+samples, and reruns the rows named by each planted fault at every corner. CI may have only two
+cores and 120 minutes, so the sum of the runs' elapsed ngspice time is held at 8,000 s or less.
+``make ngspice-time`` prints that sum for each bench from a finished ``signoff run`` under
+``build/signoff``, read from the ``Total elapsed time`` line of each run's log. A run whose time
+cannot be read stops it with an error.
+
+The table gives the runs of one CI run and the time of a run on this machine, in seconds. A run's
+time is the mean of ``signoff sim`` runs and of their decks run alone, on the extracted comparator
+and one-shot with the bias and driver still schematic, at tt, slow_cold and fast_hot with vdd 3.0 V
+and at fast_hot with 4.5 V. The open switch's is from its own three corners (tt, slow_hot,
+fast_hot), and the block benches' from one corner each. Up to five simulations ran at once, so a
+single time can be off by about 10%. The second count of runs is a planted fault's reruns of its
+row.
+
+====================  =========  ============  ========  ============  ========
+bench                 runs       old, a run    old       new, a run    new
+====================  =========  ============  ========  ============  ========
+``trip``              155 + 4    46.1          7,326     20.5          3,265
+``model``             4          192.9         771       125.4         501
+``reset_drift``       6          100.0         600       46.3          278
+``oneshot_start``     30         15.4          461       15.4          461
+``supply``            4          109.3         437       79.4          318
+``reset_resume``      4          105.8         423       43.1          172
+``delay``             4          105.4         422       105.4         422
+``open_switch``       3          117.2         352       117.2         352
+``oneshot_block``     7          49.1          343       49.1          343
+``startup``           8 + 8      20.2          324       11.3          181
+``comparator_block``  7          43.5          304       43.5          304
+``whole``             4          55.3          221       25.2          101
+``powerup_high``      3          53.8          161       25.8          77
+``quiescent``         4          12.7          51        12.7          51
+``leakage``           2          8.4           17        8.4           17
+``bias_block``        4          3.4           14        3.4           14
+``edges``             4          1.2           5         1.2           5
+total                 265                      12,232                  6,861
+====================  =========  ============  ========  ============  ========
+
+The sum for the old decks, 12,232 s, is close to the 12,900 s of the last CI run. Scaled to that
+run, the new decks take about 7,240 s, 760 s under the limit. The drawn bias and driver will add
+parasitic nodes to every whole-circuit run, and a growth of 10% would bring the sum to the limit.
+The block benches (``comparator_block``, ``oneshot_block`` and ``oneshot_start``, 1,108 s, not
+changed here) and the ``delay`` bench are then what is left to cut.
+
+The ``trip`` bench is most of the time. At tt, 3.6 V a run splits as below, from decks ended at
+each phase's end. The figures are Newton iterations, which the machine's load does not change,
+with their share of the run's time. The old settings are Sparse and a transient tolerance of 1,
+which the pulse counter imposes, with a 4 us step limit. The new ones are KLU, the default tolerance
+of 7 and a 10 us limit.
+
+=============  ============  =================  =================
+phase          span (ms)     old settings       new settings
+=============  ============  =================  =================
+power-up       0 to 0.5      10,775 (13.2 s)    5,247 (5.1 s)
+hold-off       0.5 to 1.85   3,249 (4.0 s)      924 (0.9 s)
+ramp           1.85 to 7.9   3,470 (4.2 s)      1,784 (1.7 s)
+shot           7.9 to 8.2    17,359 (21.3 s)    9,697 (9.4 s)
+re-arm tail    8.2 to 11     5,499 (6.7 s)      2,707 (2.6 s)
+whole run                    40,352 (49.4 s)    20,359 (19.8 s)
+=============  ============  =================  =================
+
+The power-up and the shot are the circuit's own fast events and take three quarters of the run
+whatever the step limit. The shot's share is mostly the 12 us pulse and, after the freewheel diode
+stops conducting at about 8.16 ms, the transfer inductor ringing with the diodes' junction
+capacitance.
+
+Each attempt below was judged on the same extracted core, the old deck against the new. A setting
+is kept where ``trip_v`` moves by less than 10 mV, ``width_us`` by less than 0.5% and ``pulses``
+not at all, at tt, slow_cold and fast_hot with vdd 3.0 V and at fast_hot with 4.5 V, and where
+another bench's own figures stay within the same bounds. The decks are those that ``signoff sim
+signoff/blotrig.toml BENCH --corner tt,slow_cold,fast_hot --samples 0 --at vdd=3.0`` and
+``--corner fast_hot --at vdd=4.5`` write, run alone with the setting changed.
+
+KLU and the transient tolerance in the trip bench (kept)
+   The pulse counter's XSPICE devices make ngspice lower the transient tolerance (trtol) from 7 to
+   1, so the trip bench's steps were held to a truncation error seven times smaller than on the
+   benches without a counter. ``set xtrtol=7`` gives it the default again, and ``.option klu``
+   replaces the Sparse solver. Steps at tt, 3.6 V, single runs:
+
+   =========================  ==========  ==============  ===========  ==========
+   setting                    iterations  time (s)        trip_v (V)   width_us
+   =========================  ==========  ==============  ===========  ==========
+   old deck                   40,352      49.4            150.3978     11.8331
+   KLU                        not read    39.8            150.3978     11.8330
+   KLU, trtol 7               24,339      23.0            150.3971     11.8306
+   and a 10 us limit (kept)   20,359      19.8            150.3966     11.8308
+   a 20 us limit (dropped)    19,495      18.7            150.4038     11.8305
+   =========================  ==========  ==============  ===========  ==========
+
+   The 20 us limit was dropped, because it saved 4% of the iterations for a trip voltage 6 mV
+   higher, most of what the rule allows. The kept settings against the old deck:
+
+   ==================  ======================  ======================  ============
+   deck                trip_v (V)              width_us                time (s)
+   ==================  ======================  ======================  ============
+   tt, 3.6 V           150.3978, 150.3966      11.8331, 11.8308        50.0, 19.8
+   tt, 3.0 V           150.4229, 150.4216      11.8688, 11.8666        47.2, 19.5
+   slow_cold           150.4108, 150.4097      13.3106, 13.3062        47.6, 24.1
+   fast_hot, 4.5 V     150.4271, 150.4272      10.5567, 10.5564        40.0, 18.9
+   fast_hot, 3.0 V     150.4615, 150.4608      10.5788, 10.5786        45.7, 20.4
+   ==================  ======================  ======================  ============
+
+   ``pulses`` was 1 in every deck. With KLU, reltol 3e-5, chgtol 1e-17, trtol 1 and a 1 us limit,
+   every tolerance ten times (trtol seven times) tighter than the kept ones, the figures were
+   150.3980 V and 11.8328 us at tt, 3.6 V (1.4 mV and 0.02% from the kept settings) and 150.4617 V
+   and 10.5781 us at fast_hot, 3.0 V (0.9 mV and 0.005%).
+
+   The 30 mismatch samples at slow_cold, where the width is longest (``signoff sim
+   signoff/blotrig.toml trip --corner slow_cold --samples 30`` with the new deck), all gave one
+   pulse. The width's mean plus 3 sigma was 13.614 us, and 14.061 us with the resistor's
+   coefficient restored, against 13.621 us and 14.069 us for the old decks in the clean-clone run of
+   ``doc/results.md``. Samples 1 to 4, run with the old deck as well, moved by -2.4 to +1.5 mV in
+   ``trip_v`` and by -0.037 to -0.045% in ``width_us``.
+
+Saving only the measured nodes (dropped)
+   ``.save`` of the six nodes that the trip bench measures gave the same 20,359 iterations and
+   19.4 s against 19.8 s, within the load's scatter.
+
+Faster charge of node 1 once armed (not tried)
+   With the kept settings the ramp from arming to 7.9 ms is 1.7 s of the 19.8 s. A faster charge
+   to below the threshold would save at most that, since the re-arm tail must still be simulated,
+   and the trip time would then follow each sample's hold-off, so the run's end and the count's time
+   would have to be set for the slowest one. The model bench's chain already charges that way.
+
+Model bench's chain (kept)
+   In batch mode ngspice runs a deck's ``.tran`` line after its ``.control`` block, so the chain,
+   whose block also ran the analysis to write ``chain.raw``, was simulated twice (91.0 s at tt,
+   3.0 V). The block alone now starts the analysis (43.2 s, the same figures), and KLU with trtol 7
+   took it to 17 to 23 s. Chain figures, old and new:
+
+   ==================  ======================  ======================  ======================
+   deck                trip_v (V)              width_us                pulse_ua
+   ==================  ======================  ======================  ======================
+   tt, 3.0 V           150.4225, 150.4212      11.8613, 11.8584        65.650, 65.626
+   slow_cold           150.4122, 150.4129      13.3038, 13.2955        49.873, 49.816
+   fast_hot, 3.0 V     150.4611, 150.4609      10.5709, 10.5704        76.511, 76.460
+   fast_hot, 4.5 V     150.4269, 150.4272      10.5490, 10.5484        113.754, 113.680
+   ==================  ======================  ======================  ======================
+
+   A 10 us limit on the chain was dropped: it moved ``trip_v`` by 5.5 mV at tt for 2% fewer
+   iterations. The block benches that the model bench also runs were left as they are.
+
+Other benches (kept where listed)
+   KLU and trtol 7 in every bench with a counter, and KLU alone in ``supply``, which has none.
+   The worst change over the four decks:
+
+   ================  ===========  ==============================================================
+   bench             step limit   worst change
+   ================  ===========  ==============================================================
+   ``whole``         2 to 10 us   ``pulses`` 1 throughout, ``node1_end_v`` +2.6 mV
+   ``startup``       5 us         ``settle_ms`` -0.41% (fast_hot, 3.0 V), ``pulses`` 0 throughout
+   ``reset_drift``   2 us         ``trip1_v`` -4.2 mV, ``trip2_v`` -1.7 mV, ``reset_step_v`` +0.28%
+   ``reset_resume``  1 to 4 us    ``trip1_v`` -3.5 mV, ``trip2_v`` -4.0 mV, ``pulses`` 2 throughout
+   ``powerup_high``  5 to 10 us   ``pulses`` 1 throughout, ``node1_start_v`` -4.9 mV
+   ``supply``        4 us         widths +0.007%, ``width_change_pct`` +0.005 points
+   ================  ===========  ==============================================================
+
+   Longer limits were dropped where a figure moved: 10 us in ``reset_drift`` moved
+   ``reset_step_v`` by +0.69% at slow_cold (``trip2_v`` by 6.2 mV), and 10 us in ``supply``
+   moved ``width_change_pct`` by -0.062 points at slow_cold.
+
+Delay bench (dropped)
+   KLU and trtol 7 moved ``delay_us`` at slow_cold from 4.093 to 3.870 us (-5.5%). KLU alone moved
+   it by +0.33% at slow_cold, +0.10% at tt and +0.91% at fast_hot with vdd 3.0 V, and ran no
+   faster (99 to 108 s against 104 to 108 s). KLU with a 10 us limit stopped on "timestep too
+   small" at the bench's ``fired`` node at 19.07 ms, and so did the unchanged deck with reltol 3e-5
+   and chgtol 1e-17, at 19.04 ms. The delay figure is the difference of two times about 4 us apart,
+   and a change of linear solver alone moves it by up to 0.03 us. It cannot yet be checked against
+   tighter tolerances, because the ``fired`` element, a current switched by a comparison of
+   ``v(gate)``, stops the simulator first.
+
+Open-switch bench (dropped)
+   KLU and trtol 7 at slow_cold kept ``gap_ms`` (1.84152 to 1.84137) and ``timeout_us`` (37.296 to
+   37.180), but counted 3 pulses in the 20 ms instead of 7. With a 10 us limit as well it counted 7
+   again, at 186,000 iterations against 103,000. KLU alone kept every figure and the count, but took
+   171,000 iterations and 174 s against 135 s. The bench is unchanged. The count of repeated
+   time-out pulses is not a row, but it moves with the simulator settings, so the repeated firing
+   with an open switch needs a closer look.
+
+Looser reltol or chgtol (not tried)
+   The configuration's values are where the pulse width stops moving (simulator settings above).
+
+The planted faults still fail their rows with the new decks. In ``signoff run
+signoff/blotrig.toml --only faults -j 2``, stopped during its clean rerun of every row after both
+fault runs had ended, the mirror-ratio fault took the width to 14.85 us at slow_cold, and with the
+start-up fault none of the eight start-up runs gave a figure.
