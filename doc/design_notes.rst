@@ -448,7 +448,8 @@ Other benches (kept where listed)
 
    Longer limits were dropped where a figure moved: 10 us in ``reset_drift`` moved
    ``reset_step_v`` by +0.69% at slow_cold (``trip2_v`` by 6.2 mV), and 10 us in ``supply``
-   moved ``width_change_pct`` by -0.062 points at slow_cold.
+   moved ``width_change_pct`` by -0.062 points at slow_cold. The ``quiescent`` bench, which has
+   no counter, and the block benches were left as they are.
 
 Delay bench (dropped)
    KLU and trtol 7 moved ``delay_us`` at slow_cold from 4.093 to 3.870 us (-5.5%). KLU alone moved
