@@ -6,8 +6,8 @@ comparator block: thresholds, delay, empty detector, reset switch, idle current
 vsupply vdd 0 pwl(0 0 100u {vdd})
 vmeter vdd vddcell 0
 xbias vdd 0 pbias nbias ready bias
-cpbias pbias vdd 20f
-cnbias nbias 0 20f
+cpbias pbias vdd 46f
+cnbias nbias 0 53f
 
 * reference
 vreference refsource 0 pwl(0 0 100u 1.2)
@@ -59,6 +59,8 @@ xleak vdd 0 leaksense vref pbias nbias 0 0 leaktrip leakempty comparator
 * It still adds 0.12 pA at 1.2 V, so leak_pa reads high by that much. With the low gmin the
 * all-zero starting point can need more than the default 100 iterations, hence itl1.
 .option gmin=1e-13 itl1=500
+.option klu
+
 .tran 0.1u 20m 0 0.5u
 .save v(sense) v(vref) v(trip) v(empty) v(wake) v(clear) i(vmeter) i(vleak) v(vdd)
 

@@ -12,8 +12,8 @@ vdd vdd 0 pwl(0 0 100u {vdd})
 vbias vbias 0 pwl(0 0 100u {vdd})
 btemperature temperature 0 v = temper
 xbias vbias 0 pbias nbias ready bias
-cpbias pbias vbias 20f
-cnbias nbias 0 20f
+cpbias pbias vbias 46f
+cnbias nbias 0 53f
 
 * trip: once with empty, then held high with no empty (time-out, open switch)
 vtrip tripsrc 0 pwl(0 0 {ttrip1} 0 {ttrip1+tripedge} {vdd} {ttrip1+40u} {vdd} {ttrip1+40u+tripedge} 0

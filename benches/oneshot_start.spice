@@ -10,8 +10,8 @@ oneshot start bench: one pulse from the one-shot alone, with an ideal empty
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbias vbias 0 pwl(0 0 100u {vdd})
 xbias vbias 0 pbias nbias ready bias
-cpbias pbias vbias 20f
-cnbias nbias 0 20f
+cpbias pbias vbias 46f
+cnbias nbias 0 53f
 
 * trip: once, with empty after the transfer time
 vtrip tripsrc 0 pwl(0 0 {ttrip1} 0 {ttrip1+tripedge} {vdd} {ttrip1+40u} {vdd} {ttrip1+40u+tripedge} 0)

@@ -406,6 +406,66 @@ Time-out under 20 us in silicon
    (about 26.4 um) each end keeps about 1%. The change belongs to the one-shot's next drawing, and
    both rows stand in the pending list until then.
 
+Floorplan
+---------
+
+The cells are drawn by ``layout/core.tcl`` from the floorplans in ``layout/<cell>.tcl``: bands of
+two hand-ordered rows around a channel of metal3 tracks, one track a net, matched groups
+common-centroid with dummies inside one guard ring, and metal2 spines at the cell's sides for the
+nets that leave a band. Wire capacitance is measured by ``make wirecap``, which extracts the built
+cells hierarchically (``layout/wirecap.tcl``) so that the capacitance a generated device carries on
+its own terminals stays in the device's subcircuit, and sums the top cell's capacitors per net
+(``tools/wirecap.py``). A flat extraction puts about 3.6 fF of gate poly and pad on every unit of a
+w=1 l=8 p device, so the flat totals quoted for the annealed placement (41 fF on ``out1``, 52 fF
+on ``diode1``) are not wire alone. The same measurement on the annealed placement of the
+complete specification gave the figures in the table below.
+
+Thick oxide narrower than its rule
+   The first group rings were drawn by the kit's ``mvsubconn_guard_draw`` 0.6 um outside the
+   units. Their 0.29 um diffusion left strips of thick oxide under 0.6 um between the units (20
+   errors of ``hvi.1`` in the comparator). Drawing the ring on the units' edge so that it merged
+   with their own rings broke contact and tap spacing instead (1,548 ``licon.2`` errors). The ring
+   is now drawn by the script, 0.5 um of diffusion 1 um outside the units, and the row keeps 2 um
+   for it on each side.
+
+Long rows and neighbouring tracks
+   The first comparator floorplan put each stage in one band of two rows 230 to 290 um long. The
+   wire on ``out1`` came to 33 fF and on ``diode1`` to 43 fF, more than the annealed placement,
+   because every track ran most of the cell and ``out1`` lay beside ``sense`` for its whole length
+   (9.7 fF between the two). A test extraction of two parallel 100 um metal3 tracks gave 6.7 fF
+   between them at 0.3 um spacing and 4.9 fF at 1.1 um, so a neighbour costs almost as much as the
+   substrate. The bands are now about 140 um long, the six high-impedance nets of the comparator
+   each have an empty height on both sides, they are ordered so that the nets of the bottom row lie
+   low and those of the top row high, and the nets of the second stage and the latch cross between
+   the first two bands on spines at the left, next to their devices.
+
+Comparator nodes of the one-shot on spines
+   The one-shot's first floorplan put both comparators' pairs in the timing band and their loads
+   in the band below, and ``cmpout``, ``cmpdiode``, ``todiode`` and ``tocmp`` rose on spines at the
+   cell's edge: 66 to 101 fF each against 15 to 41 fF in the annealed placement. The time-out's
+   comparator slowed with them, and ``oneshot_timeout_drawn`` read 40.87 us at slow_cold. A join
+   now carries each of those nets from band to band through a free column beside the pair, with
+   its metal2 clear of every strap that it could meet (the script fails otherwise): 31 to 36 fF.
+
+Bias lines beside switching nets
+   With the one-shot redrawn, its time-out at tt grew from 28.0 to 36.6 us and its tail from 5.1
+   to 6.4 us. ``mirgate`` took 10 to 15 us to settle at the start of a pulse instead of 2 us,
+   because ``nbias`` dipped by 70 mV when the mirror reference switched on: the new channel had
+   put ``nbias`` beside ``ended_k2``, ``fire_k1`` and ``armed`` (63 fF of coupling to switching
+   nets, 10 fF to vss), where the annealed placement had shielded it (188 fF to vss). The bias
+   lines of every cell now lie between vss tracks, and the time-out came back to 31.3 us at tt
+   (oneshot_block, extracted, before C_to was re-centred).
+
+Spines side by side
+   ``latch`` and ``latchb`` rose on neighbouring spines at 0.7 um pitch and coupled 13 fF. Spines
+   are now two pitches apart.
+
+Via on a finger of the driver
+   The driver's output straps run the length of each source and drain stripe on a via array. The
+   first cut put the via array on the generator's own metal1 stripe, which is narrower than the via
+   needs (24 errors of ``via.5a``). The strap's metal1 is now drawn along the stripe as well.
+
+
 Simulation time
 ---------------
 

@@ -1069,22 +1069,32 @@ proc guard_rings {cell boxes} {
         if {[llength $bandsin] > 1} {fail "group $gname of $cell spans two bands"}
         if {"pmos" in $kinds && [llength $kinds] > 1} {fail "group $gname of $cell mixes p devices with others"}
 
-        # letters are compared with those of the same footprint, the devices that must match
+        # a letter is compared with the letters whose units are all of its units' one size, the
+        # devices that must match; a letter of units of more than one size is no matched device
         set sums [dict create]
         foreach e $list {
             lassign $e u x1 y1 x2 y2
             set letter [dict get $u letter]
             if {$letter eq "D"} continue
-            set key [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
-            if {![dict exists $sums $key $letter]} {dict set sums $key $letter {0 0.0 0.0}}
-            lassign [dict get $sums $key $letter] count sx sy
-            dict set sums $key $letter [list [incr count] [expr {$sx + ($x1 + $x2) / 2.0}] [expr {$sy + ($y1 + $y2) / 2.0}]]
+            if {![dict exists $sums $letter]} {dict set sums $letter {0 0.0 0.0 {}}}
+            lassign [dict get $sums $letter] count sx sy sizes
+            lappend sizes [list [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+            dict set sums $letter [list [incr count] [expr {$sx + ($x1 + $x2) / 2.0}] [expr {$sy + ($y1 + $y2) / 2.0}] $sizes]
+        }
+        set classes [dict create]
+        dict for {letter value} $sums {
+            set sizes [lsort -unique [lindex $value 3]]
+            if {[llength $sizes] == 1} {
+                dict lappend classes $sizes $letter
+            } else {
+                puts "core.tcl: $cell: group $gname: $letter is made of units of [llength $sizes] sizes, so its centroid is not compared"
+            }
         }
         set checked {}
-        dict for {key letters} $sums {
+        dict for {key letters} $classes {
             set first ""
-            foreach letter [lsort [dict keys $letters]] {
-                lassign [dict get $letters $letter] count sx sy
+            foreach letter [lsort $letters] {
+                lassign [dict get $sums $letter] count sx sy
                 set cx [expr {$sx / $count}]
                 set cy [expr {$sy / $count}]
                 if {$first eq ""} {

@@ -8,8 +8,8 @@ one-shot, driver and bias for the controller model: set delay, ramp, threshold, 
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbattery battery 0 pwl(0 0 100u {vdd})
 xbias vdd 0 pbias nbias ready bias
-cpbias pbias vdd 20f
-cnbias nbias 0 20f
+cpbias pbias vdd 46f
+cnbias nbias 0 53f
 
 * the first trip is emptied tempty after wake, the second never is and ends by the time-out
 vtrip tripsrc 0 pwl(0 0 {ttrip1} 0 {ttrip1+tedge} {vdd} {ttrip1+40u} {vdd} {ttrip1+40u+tedge} 0
