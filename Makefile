@@ -11,7 +11,7 @@ PYTHON ?= python3
 sim: layout
 	signoff sim signoff/blotrig.toml whole trip quiescent --corner tt --samples 0
 
-test: check-cells unit layout signoff pending
+test: check-cells unit layout signoff pending ngspice-time
 
 check-cells:
 	$(PYTHON) tools/cellcheck.py $(CELLS)

@@ -56,7 +56,7 @@ xtimesrc7 timestack7 mirgate timestack6 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l
 xtimesrc8 timefeed mirgate timestack7 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xtimeen timeramp activeb timefeed vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ switch
 xtimeclr timeramp activeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ empties the ramp in well under 1 us
-xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=25.35 l=25.35 $ C_to, centres the time-out between its silicon ends, 20 to 40 us
+xtimecap timeramp vss sky130_fd_pr__cap_mim_m3_1 w=25.18 l=25.18 $ C_to, centres the time-out between its silicon ends, 20 to 40 us
 
 * time-out comparator
 xtotailsrc totailfeed pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 50 nA tail

@@ -403,8 +403,22 @@ Time-out under 20 us in silicon
    ``open_switch_timeout_silicon`` (19.71 us) are missed there. Over the one-shot bench's corners the
    estimate spans 19.61 to 38.36 us, and the open switch's rows reach 37.65 us as simulated, so a
    C_to larger by 2.0 to 4.3% (26 um to 26.3 to 26.5 um a side) meets every time-out row. At 3%
-   (about 26.4 um) each end keeps about 1%. The change belongs to the one-shot's next drawing, and
-   both rows stand in the pending list until then.
+   (about 26.4 um) each end keeps about 1%.
+
+   The one-shot was then redrawn, and its comparators' nodes and bias lines moved with it
+   (floorplan, below). On the new drawing with C_to at 25.35 um (``signoff sim
+   signoff/blotrig.toml oneshot_block open_switch`` at the four corners, extracted) the one-shot
+   bench's estimate spans 20.44 us (fast_hot) to 40.22 us (slow_cold), a ratio of 1.97, and the open
+   switch's 20.02 to 40.57 us, a ratio of 2.03. C_to is now 25.18 um a side, which puts the one-shot
+   bench's ends about 0.8% inside 20 and 40 us. No C_to can hold the open switch's ends, whose ratio
+   is wider than the window's 2:1, so ``open_switch_timeout_silicon`` stays pending. The spread comes
+   from the time-out comparator: its 50 mV of built-in offset is a fixed voltage against a threshold
+   I_t·R_t that follows the thermal voltage, so it adds most at 0 C, and the comparator is slowest at
+   slow_cold as well. An offset that scales with the threshold would narrow it.
+
+   Attempts on ``open_switch_timeout_silicon``: C_to at 26 um (19.71 us at fast_hot, the first
+   drawing), 26.4 um (the design's own figure, then the one-shot was redrawn), 25.35 um on the new
+   drawing (20.02 to 40.57 us), each run at the four corners.
 
 Floorplan
 ---------
