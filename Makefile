@@ -19,22 +19,18 @@ check-cells:
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-# The configurations run side by side, because the core's drawn checks are single-threaded and
-# end well before the whole circuit's benches; each log is printed once its run is over.
+# The configurations run one after the other, each on every core, because the elapsed time of a
+# simulation grows when two runs share a core; each log is printed once its run is over.
+JOBS ?= $(shell nproc)
+
 signoff:
 	@mkdir -p build
-	@rm -f build/signoff_*.status
-	@for config in $(CONFIGS); do \
-		name=$$(basename $$config .toml); \
-		{ signoff run $$config > build/signoff_$$name.log 2>&1; echo $$? > build/signoff_$$name.status; } & \
-	done; \
-	wait; \
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		signoff run -j $(JOBS) $$config > build/signoff_$$name.log 2>&1; code=$$?; \
 		echo "== signoff run $$config"; \
 		cat build/signoff_$$name.log; \
-		code=$$(cat build/signoff_$$name.status 2>/dev/null) || code=missing; \
 		[ "$$code" = 0 ] || { echo "signoff run $$config exited with $$code"; status=1; }; \
 	done; \
 	exit $$status

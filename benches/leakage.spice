@@ -6,7 +6,10 @@ blotrig sense pin leakage, reset switch off
 vdd vdd 0 pwl(0 0 100u {vdd})
 vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
-vsense sense 0 pwl(0 0 100u 1.2)
+* sense 10 mV under the trip level, so that the controller stays armed and idle: at 1.2 V the
+* comparator may trip and the one-shot fire once per hold-off, and a pulse's gate charge on the
+* empty detector's pair then lands in the averaging window
+vsense sense 0 pwl(0 0 100u 1.19)
 xdut vdd 0 sense vref gate blotrig
 xswitch gate node1 battery switch
 rnode1 node1 0 1meg

@@ -21,7 +21,5 @@ xcount gate count counter vdd={vdd}
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
-* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
-set xtrtol=7
 .endc
 .end

@@ -28,7 +28,5 @@ ileak 0 sense pwl(0 0 8.2m 0 8.21m 30p 9.9m 30p 9.91m 0)
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
-* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
-set xtrtol=7
 .endc
 .end

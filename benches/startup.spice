@@ -35,7 +35,5 @@ blevel level 0 v = 0.9 * v(xdut.xbias.vres)
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
-* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
-set xtrtol=7
 .endc
 .end

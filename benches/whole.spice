@@ -20,7 +20,5 @@ xcount gate count counter vdd={vdd}
 .meas tran node1_end_v find v(node1) at=11m
 .control
 set num_threads=1
-* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
-set xtrtol=7
 .endc
 .end

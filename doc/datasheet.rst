@@ -60,9 +60,9 @@ Sources of the figures
 
 Each figure carries a tag for the netlist that made it:
 
-- **E**: the comparator and the one-shot from their drawn and extracted layouts (Magic,
-  capacitance extracted), the bias block and the driver from their schematics. This is the
-  configuration that every sign-off bench simulates.
+- **E**: all four blocks from their drawn and extracted layouts (Magic, capacitance extracted),
+  with estimated wires between them. This is the configuration that every sign-off bench
+  simulates.
 - **S**: the schematics alone.
 - **M**: the real-number SystemVerilog model with its parameters from E block runs at the same
   corner.
@@ -215,8 +215,10 @@ The 200 s harvest run (M).
 
 .. image:: core_layout.png
 
-The drawn core: the comparator (23,445 um²) and the one-shot (51,305 um²), 74,750 um² of
-bounding boxes in all. The bias block and the driver are not drawn.
+The drawn cells, from the top: the driver (1,118 um²), the bias block (19,995 um²), the one-shot
+(39,568 um²) and the comparator (23,300 um²), bounding boxes from ``make layout`` of the
+clean-clone run's commit. Each cell is a floorplan of bands, each band a row of devices above a
+channel of metal3 tracks and a row below it; matched groups sit in their own guard rings.
 
 Start-up
 --------

@@ -480,6 +480,33 @@ Via on a finger of the driver
    needs (24 errors of ``via.5a``). The strap's metal1 is now drawn along the stripe as well.
 
 
+Latches flipping with ngspice's default transient tolerance
+   The first cut of the simulation time set ``xtrtol=7`` in the benches with a pulse counter,
+   because the counter's XSPICE devices cut ngspice's transient tolerance to 1. It kept every
+   ``trip`` figure at the corners it was checked at, but the first clean-clone run with all four
+   cells drawn gave a pulse during power-up in ``startup`` at tt with 4.5 V, two pulses in
+   ``powerup_high`` at fast_hot, a first trip at 21.6 V in ``reset_drift`` at fast_hot, and runt
+   pulses in two of the 30 ``trip`` samples at fast_hot. In the ``startup`` deck the one-shot's
+   pulse latch flipped inside one 14 ns step as ``armed`` rose, with ``startb`` high and ``stop``
+   low throughout; the same deck with the tolerance at 1 left ``fire`` at 0.31 V and fired nothing,
+   with KLU or without it. The setting was removed from every bench, so a bench with a counter runs
+   at the tolerance that the counter sets (B1's lesson again: a figure that moves with the
+   simulator's tolerances is not the circuit's). KLU and the longer step limits stay.
+
+Pulses in the leakage window
+   ``leakage`` held ``sense`` at 1.2 V, which is within the comparator's offset of its rising
+   threshold. On the drawn cells the comparator tripped there at slow_hot, the one-shot fired once
+   per hold-off, and a pulse at 3.2 ms put 10.6 fC of gate charge from the empty detector's pair
+   into the 3 to 4 ms averaging window: 11.2 pA against the 1 pA limit. The pin is now held at
+   1.19 V, 10 mV under the trip level, where the controller stays armed and idle as it does
+   between shots; slow_hot then reads 0.05 pA and fast_hot 0.60 pA, as before.
+
+Start-up fault on the drawn bias block
+   The planted start-up fault edits ``cells/bias.spice``. Once the bias block was drawn, the
+   benches simulated its layout, which the fault left alone, so the fault no longer failed
+   ``startup_time``. The fault now rebuilds the layout (``build = "make layout"``), as the mirror
+   fault does.
+
 Simulation time
 ---------------
 

@@ -33,8 +33,6 @@ xcount gate count counter vdd={vdd}
 .meas tran pulses param='floor(count_end+0.5)'
 .control
 set num_threads=1
-* the counter's XSPICE devices would cut trtol to 1; 7 is ngspice's default, as on benches without them
-set xtrtol=7
 * In batch mode a .tran line runs once more after this block, so the analysis is started here alone.
 tran 10n 4m 0 4u
 write chain.raw v(node1) v(sense) v(gate)
