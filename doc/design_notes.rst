@@ -583,7 +583,7 @@ another bench's own figures stay within the same bounds. The decks are those tha
 signoff/blotrig.toml BENCH --corner tt,slow_cold,fast_hot --samples 0 --at vdd=3.0`` and
 ``--corner fast_hot --at vdd=4.5`` write, run alone with the setting changed.
 
-KLU and the transient tolerance in the trip bench (kept)
+KLU and the transient tolerance in the trip bench (KLU and the 10 us limit kept, the tolerance dropped)
    The pulse counter's XSPICE devices make ngspice lower the transient tolerance (trtol) from 7 to
    1, so the trip bench's steps were held to a truncation error seven times smaller than on the
    benches without a counter. ``set xtrtol=7`` gives it the default again, and ``.option klu``
@@ -623,6 +623,11 @@ KLU and the transient tolerance in the trip bench (kept)
    coefficient restored, against 13.621 us and 14.069 us for the old decks in the clean-clone run of
    ``doc/results.md``. Samples 1 to 4, run with the old deck as well, moved by -2.4 to +1.5 mV in
    ``trip_v`` and by -0.037 to -0.045% in ``width_us``.
+
+   The tolerance of 7 was dropped again once all four cells were drawn, because it let the pulse
+   latch flip within one step in other benches (floorplan, latches flipping with ngspice's default
+   transient tolerance). Every bench with a counter now runs at the tolerance of 1 that the counter
+   sets.
 
 Saving only the measured nodes (dropped)
    ``.save`` of the six nodes that the trip bench measures gave the same 20,359 iterations and
