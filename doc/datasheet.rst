@@ -79,24 +79,24 @@ Electrical characteristics
 =====================================================  =======  =======  =======  =====  ===  ====================================
 characteristic                                         min      typ      max      unit   tag  conditions
 =====================================================  =======  =======  =======  =====  ===  ====================================
-trip voltage at node 1, 3 sigma of mismatch            149.32   150.4    151.60   V      E    20 V/ms from 0 V, all corners
-static rising threshold at ``sense``, above ``vref``   2.87              3.75     mV     E    comparator alone, all corners
-hysteresis at ``sense``                                8.30     8.51     10.66    mV     E    comparator alone, all corners
-delay, node 1 at its static level to ``gate``                            4.09     us     E    20 V/ms, slow_cold
-pulse width                                            10.56    11.83    13.31    us     E    all corners
-pulse width, 3 sigma of mismatch                       10.40             13.62    us     E    all corners and fast_hot at 3.0 V
-pulse width, silicon estimate                          10.35             13.59    us     E    coefficient restored, design notes
-pulse width change, 3.0 V to 4.5 V                     0.23     0.62     1.01     %      E    all corners
-pulse width, model against transistors                 0.99              1.93     %      M/E  all corners
-gate rise, 10 to 90%                                   43.0              71.4     ns     E    into the switch model
-gate fall, 90 to 10%                                   34.7              45.2     ns     E    into the switch model
-supply current, armed                                  0.334    0.414    0.562    uA     E    divider excluded, all corners
-supply current while pulsing                           50       77       114      uA     E    mostly the gate drive into C13
-start-up, reference within 90%                         0.054             0.080    ms     E    100 us supply ramp, both supplies
-hold-off, ready to armed                               1.37              1.96     ms     E    one-shot alone, all corners
-time-out, pulse with node 1 never emptied              20.8              37.6     us     E    open switch, tt and hot corners
-time-out, silicon estimate                             19.71             35.11    us     E    coefficient restored, design notes
-``sense`` leakage at 1.2 V, reset switch off           0.25              0.60     pA     E    slow_hot and fast_hot
+trip voltage at node 1, 3 sigma of mismatch            149.14   150.4    151.58   V      E    20 V/ms from 0 V, all corners
+static rising threshold at ``sense``, above ``vref``   2.45     2.59     3.42     mV     E    comparator alone, all corners
+hysteresis at ``sense``                                8.20     8.40     10.27    mV     E    comparator alone, all corners
+delay, node 1 at its static level to ``gate``                            5.80     us     E    20 V/ms, slow_cold
+pulse width                                            10.69    12.00    13.54    us     E    all corners
+pulse width, 3 sigma of mismatch                       10.49             13.93    us     E    all corners and fast_hot at 3.0 V
+pulse width, silicon estimate                          10.44             13.82    us     E    coefficient restored, all corners
+pulse width change, 3.0 V to 4.5 V                     0.03     0.03     0.78     %      E    all corners
+pulse width, model against transistors                 1.04     1.32     1.49     %      M/E  all corners
+gate rise, 10 to 90%                                   43.2              71.4     ns     E    into the switch model
+gate fall, 90 to 10%                                   34.6              45.2     ns     E    into the switch model
+supply current, armed                                  0.336    0.416    0.564    uA     E    divider excluded, all corners
+supply current while pulsing                           53       83       120      uA     E    mostly the gate drive into C13
+start-up, reference within 90%                         0.064             0.097    ms     E    100 us supply ramp, both supplies
+hold-off, ready to armed                               1.53     1.70     1.78     ms     E    one-shot alone, all corners
+time-out, pulse with node 1 never emptied              20.92             38.27    us     E    open switch, tt and hot corners
+time-out, silicon estimate                             19.80             35.69    us     E    open switch, coefficient restored
+``sense`` leakage at 1.19 V, reset switch off          0.25              0.60     pA     E    slow_hot and fast_hot
 =====================================================  =======  =======  =======  =====  ===  ====================================
 
 The supply current while pulsing is from the model bench's transistor chain (E). The rising
@@ -105,7 +105,9 @@ threshold and the hysteresis are the comparator's block bench, which feeds the m
 Trip-error budget
 -----------------
 
-The specification allows 150 V ± 6 V at node 1. The contributions, referred to node 1 through the
+The parts below come from the sign-off run of commit f06478a, on the former drawing of the
+comparator and the one-shot with the bias block and the driver from their schematics. They have not
+been run again on the floorplanned cells. The specification allows 150 V ± 6 V at node 1. The contributions, referred to node 1 through the
 125:1 divider:
 
 ==========================================================  ====================  ===  ==========================================
@@ -133,6 +135,9 @@ almost none of the leakage.
 Pulse-width budget
 ------------------
 
+Like the trip budget, the parts below come from the sign-off run of commit f06478a on the former
+drawing; the silicon estimate is from the clean-clone run of cfc8b67.
+
 ==========================================  ==================  ===  ====================================================
 part                                        figure              tag  how
 ==========================================  ==================  ===  ====================================================
@@ -144,7 +149,7 @@ ramp to threshold, k·R_t·C_t                3.28 to 5.55 us     E    one-shot 
 threshold comparator and driver fall        0.68 to 1.01 us     E    one-shot alone, t_os = tail less the ramp
 trip to gate rise                           23 to 29 ns         E    one-shot and driver alone
 mismatch                                    ±0.15 to ±0.34 us   E    3 sigma of 30 samples, fast_hot to slow_cold
-silicon estimate                            10.35 to 13.59 us   E    see below
+silicon estimate                            10.44 to 13.82 us   E    see below
 ==========================================  ==================  ===  ====================================================
 
 ngspice drops the body's temperature coefficient of res_xhigh_po, so R_t does not move with
@@ -152,12 +157,9 @@ temperature in any simulation here. The kit's card gives it as tc1 = -1.47e-3 - 
 rsheet and tc2 = 2.7e-6 about 25 C, which is -1.32e-3, -1.47e-3 and -1.62e-3/K at the low, typical
 and high resistor corners. The ``trip`` bench measures the part of the pulse from ``empty`` to the
 pulse's end, which is R_t·C_t and the comparator's delay, and scales it by R(T)/R(25 C) at the
-corner's temperature and resistor corner. That gives the silicon estimate at each corner, 10.35 us
-at fast_hot to 13.59 us at slow_cold (extracted core, ``signoff sim`` of the ``trip`` bench at the
-four corners, design notes, resistor temperature coefficient). The 3 sigma spread of 30 samples on
-top of it was last run with the project's former coefficient, which gave 9.99 us at fast_hot
-with a 3.0 V supply and 14.07 us at slow_cold. The card's coefficient moves those ends inwards by
-0.21 us and 0.16 us.
+corner's temperature and resistor corner. In the clean-clone run of cfc8b67 that gives 10.44 us at
+fast_hot with a 3.0 V supply to 13.82 us at slow_cold, and with 3 sigma of 30 mismatch samples on
+top 10.28 us and 14.23 us, the two ends closest to a limit.
 
 Model
 -----
@@ -172,21 +174,21 @@ compares its width with a transistor chain at the same corner:
 ==========  ===========  ================  ============  ============  ===========
 corner      model width  transistor width  width error   model k       model tail
 ==========  ===========  ================  ============  ============  ===========
-tt          11.99 us     11.83 us          1.36%         1.117         5.17 us
-slow_cold   13.44 us     13.30 us          0.99%         1.112         6.56 us
-slow_hot    13.34 us     13.11 us          1.69%         1.109         6.46 us
-fast_hot    10.75 us     10.55 us          1.93%         1.132         3.96 us
+tt          12.16 us     12.00 us          1.32%         1.086         5.29 us
+slow_cold   13.67 us     13.53 us          1.06%         1.096         6.76 us
+slow_hot    13.42 us     13.28 us          1.04%         1.091         6.62 us
+fast_hot    10.84 us     10.68 us          1.49%         1.076         4.03 us
 ==========  ===========  ================  ============  ============  ===========
 
-The model's transfer is about 0.15 us longer than the transistor chain's at every corner, which is
-most of its error.
+The model's transfer is about 0.16 us longer than the transistor chain's at every corner, which is
+most of its error (the clean-clone run of cfc8b67).
 
 Harvest
 -------
 
 ``make harvest`` runs the controller model with the doubler for 200 s (4000 doubler cycles, Ca and
 Cb from 10 to 100 pF at 20 Hz, 0.6 V diodes) with the parameters of the extracted core at tt, and
-writes ``doc/harvest.md``. Node 1 reached 151.5 V at each shot after the first, and each of the 55
+writes ``doc/harvest.md``. The run below used the parameters of the former drawing. Node 1 reached 151.5 V at each shot after the first, and each of the 55
 shots delivered 11.2 uC to the 3.6 V battery, 154 nC per doubler cycle on average. The controller
 drew 83.6 uC in the same time, mostly its idle current, which is 13.6% of the harvested power (M).
 
@@ -224,7 +226,7 @@ Start-up
 --------
 
 The bias block is a beta multiplier on res_xhigh_po with an active start-up injector. With a
-100 us supply ramp its current is within 90% of its final value after 0.054 to 0.080 ms at every
+100 us supply ramp its current is within 90% of its final value after 0.064 to 0.097 ms at every
 corner and both supplies (E), and no pulse fires during the ramp or the hold-off.
 
 The beta multiplier's current is n·Ut·ln(K)/R, and ngspice keeps its core resistor at the 25 C
@@ -242,8 +244,8 @@ After a failed transfer
 -----------------------
 
 If the switch does not close, node 1 is never emptied and ``empty`` never rises. The pulse then
-ends by its time-out, 20.8 to 37.6 us after its start, and the one-shot holds off and re-arms. With
-node 1 still above the threshold it fires again, 1.59 to 1.76 ms after the first pulse (E, open
+ends by its time-out, 20.9 to 38.3 us after its start, and the one-shot holds off and re-arms. With
+node 1 still above the threshold it fires again, 1.59 to 1.75 ms after the first pulse (E, open
 switch bench). The gate's duty cycle in this state is 1 to 2.5%, and the controller keeps trying
 until the switch works or node 1 falls.
 
@@ -254,7 +256,7 @@ Limits of the models
   models (``benches/board.spice``), so the transfer time is that of those models.
 - ngspice drops res_xhigh_po's temperature coefficient. The silicon estimates restore it on the
   width's R·C part, on the time-out and on the bias current, and nowhere else. The time-out's
-  estimate at fast_hot is 19.71 us, under its 20 us limit, and that row is open.
+  estimate at fast_hot is 19.80 us, under its 20 us limit, and that row is open.
 - Noise is not simulated in transient. The comparator's input-referred noise is not part of the
   trip budget.
 - The model's comparator delay follows one slope law fitted at 20 V/ms, and its supply current is

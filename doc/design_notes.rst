@@ -410,15 +410,18 @@ Time-out under 20 us in silicon
    signoff/blotrig.toml oneshot_block open_switch`` at the four corners, extracted) the one-shot
    bench's estimate spans 20.44 us (fast_hot) to 40.22 us (slow_cold), a ratio of 1.97, and the open
    switch's 20.02 to 40.57 us, a ratio of 2.03. C_to is now 25.18 um a side, which puts the one-shot
-   bench's ends about 0.8% inside 20 and 40 us. No C_to can hold the open switch's ends, whose ratio
-   is wider than the window's 2:1, so ``open_switch_timeout_silicon`` stays pending. The spread comes
-   from the time-out comparator: its 50 mV of built-in offset is a fixed voltage against a threshold
-   I_t·R_t that follows the thermal voltage, so it adds most at 0 C, and the comparator is slowest at
-   slow_cold as well. An offset that scales with the threshold would narrow it.
+   bench's ends about 0.8% inside 20 and 40 us. The open switch's row runs at tt, slow_hot and
+   fast_hot only, and in the clean-clone run of cfc8b67 its estimate read 19.80 us at fast_hot and
+   35.69 us at tt, while the one-shot bench's read 20.22 us (fast_hot) and 39.78 us (slow_cold). The
+   open switch needs 1% more C_to and the one-shot bench allows 0.6%, so
+   ``open_switch_timeout_silicon`` stays pending. The spread comes from the time-out comparator: its
+   50 mV of built-in offset is a fixed voltage against a threshold I_t·R_t that follows the thermal
+   voltage, so it adds most at 0 C, and the comparator is slowest at slow_cold as well. An offset
+   that scales with the threshold would narrow it.
 
    Attempts on ``open_switch_timeout_silicon``: C_to at 26 um (19.71 us at fast_hot, the first
    drawing), 26.4 um (the design's own figure, then the one-shot was redrawn), 25.35 um on the new
-   drawing (20.02 to 40.57 us), each run at the four corners.
+   drawing (20.02 us at fast_hot) and 25.18 um (19.80 us at fast_hot in the clean-clone run).
 
 Floorplan
 ---------
@@ -628,6 +631,16 @@ KLU and the transient tolerance in the trip bench (KLU and the 10 us limit kept,
    latch flip within one step in other benches (floorplan, latches flipping with ngspice's default
    transient tolerance). Every bench with a counter now runs at the tolerance of 1 that the counter
    sets.
+
+Clean-clone runs with all four cells drawn
+   The first, with the tolerance of 7, spent 10,536 s and failed on the flipped latches above. The
+   tolerance was then dropped, and the two configurations, which had run side by side with every
+   core each, were run one after the other, since a simulation's elapsed time grows when two runs
+   share a core. That run (commit cfc8b67, ``make ngspice-time``) spent 12,209 s: 6,587 s in the
+   ``trip`` bench's 155 runs (42 s a run with eight at once), 801 s in ``oneshot_start``, 661 s in
+   the model bench and 529 s in ``delay``. It is over the 8,000 s limit, which stands in the pending
+   list with these three attempts. What is left is the trip bench's power-up and shot, which the
+   drawn bias block made slower, and its 155 runs, which the rows fix.
 
 Saving only the measured nodes (dropped)
    ``.save`` of the six nodes that the trip bench measures gave the same 20,359 iterations and

@@ -40,81 +40,142 @@ The datasheet, with the trip-error and pulse-width budgets and the main curves, 
 
 ## Results
 
-Figures are from one whole `.ci/run` on a clean clone of this configuration (`signoff run
-signoff/blotrig.toml` and `signoff run signoff/core.toml`). The comparator and the one-shot are
-drawn (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance;
-the bias block and the driver are simulated from their schematics. Each row gives its worst corner
-of those it is run at. `doc/results.md` is that run's own table, with every row's least and
-greatest figure.
+Figures are from one whole `.ci/run` on a clean clone of commit cfc8b67 (`signoff run
+signoff/blotrig.toml` and `signoff run signoff/core.toml`). All four blocks are drawn
+(`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with
+estimated wires between the cells (`cells/blotrig.spice`). Each row gives its worst corner of
+those it is run at. `doc/results.md` is that run's own table, with every row's least and greatest
+figure.
 
 | row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | 151.60 V (3 sigma of 30 samples; 149.32 V at the low end) | slow_hot | yes | core extracted |
-| pulse_width | 9.6 to 14.4 us | 10.56 us (13.31 us at slow_cold) | fast_hot | yes | core extracted |
-| delay | at most 10 us | 4.09 us | slow_cold | yes | core extracted |
-| gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | core extracted |
-| gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | core extracted |
-| quiescent | at most 1.2 uA | 0.414 uA | tt | yes | core extracted |
-| startup_time | at most 2 ms | 0.080 ms | slow_cold, 3.0 V | yes | core extracted |
-| startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | core extracted |
-| fire_once_typical | exactly 1 pulse | 1 | tt | yes | core extracted |
-| fire_once | exactly 1 pulse | 1 at every corner | | yes | core extracted |
-| model_width | at most 5% | 1.93% (0.99% at slow_cold) | fast_hot | yes | model against core extracted |
-| quiescent_stretch (stretch) | at most 0.6 uA | 0.414 uA | tt | yes | core extracted |
-| width_supply_stretch (stretch) | at most 3% | 0.62% | tt | yes | core extracted |
+| trip_voltage | 144 to 156 V | 151.58 V (3 sigma of 30 samples; 149.14 V at the low end) | slow_hot | yes | extracted |
+| pulse_width | 9.6 to 14.4 us | 13.54 us (10.69 us at fast_hot) | slow_cold | yes | extracted |
+| delay | at most 10 us | 5.80 us | slow_cold | yes | extracted |
+| gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | extracted |
+| gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | extracted |
+| quiescent | at most 1.2 uA | 0.416 uA | tt | yes | extracted |
+| startup_time | at most 2 ms | 0.097 ms | slow_cold, 3.0 V | yes | extracted |
+| startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | extracted |
+| fire_once_typical | exactly 1 pulse | 1 | tt | yes | extracted |
+| fire_once | exactly 1 pulse | 1 at every corner | | yes | extracted |
+| model_width | at most 5% | 1.49% (1.04% at its best corner) | fast_hot | yes | model against extracted |
+| quiescent_stretch (stretch) | at most 0.6 uA | 0.416 uA | tt | yes | extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.03% | tt | yes | extracted |
 
-The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples
-at every corner, the width over those samples (13.62 us at 3 sigma at slow_cold), the width at fast and hot with a
-3.0 V supply (10.58 us, 10.40 us at 3 sigma, 10.16 us with the resistor's coefficient restored),
-the width with the coefficient restored and 3 sigma of mismatch at once (14.07 us at slow_cold,
-9.99 us at fast and hot with 3.0 V, the two closest to a limit), the second trip with charging resumed at once
-after the transfer (150.23 to 150.37 V), power-up with node 1 at 155 V, an open switch, the `sense`
-pin's leakage (0.60 pA at fast_hot) and one row for each block alone. All are met except
-`reset_removes_shift`, which is out of reach. `make crossings` runs each block's
-shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, where every row is
-met.
-
-Since that run the silicon estimates take res_xhigh_po's temperature coefficient from the kit's
-card at each resistor corner (tc1 of -1.32e-3 to -1.62e-3/K and a small square term, about 25 C).
-That moves the coefficient-restored widths above inwards, to 10.37 us at fast and hot with 3.0 V
-and 13.59 us at slow_cold before mismatch. The time-out's own estimate is 19.61 us at fast_hot,
-under its 20 us limit, and stands in `signoff/pending`. The bias and quiescent benches now fail a
-bias core that never starts, and the block benches take their bias from the bias cell. The design
-notes give the runs.
+The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples at
+every corner, the width over those samples (13.93 us at 3 sigma at slow_cold), the width at fast and
+hot with a 3.0 V supply (10.66 us, 10.49 us at 3 sigma, 10.44 us with the resistor's coefficient
+restored), the width with the coefficient restored and 3 sigma of mismatch at once (14.23 us at
+slow_cold and 10.28 us at fast and hot with 3.0 V, the two closest to a limit), the second trip with
+charging resumed at once after the transfer (150.22 to 150.34 V), power-up with node 1 at 155 V, an
+open switch, the `sense` pin's leakage (0.60 pA at fast_hot), a bias core that must be running in
+the bias and quiescent benches, and one row for each block alone. The silicon estimates take
+res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Two rows are
+missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out
+of reach) and `open_switch_timeout_silicon` (19.80 us at fast_hot against at least 20 us). `make
+crossings` runs each block's shortest bench at ten corner crossings outside CI and writes
+`doc/crossings.md`, whose figures are from the drawing before this one.
 
 Three planted faults, each a patch under `tests/faults/` applied by the sign-off to a copy, must be
-caught: the bias start-up injector tied to `pbias` (fails `startup_time`), one device of the
-one-shot's I_t stack drawn at a tenth of its length (fails `pulse_width` at slow_cold, and moves the
-model's width there from 13.44 to 15.00 us, extracted core, in `signoff sim signoff/blotrig.toml model
---corner slow_cold` of an unpatched and a patched copy), and a capacitor strap on the wrong plate in
-the layout script (fails LVS).
+caught, and are: the bias start-up injector tied to `pbias` (fails `startup_time`; the drawn bias
+block is rebuilt from the patched netlist), one device of the one-shot's I_t stack drawn ten times
+wider (fails `pulse_width` at slow_cold), and a capacitor strap on the wrong plate in the layout script (fails LVS).
 
-The drawn core passes DRC and LVS. Its bounding boxes are 23,445 um² (comparator) and 51,305 um²
-(one-shot), 74,750 um² in all.
+## Layout
 
-![core layout](doc/core_layout.png)
+`layout/core.tcl` draws each block from its floorplan in `layout/<cell>.tcl` with the kit's device
+generators (`make layout`). A floorplan is a stack of bands in signal-flow order, each band a row of
+devices above a channel of metal3 tracks (one net a track) and a row below it, with the logic in
+bands of its own. Every matched group is common-centroid with dummies inside one guard ring, and
+the script fails when the centroids of a group's matched devices differ. Nets that leave a band
+rise on metal2, through a free column beside their devices (a join) or on a spine at the cell's
+side. The bias lines run between vss tracks in every cell. All four cells pass DRC and LVS in
+`signoff/core.toml`.
+
+| cell | size | area | before |
+|---|---|---|---|
+| comparator | 162.6 x 143.3 um | 23,300 um² | 23,445 um² (annealed placement) |
+| one-shot | 264.9 x 149.4 um | 39,568 um² | 51,305 um² |
+| bias | 177.5 x 112.6 um | 19,995 um² | not drawn |
+| driver | 31.3 x 35.8 um | 1,118 um² | not drawn |
+
+The comparator and the one-shot together take 62,868 um², against a target of 45,000 um² (74,750
+um² before). The target is missed because the matched groups of long devices set the rows' length:
+the charge and threshold copies alone are ten units of 23 um in one row.
+
+Wire capacitance of the high-impedance nets, from `make wirecap`: a hierarchical extraction in
+which each generated device keeps its own capacitance, so that the figure is the wiring's. The
+same measurement was made on the annealed placement of the complete specification, built from
+that commit. The flat totals of the extracted netlist that the benches simulate are given beside
+them; they include each device's own gate poly and pads.
+
+| net | target | annealed placement | floorplan | floorplan, flat total |
+|---|---|---|---|---|
+| `out1` | 15 fF | 29.1 fF | 27.7 fF | 41.2 fF |
+| `diode1` | 15 fF | 31.8 fF | 34.3 fF | 62.6 fF |
+| `out2` | 15 fF | 25.1 fF | 29.1 fF | 38.8 fF |
+| `diode2` | 15 fF | 23.6 fF | 30.1 fF | 45.1 fF |
+| `latch` | 15 fF | 42.8 fF | 37.6 fF | 46.0 fF |
+| `latchb` | 15 fF | 42.1 fF | 26.8 fF | 32.4 fF |
+| `ramp` | 30 fF | 41.0 fF | 23.7 fF | 76.3 fF |
+| `thresh` | 30 fF | 35.5 fF | 33.8 fF | 43.6 fF |
+| `timeramp` | 30 fF | 37.9 fF | 27.0 fF | 95.5 fF |
+
+`ramp` and `timeramp` meet their targets; the six comparator nets and `thresh` do not. The
+comparator's matched groups, now all common-centroid with dummies, are 70 to 120 um wide, and every
+one of those nets reaches devices across a whole group. The design notes (floorplan) record each
+step and what it gained.
+
+![layout](doc/core_layout.png)
+
+## Simulation time
+
+A CI run must fit 8,000 s of ngspice time, summed over every run's elapsed time, so that it fits a
+2-core machine. The clean-clone run of cfc8b67 spent 12,209 s (`make ngspice-time`, printed by
+`make test`), with eight simulations at once on 8 cores, and `make test` took 1,710 s. The miss
+stands in `signoff/pending` with its three attempts, recorded in the design notes (simulation time).
+
+| configuration | bench | runs | ngspice time |
+|---|---|---|---|
+| blotrig | trip | 155 | 6,587 s |
+| blotrig | oneshot_start | 30 | 801 s |
+| blotrig | model | 4 | 661 s |
+| blotrig | delay | 4 | 529 s |
+| blotrig | reset_drift | 6 | 503 s |
+| blotrig | open_switch | 3 | 450 s |
+| blotrig | supply | 4 | 367 s |
+| blotrig | oneshot_block | 4 | 346 s |
+| blotrig | comparator_block | 4 | 313 s |
+| blotrig | reset_resume | 4 | 289 s |
+| blotrig | trip, mirror fault | 4 | 178 s |
+| blotrig | whole | 4 | 165 s |
+| blotrig | powerup_high | 3 | 145 s |
+| blotrig | startup | 8 | 139 s |
+| blotrig | startup, start-up fault | 8 | 115 s |
+| blotrig | quiescent, bias_block, leakage, edges | 14 | 100 s |
+| core | oneshot_block, comparator_block, bias_block, edges | 12 | 523 s |
+| | total | 271 | 12,209 s |
 
 ## Commands
 
 On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KLayout and the
 `signoff` command:
 
-    make sim     # draws the core, then simulates the whole circuit at the typical corner
-    make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list
+    make sim     # draws the cells, then simulates the whole circuit at the typical corner
+    make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list, ngspice time
 
-`.ci/run` installs what the tests need and runs `make test`. Its last run, on a clean clone of
-commit f06478a, spent 2031 s (34 minutes) in `make test` on 8 cores and ended in SIGNOFF OPEN for
-`blotrig` and SIGNOFF PASS for `core`. That is over the 30 minutes that CI aims at. Three quarters of
-the simulation time is the `trip` bench's 155 runs (30 mismatch samples at four corners, and 30 at
-fast_hot with a 3.0 V supply), each about 59 s on the extracted core.
+`.ci/run` installs what the tests need and runs `make test`.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
-above, from the built GDS), `make crossings` (about 6 minutes on 8 cores with
-`CROSSINGS_JOBS=8`), `make harvest` (the model with the doubler for 200 s of harvest, about 10 s,
-written to `doc/harvest.md`), and `make plots` (the datasheet's plots in `doc/plots/` from a
-sign-off run's `values.csv`, the model bench's transistor chain at tt and the harvest run). The
-plots need matplotlib, which the machine lacks (`python3 -m pip install matplotlib==3.9.2`); CI
-does not draw them.
+above, from the built GDS), `make wirecap` (the wire capacitance of the high-impedance nets against
+their targets), `make interconnect` (the wire estimates between the cells for
+`cells/blotrig.spice`), `make ngspice-time` (the table above, from `build/signoff`), `make
+crossings` (about 6 minutes on 8 cores with `CROSSINGS_JOBS=8`), `make harvest` (the model with the
+doubler for 200 s of harvest, written to `doc/harvest.md`), and `make plots` (the datasheet's plots
+in `doc/plots/` from a sign-off run's `values.csv`, the model bench's transistor chain at tt and the
+harvest run). The plots need matplotlib, which the machine lacks (`python3 -m pip install
+matplotlib==3.9.2`); CI does not draw them.
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
 last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
@@ -127,7 +188,7 @@ met or not built yet.
 |---|---|
 | `cells/` | one subcircuit a block (`bias`, `comparator`, `oneshot`, `driver`) and the top cell `blotrig` |
 | `benches/` | ngspice decks, the board models in `board.spice`, and one bench for each block |
-| `layout/` | the Magic script that draws the comparator and the one-shot, and the layout picture's script |
+| `layout/` | the Magic script that draws the cells, one floorplan a cell, the hierarchical extraction for the wire capacitance, and the scripts of the layout picture and the wire estimates between the cells |
 | `signoff/` | the locked limits, the whole circuit's configuration, the drawn core's (`core.toml`), and `pending` |
 | `crossings/` | the corner crossings' configuration, run by `make crossings` and never by CI |
 | `model/` | the controller, board and doubler models, their testbenches, and the model bench with its decks |
