@@ -434,8 +434,26 @@ cells hierarchically (``layout/wirecap.tcl``) so that the capacitance a generate
 its own terminals stays in the device's subcircuit, and sums the top cell's capacitors per net
 (``tools/wirecap.py``). A flat extraction puts about 3.6 fF of gate poly and pad on every unit of a
 w=1 l=8 p device, so the flat totals quoted for the annealed placement (41 fF on ``out1``, 52 fF
-on ``diode1``) are not wire alone. The same measurement on the annealed placement of the
-complete specification gave the figures in the table below.
+on ``diode1``) are not wire alone. The table holds both measures, from ``make wirecap`` and the
+extracted netlists of commit cfc8b67, and the annealed placement of the complete specification
+measured the same way from its own commit (1cecc5a), built beside it.
+
+==============  ========  ==================  ===========  ======================
+net             target    annealed placement  floorplan    floorplan, flat total
+==============  ========  ==================  ===========  ======================
+``out1``        15 fF     29.1 fF             27.7 fF      41.2 fF
+``diode1``      15 fF     31.8 fF             34.3 fF      62.6 fF
+``out2``        15 fF     25.1 fF             29.1 fF      38.8 fF
+``diode2``      15 fF     23.6 fF             30.1 fF      45.1 fF
+``latch``       15 fF     42.8 fF             37.6 fF      46.0 fF
+``latchb``      15 fF     42.1 fF             26.8 fF      32.4 fF
+``ramp``        30 fF     41.0 fF             23.7 fF      76.3 fF
+``thresh``      30 fF     35.5 fF             33.8 fF      43.6 fF
+``timeramp``    30 fF     37.9 fF             27.0 fF      95.5 fF
+==============  ========  ==================  ===========  ======================
+
+The areas are 23,300 um² (comparator), 39,568 um² (one-shot), 19,995 um² (bias) and 1,118 um²
+(driver); the comparator and the one-shot take 62,868 um² against the 45,000 um² aimed at.
 
 Thick oxide narrower than its rule
    The first group rings were drawn by the kit's ``mvsubconn_guard_draw`` 0.6 um outside the
