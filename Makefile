@@ -69,6 +69,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := comparator oneshot bias driver
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 
+# fails a target that reads the built GDS before make layout has written it
+need_layout = for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "$@: $$gds is not built (make layout)"; exit 1; }; done
+
 .PHONY: layout layout-png
 layout:
 	@rm -f $(LAYOUT_GDS)
@@ -94,12 +97,12 @@ wirecap:
 # the wires between the drawn cells, estimated from their port labels for cells/blotrig.spice
 .PHONY: interconnect
 interconnect:
-	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "interconnect: $$gds is not built (make layout)"; exit 1; }; done
+	@$(need_layout)
 	klayout -zz -r layout/ports.py -rd gds=build/layout
 
 # doc/core_layout.png is generated from the built GDS (make layout first) by layout/png.py
 layout-png:
-	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout-png: $$gds is not built (make layout)"; exit 1; }; done
+	@$(need_layout)
 	klayout -zz -r layout/png.py -rd gds=$(subst $(space),$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png -rd width=1600
 
 # long harvest run of the real-number model with the Bennet doubler, recorded in doc/harvest.md

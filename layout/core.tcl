@@ -587,7 +587,7 @@ proc expand {cell devices} {
 }
 
 proc draw {cell} {
-    global root out U TW TGAP MARGIN GAP NGAP UNITGAP CAPGAP RINGOFF RINGSPACE BANDGAP FAR SHIELD
+    global root out U TW TGAP MARGIN GAP NGAP UNITGAP CAPGAP RINGSPACE BANDGAP FAR SHIELD
     global PITCH_DEFAULT TRACKW_DEFAULT style LEFTSPINE
     lassign [read_subckt [file join $root cells $cell.spice] $cell] ports devices
     set ::current $cell

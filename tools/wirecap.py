@@ -36,7 +36,7 @@ def wire_capacitance(lines, cell=None):
         if lower.startswith(".ends"):
             inside = False
             continue
-        if not inside or not line or line[0] != "C" and line[0] != "c":
+        if not inside or not line or line[0] not in "Cc":
             continue
         words = line.split()
         if len(words) < 4:
