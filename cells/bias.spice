@@ -72,15 +72,23 @@ Xn2_14 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58
 Xn2_15 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
 Xn2_16 pbias nbias vres vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit, k = 16
 
-* core resistor, about 2.3 Mohm
-Xr1 vres rtap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr2 rtap1 rtap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr3 rtap2 rtap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr4 rtap3 rtap4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr5 rtap4 rtap5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr6 rtap5 rtap6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr7 rtap6 rtap7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
-Xr8 rtap7 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, trimmed in length for 50 na
+* core resistor, about 4.6 Mohm
+Xr1 vres rtap1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr2 rtap1 rtap2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr3 rtap2 rtap3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr4 rtap3 rtap4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr5 rtap4 rtap5 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr6 rtap5 rtap6 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr7 rtap6 rtap7 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr8 rtap7 rtap8 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr9 rtap8 rtap9 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr10 rtap9 rtap10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr11 rtap10 rtap11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr12 rtap11 rtap12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr13 rtap12 rtap13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr14 rtap13 rtap14 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr15 rtap14 rtap15 vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
+Xr16 rtap15 vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=39 $ segment, sixteen for a 25 nA unit
 
 * half-current detector
 * The four pairs with sources on vres carry as much as the pair on vss once vres reaches about half

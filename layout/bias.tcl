@@ -8,7 +8,7 @@ set groups(bias) {
         B {xn2_1 xn2_2 xn2_3 xn2_4 xn2_5 xn2_6 xn2_7 xn2_8 xn2_9 xn2_10 xn2_11 xn2_12 xn2_13 xn2_14 xn2_15 xn2_16} dummy vss}
     detp {A xdp B xmp split 2 dummy vdd}
     detn {A {xdb1 xdb2} B {xda1a xda1b xda2a xda2b xda3a xda3b xda4a xda4b} dummy vss}
-    rcore {R {xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8} dummy vss}
+    rcore {R {xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13 xr14 xr15 xr16} dummy vss}
 }
 
 set SHIELD(bias) {pbias nbias vres}
@@ -20,6 +20,6 @@ set floorplan(bias) {
      bottom {{nmirror {D B A A B B A A B B A A B B A A B D}}}}
     {top {{detn {D B B A B B D}}}
      bottom {{detn {D B B A B B D}}}}
-    {top {{rcore {D R D R D R D R D R D R D R D R D}} {detp {D A B B A D}}}
+    {top {{rcore {D R R D R R D R R D R R D R R D R R D R R D R R D}} {detp {D A B B A D}}}
      bottom {xsu1 xsu2 xcup xi1p xi1n xcupb xi2p xi2n}}
 }
