@@ -49,9 +49,11 @@ bcharge 0 node1 i = {ichg} * v(run)
 * gate couples through C13 into the level-shift n-MOSFET, which pulls the 250 V high-side
 * p-MOSFET on through 20 kOhm; 1 MOhm and a 10 V zener hold its gate to its source. The series
 * diode blocks the path from the battery through L and the p-MOSFET's body diode back into node 1.
-* rcore stands for the inductor's core loss. It gives a Q near 18 where L rings with the diodes'
-* junction capacitance (about 0.66 MHz); with the 10 Ohm winding alone the tank rang at a Q near
-* 1200 for milliseconds after power-up, which no real 2.9 mH part does.
+* rcore stands for the inductor's core and winding-capacitance loss where L rings with the diodes'
+* junction capacitance (about 0.66 MHz) once the freewheel current has ended. 33 kOhm gives a Q near
+* 2.7. At 220 kOhm (Q near 18) the ring took a third of the trip bench's time points, and the tt
+* run's width moved by 0.25% between the two; with the 10 Ohm winding alone the tank rang at a Q
+* near 1200 for milliseconds after power-up, which no real 2.9 mH part does.
 .subckt switch gate node1 battery
 c13 gate shift 15n
 rshift shift 0 1meg
@@ -65,7 +67,7 @@ dblock drain switchnode dfast
 dfreewheel 0 switchnode dfast
 linductor switchnode inductor_r 2.9m
 rinductor inductor_r battery 10
-rcore switchnode battery 220k
+rcore switchnode battery 33k
 .ends switch
 
 * level-shift n-MOSFET, 250 V class
