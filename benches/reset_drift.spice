@@ -24,6 +24,11 @@ ileak 0 sense pwl(0 0 8.2m 0 8.21m 30p 9.9m 30p 9.91m 0)
 .meas tran trip1_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip2_v find v(node1) when v(gate)={vdd/2} rise=2
 .meas tran reset_step_v param='trip2_v-trip1_v'
+
+* share of the shift that one reset removes
+* The first trip comes early by the shift's 117.6 pC over C11 (2.50 V at node 1), the second by what
+* the reset left of it plus the leakage stand-in's 51 fC (1.1 mV).
+.meas tran reset_share_pct param='100*(reset_step_v + 51f/47p)/(117.6p/47p)'
 .meas tran count_end find v(count) at=18.5m
 .meas tran pulses param='floor(count_end+0.5)'
 .control
