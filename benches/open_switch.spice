@@ -15,7 +15,8 @@ rdead dead_node1 0 1meg
 xdut vdd 0 sense vref gate blotrig
 xcount gate count counter vdd={vdd}
 
-.tran 10n 20m 0 2u
+* 10 us steps moved timeout_us by 0.1 us at fast_hot, as much as the choice of matrix solver does
+.tran 10n 20m 0 10u
 .meas tran first_s when v(gate)={vdd/2} rise=1
 .meas tran second_s when v(gate)={vdd/2} rise=2
 .meas tran gap_ms param='(second_s-first_s)*1e3'
