@@ -20,8 +20,7 @@ ileak 0 sense pwl(0 0 8.2m 0 8.21m 30p 9.9m 30p 9.91m 0)
 
 .option klu
 
-* 10 us steps moved the trips by 5 mV and reset_share_pct by 0.05 at fast_hot, 3.0 V, against 2 us
-.tran 10n 18.5m 0 10u
+.tran 10n 18.5m 0 2u
 .meas tran trip1_v find v(node1) when v(gate)={vdd/2} rise=1
 .meas tran trip2_v find v(node1) when v(gate)={vdd/2} rise=2
 .meas tran reset_step_v param='trip2_v-trip1_v'
