@@ -1,6 +1,3 @@
-comma := ,
-empty :=
-space := $(empty) $(empty)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CELLS := $(wildcard cells/*.spice)
 PYTHON ?= python3
@@ -11,7 +8,7 @@ PYTHON ?= python3
 sim: layout
 	signoff sim signoff/blotrig.toml whole trip quiescent --corner tt --samples 0
 
-test: check-cells unit layout signoff pending ngspice-time
+test: check-cells unit layout top-match signoff pending ngspice-time
 
 check-cells:
 	$(PYTHON) tools/cellcheck.py $(CELLS)
@@ -63,20 +60,35 @@ crossings: layout
 		--output doc/crossings.md || exit 1; \
 	exit $$(cat build/crossings.status)
 
-# the drawn cells: layout/core.tcl draws each block from its floorplan in layout/<cell>.tcl with
-# the kit's generators and writes build/layout/<cell>.gds
+# the drawn cells are the instances of the top cell's schematic: layout/core.tcl draws each from its
+# floorplan in layout/<cell>.tcl with the kit's generators, then in a second run assembles the top
+# cell from their GDS by layout/$(TOP).tcl, and writes build/layout/<cell>.gds and the top cell's
+# LEF abstract
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := comparator oneshot bias driver
+TOP := blotrig
+LEAVES := $(shell awk 'tolower($$1) ~ /^x/ {print $$NF}' cells/$(TOP).spice)
+TOP_PORTS := $(shell awk 'tolower($$1) == ".subckt" {for (i = 3; i <= NF; i++) print $$i}' cells/$(TOP).spice)
+LAYOUT_CELLS := $(LEAVES) $(TOP)
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/layout/%.gds)
+TOP_LEF := build/layout/$(TOP).lef
 
 # fails a target that reads the built GDS before make layout has written it
 need_layout = for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "$@: $$gds is not built (make layout)"; exit 1; }; done
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png top-match
 layout:
-	@rm -f $(LAYOUT_GDS)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	@rm -f $(LAYOUT_GDS) $(TOP_LEF)
+	LAYOUT_CELLS="$(LEAVES)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
+	LAYOUT_CELLS=$(TOP) magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
+	@grep -qx "MACRO $(TOP)" $(TOP_LEF) 2>/dev/null || { echo "layout: $(TOP_LEF) was not written"; exit 1; }
+	@for pin in $(TOP_PORTS); do grep -qx " *PIN $$pin" $(TOP_LEF) || { echo "layout: $(TOP_LEF) has no pin $$pin"; exit 1; }; done
+
+# the top cell matched against its schematic without the wire capacitors, which the lvs check of
+# signoff/core.toml refuses (signoff/pending); signoff extract runs the same match
+top-match:
+	@$(need_layout)
+	signoff extract signoff/core.toml $(TOP)
 
 # wire capacitance of the high-impedance nets from a hierarchical extraction of the built cells, in
 # which each generated device keeps its own capacitance (layout/wirecap.tcl, tools/wirecap.py)
@@ -100,10 +112,10 @@ interconnect:
 	@$(need_layout)
 	klayout -zz -r layout/ports.py -rd gds=build/layout
 
-# doc/core_layout.png is generated from the built GDS (make layout first) by layout/png.py
+# doc/core_layout.png is the top cell, from the built GDS (make layout first) by layout/png.py
 layout-png:
 	@$(need_layout)
-	klayout -zz -r layout/png.py -rd gds=$(subst $(space),$(comma),$(LAYOUT_GDS)) -rd out=doc/core_layout.png -rd width=1600
+	klayout -zz -r layout/png.py -rd gds=build/layout/$(TOP).gds -rd out=doc/core_layout.png -rd width=1600
 
 # long harvest run of the real-number model with the Bennet doubler, recorded in doc/harvest.md
 HARVEST_PARAMS ?= model/params_tt.txt

@@ -1,7 +1,9 @@
 # Each cell is drawn from its floorplan in layout/<cell>.tcl: a stack of bands, each band a
-# row of devices above a wiring channel and a row below it. Run from the project's root:
+# row of devices above a wiring channel and a row below it. The top cell is assembled from the drawn
+# cells (assemble, below). Run from the project's root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
-# LAYOUT_CELLS picks cells and LAYOUT_OUT the output folder (default build/layout).
+# LAYOUT_CELLS picks cells (default the drawn cells of cells/blotrig.spice; the top cell blotrig
+# is assembled in a run of its own) and LAYOUT_OUT the output folder (default build/layout).
 
 # internal units of 5 nm
 set U 200
@@ -27,7 +29,7 @@ set TRACKW_DEFAULT 80
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)] : [file join $root build layout]}]
-set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : {comparator oneshot bias driver}}]
+set cells [expr {[info exists env(LAYOUT_CELLS)] ? $env(LAYOUT_CELLS) : ""}]
 set scratch [file join $out devices]
 file mkdir $out $scratch
 cd $out
@@ -1130,10 +1132,879 @@ proc guard_rings {cell boxes} {
     }
 }
 
+# A cell made of drawn cells is assembled from its floorplan in layout/<cell>.tcl: two rows of
+# cells around one channel of metal3 tracks, gaps between the cells with metal4 tracks, metal4
+# columns from the cells' own tracks down or up to the channel, supply rails and pins on metal5.
+
+set SPACE 60             ;# metal3 and metal4 spacing, 0.3 um
+set EDGE 320             ;# a drawn cell's edge to the nearest track of the top cell, 1.6 um
+set MIMSPACE 280         ;# metal3 from a MIM, 1.4 um
+set V4 236               ;# via4 with its metal4 cover, 1.18 um
+set M5W 320              ;# metal5 width and spacing, 1.6 um
+set PINW 400             ;# a signal pin's metal5, 2 um wide and 3 um long (4 um2 at least)
+set BORDER 200           ;# the macro's edge to its nearest shape but the pins and rails, 1 um
+set SUPPLYSTEP 8000      ;# a supply column for every 40 um of a cell's width
+set RAILSTEP 10000       ;# a strap from a supply track up to its rail every 50 um
+
+# Lines of a SPICE file with comments dropped and continuations joined.
+proc spice_lines {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach raw [split $text "\n"] {
+        set line [string trim $raw]
+        if {[string index $line 0] eq "*"} continue
+        regsub {[$;].*$} $line {} line
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    return $lines
+}
+
+proc subckt_ports {path cell} {
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {return [lrange $words 2 end]}
+    }
+    fail "$path holds no .subckt $cell"
+}
+
+# Returns {ports instances}; an instance is {name cell {port net ...}}. The capacitors are the
+# schematic's figures for the wires drawn here and are not drawn.
+proc read_top {cell} {
+    global root
+    set path [file join $root cells $cell.spice]
+    set inside 0
+    set ports {}
+    set instances {}
+    foreach line [spice_lines $path] {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        set first [lindex $words 0]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lrange $words 2 end]
+            continue
+        }
+        if {!$inside} continue
+        if {$first eq ".ends"} break
+        switch -- [string index $first 0] {
+            x {
+                set leaf [lindex $words end]
+                set nodes [lrange $words 1 end-1]
+                set leafports [subckt_ports [file join $root cells $leaf.spice] $leaf]
+                if {[llength $nodes] != [llength $leafports]} {
+                    fail "$first of $cell has [llength $nodes] nodes, $leaf has [llength $leafports] ports"
+                }
+                set nets {}
+                foreach port $leafports net $nodes {lappend nets $port $net}
+                lappend instances [list $first $leaf $nets]
+            }
+            c {}
+            default {fail "$path: $first of $cell is neither a drawn cell nor a wire capacitor"}
+        }
+    }
+    if {!$inside} {fail "$path holds no .subckt $cell"}
+    return [list $ports $instances]
+}
+
+# The shapes of a drawn cell that the wiring above it must know, flattened, in the cell's own
+# coordinates: box, metal3 and metal4 with their contacts, via3, MIM, metal5 and metal3 labels.
+proc leaf_shapes {leaf} {
+    global scratch out shapes
+    if {[info exists shapes($leaf)]} {return $shapes($leaf)}
+    if {$leaf ni [cellname list allcells]} {
+        set gds [file join $out $leaf.gds]
+        if {![file exists $gds]} {fail "$leaf is not built: $gds is missing"}
+        gds read $gds
+    }
+    load $leaf
+    select top cell
+    set box [box values]
+    set flat ${leaf}_flat
+    flatten $flat
+    load $flat
+    set here [pwd]
+    cd $scratch
+    writeall force $flat
+    cd $here
+    load $leaf
+    cellname delete $flat
+
+    set classes {metal3 m3 rmetal3 m3 via2 m3 via3 {m3 m4 v3} metal4 m4 rmetal4 m4 via4 {m4 m5}
+        mimcapcontact {m4 cap} mimcap cap metal5 m5 rmetal5 m5 mrdlcontact m5}
+    set s [dict create box $box m3 {} m4 {} v3 {} cap {} m5 {} labels {}]
+    set f [open [file join $scratch $flat.mag]]
+    set kinds {}
+    while {[gets $f line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} {
+            set kinds [expr {[dict exists $classes $layer] ? [dict get $classes $layer] : {}}]
+            continue
+        }
+        if {[llength $kinds] && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c e]} {
+            foreach k $kinds {dict lappend s $k [list $a $b $c $e]}
+        } elseif {[regexp {^rlabel (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $line -> layer a b c e text]} {
+            if {$layer eq "metal3"} {dict lappend s labels [list $text [expr {($a + $c) / 2}] [expr {($b + $e) / 2}]]}
+        }
+    }
+    close $f
+    if {[llength [dict get $s m5]]} {fail "$leaf has metal5, which the top cell keeps for its rails and pins"}
+    set shapes($leaf) $s
+    return $s
+}
+
+# r and s closer than space (touching counts at space 0)
+proc near {r s space} {
+    lassign $r a b c e
+    lassign $s p q u v
+    return [expr {$a < $u + $space && $p < $c + $space && $b < $v + $space && $q < $e + $space}]
+}
+
+proc touch {r s} {
+    lassign $r a b c e
+    lassign $s p q u v
+    return [expr {$a <= $u && $p <= $c && $b <= $v && $q <= $e}]
+}
+
+# Intervals {lo hi} less the open bans {lo hi}.
+proc subtract {intervals bans} {
+    foreach ban $bans {
+        lassign $ban lo hi
+        set kept {}
+        foreach iv $intervals {
+            lassign $iv a b
+            if {$hi <= $a || $lo >= $b} {
+                lappend kept $iv
+                continue
+            }
+            if {$a <= $lo} {lappend kept [list $a $lo]}
+            if {$hi <= $b} {lappend kept [list $hi $b]}
+        }
+        set intervals $kept
+    }
+    return $intervals
+}
+
+# The track under a label, {x1 y1 x2 y2}: the metal3 that joins the label's point up and down,
+# then along the middle of that height (Magic's tiles cut a track at every contact).
+proc track_of {m3 x y} {
+    set column {}
+    foreach r $m3 {
+        lassign $r a b c e
+        if {$a <= $x && $x <= $c} {lappend column $r}
+    }
+    set y1 $y
+    set y2 $y
+    set found 0
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach r $column {
+            lassign $r a b c e
+            if {$b > $y2 || $e < $y1} continue
+            if {!$found} {lassign [list 1 $b $e] found y1 y2; set grown 1; continue}
+            if {$b < $y1} {set y1 $b; set grown 1}
+            if {$e > $y2} {set y2 $e; set grown 1}
+        }
+    }
+    if {!$found} {return ""}
+    set ym [expr {($y1 + $y2) / 2}]
+    set x1 $x
+    set x2 $x
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach r $m3 {
+            lassign $r a b c e
+            if {$b > $ym || $e < $ym || $a > $x2 || $c < $x1} continue
+            if {$a < $x1} {set x1 $a; set grown 1}
+            if {$c > $x2} {set x2 $c; set grown 1}
+        }
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Where a metal4 column can run from a track to the cell's edge (dir up or down), in the cell's
+# coordinates: {free aligned}. free is a list of intervals of centres clear of all metal4 and MIM,
+# where the column needs its own via3; aligned a list of centres on a via3 of the track itself,
+# where the column continues the net's own strap.
+proc column_room {s track dir} {
+    global SPACE TW
+    lassign $track tx1 ty1 tx2 ty2
+    lassign [dict get $s box] bx1 by1 bx2 by2
+    set h [expr {$TW / 2}]
+    set ty [expr {($ty1 + $ty2) / 2}]
+    if {$dir eq "up"} {set ya [expr {$ty - $h}]; set ye $by2} else {set ya $by1; set ye [expr {$ty + $h}]}
+    set near {}
+    foreach r [concat [dict get $s m4] [dict get $s cap]] {
+        lassign $r a b c e
+        if {$e + $SPACE > $ya && $b - $SPACE < $ye} {lappend near $r}
+    }
+    set bans {}
+    foreach r $near {
+        lassign $r a b c e
+        lappend bans [list [expr {$a - $SPACE - $h}] [expr {$c + $SPACE + $h}]]
+    }
+    set free [subtract [list [list [expr {$tx1 + $h}] [expr {$tx2 - $h}]]] $bans]
+
+    set aligned {}
+    foreach v [dict get $s v3] {
+        if {![near $v $track 0]} continue
+        lassign $v a b c e
+        set x [expr {($a + $c) / 2}]
+        if {$x - $h < $tx1 || $x + $h > $tx2} continue
+        # the net's own metal4 near the via, by contact from the via
+        set pool {}
+        foreach r [dict get $s m4] {
+            lassign $r p q u w
+            if {$u >= $x - 400 && $p <= $x + 400} {lappend pool $r}
+        }
+        set own [list $v]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            set rest {}
+            foreach r $pool {
+                set joined 0
+                foreach o $own {
+                    if {[touch $r $o]} {set joined 1; break}
+                }
+                if {$joined} {lappend own $r; set grown 1} else {lappend rest $r}
+            }
+            set pool $rest
+        }
+        set column [list [expr {$x - $h}] $ya [expr {$x + $h}] $ye]
+        set ok 1
+        foreach r $near {
+            if {![near $r $column $SPACE]} continue
+            if {$r ni $own || ![touch $r $column]} {set ok 0; break}
+        }
+        if {$ok} {lappend aligned $x}
+    }
+    return [list $free [lsort -integer -unique $aligned]]
+}
+
+# Whether metal3 can leave a track sideways to the cell's edge (dir left or right) at the track's
+# own height; returns the exit {x1 y1 x2 y2} or "".
+proc exit_room {s track dir} {
+    global SPACE MIMSPACE
+    lassign $track tx1 ty1 tx2 ty2
+    lassign [dict get $s box] bx1 by1 bx2 by2
+    set exit [expr {$dir eq "left" ? [list $bx1 $ty1 $tx1 $ty2] : [list $tx2 $ty1 $bx2 $ty2]}]
+    foreach r [dict get $s m3] {
+        if {[near $r $exit $SPACE] && ![near $r $track 0]} {return ""}
+    }
+    foreach r [dict get $s cap] {
+        if {[near $r $exit $MIMSPACE]} {return ""}
+    }
+    return $exit
+}
+
+# Placement {orient dx dy}: orient 0, 180, v (upside down) or h (mirrored left to right).
+proc to_top {place x y} {
+    lassign $place orient dx dy
+    switch -- $orient {
+        0 {return [list [expr {$x + $dx}] [expr {$y + $dy}]]}
+        180 {return [list [expr {$dx - $x}] [expr {$dy - $y}]]}
+        v {return [list [expr {$x + $dx}] [expr {$dy - $y}]]}
+        h {return [list [expr {$dx - $x}] [expr {$y + $dy}]]}
+    }
+    fail "no orientation $orient (0, 180, v or h)"
+}
+
+proc rect_to_top {place r} {
+    lassign $r a b c e
+    lassign [to_top $place $a $b] p q
+    lassign [to_top $place $c $e] u v
+    return [list [expr {min($p, $u)}] [expr {min($q, $v)}] [expr {max($p, $u)}] [expr {max($q, $v)}]]
+}
+
+proc dir_to_top {orient dir} {
+    set flipy [expr {$orient in {180 v}}]
+    set flipx [expr {$orient in {180 h}}]
+    switch -- $dir {
+        up {return [expr {$flipy ? "down" : "up"}]}
+        down {return [expr {$flipy ? "up" : "down"}]}
+        left {return [expr {$flipx ? "right" : "left"}]}
+        right {return [expr {$flipx ? "left" : "right"}]}
+    }
+}
+
+# The top cell's own wiring, kept to check each new shape against the shapes of other nets.
+proc clash {layer net r} {
+    global wires SPACE M5W
+    set space [expr {$layer eq "metal5" ? $M5W : $SPACE}]
+    foreach w $wires {
+        lassign $w l n a b c e
+        if {$l ne $layer || $n eq $net} continue
+        if {[near [list $a $b $c $e] $r $space]} {return $n}
+    }
+    return ""
+}
+
+proc wire {layer net x1 y1 x2 y2} {
+    global wires
+    set r [list [expr {int(min($x1, $x2))}] [expr {int(min($y1, $y2))}] [expr {int(max($x1, $x2))}] [expr {int(max($y1, $y2))}]]
+    set other [clash $layer $net $r]
+    if {$other ne ""} {
+        fail [format "the %s of %s at %.2f, %.2f um meets %s" $layer $net [expr {[lindex $r 0] / 200.0}] [expr {[lindex $r 1] / 200.0}] $other]
+    }
+    lappend wires [list $layer $net {*}$r]
+    paintbox $layer {*}$r
+}
+
+proc via {layer x y size} {
+    square $layer $x $y $size
+}
+
+proc um {v} {return [format %.2f [expr {$v / 200.0}]]}
+
+# the candidate centres of intervals, nearest to want first, every step
+proc centres {intervals want step} {
+    set xs {}
+    foreach iv $intervals {
+        lassign $iv a b
+        for {set x [expr {$a + (($b - $a) % $step) / 2}]} {$x <= $b} {incr x $step} {lappend xs $x}
+    }
+    set keyed {}
+    foreach x $xs {lappend keyed [list [expr {abs($x - $want)}] $x]}
+    return [lmap k [lsort -integer -index 0 $keyed] {lindex $k 1}]
+}
+
+proc assemble {cell} {
+    global root out top TW SPACE EDGE V4 M5W PINW BORDER SUPPLYSTEP RAILSTEP wires U
+    set PITCH 140
+    set TRACKW 80
+    set h [expr {$TW / 2}]
+    lassign [read_top $cell] ports instances
+    set plan $top($cell)
+    foreach key {rows channel rails pins} {
+        if {![dict exists $plan $key]} {fail "top($cell) in layout/$cell.tcl has no $key"}
+    }
+    set rows [dict get $plan rows]
+    if {[llength $rows] != 2} {fail "top($cell): two rows around the channel, not [llength $rows]"}
+    # pins {net {side class} ...}, rails {{net use} ...} from the top down
+    set pins [dict create]
+    set kinds [dict create]
+    dict for {net spec} [dict get $plan pins] {
+        dict set pins $net [lindex $spec 0]
+        dict set kinds $net [list class [lindex $spec 1] use analog]
+    }
+    set supplies {}
+    foreach rail [dict get $plan rails] {
+        lassign $rail net use
+        lappend supplies $net
+        dict set kinds $net [list class inout use $use]
+    }
+    set shielded [expr {[dict exists $plan shielded] ? [dict get $plan shielded] : {}}]
+
+    set byname [dict create]
+    set byleaf [dict create]
+    foreach inst $instances {
+        lassign $inst name leaf nets
+        dict set byname $name $inst
+        dict lappend byleaf $leaf $name
+    }
+
+    # the rows: cells and gaps from the left; a row's fill takes the widest row's slack
+    set placed [dict create]
+    set items {}
+    for {set r 0} {$r < 2} {incr r} {
+        set list {}
+        foreach item [lindex $rows $r] {
+            set kind [lindex $item 0]
+            if {$kind eq "gap"} {
+                set tracks [lindex $item 1]
+                set width [expr {2 * $EDGE + ([llength $tracks] - 1) * $PITCH + $TRACKW}]
+                lappend list [dict create kind gap tracks $tracks width $width]
+            } elseif {$kind eq "space"} {
+                lappend list [dict create kind gap tracks {} width [expr {int([lindex $item 1] * $U)}]]
+            } elseif {$kind eq "fill"} {
+                lappend list [dict create kind fill width 0]
+            } else {
+                set orient [expr {[llength $item] > 1 ? [lindex $item 1] : 0}]
+                if {[dict exists $byname $kind]} {
+                    set name $kind
+                } elseif {[dict exists $byleaf $kind] && [llength [dict get $byleaf $kind]] == 1} {
+                    set name [dict get $byleaf $kind]
+                } else {
+                    fail "the floorplan of $cell places $kind, which is no single instance of cells/$cell.spice"
+                }
+                if {[dict exists $placed $name]} {fail "the floorplan of $cell places $name twice"}
+                set leaf [lindex [dict get $byname $name] 1]
+                set s [leaf_shapes $leaf]
+                lassign [dict get $s box] bx1 by1 bx2 by2
+                dict set placed $name $r
+                lappend list [dict create kind cell name $name leaf $leaf orient $orient \
+                    width [expr {$bx2 - $bx1}] height [expr {$by2 - $by1}]]
+            }
+        }
+        lappend items $list
+    }
+    foreach inst $instances {
+        if {![dict exists $placed [lindex $inst 0]]} {fail "[lindex $inst 0] of cells/$cell.spice is not in the floorplan of $cell"}
+    }
+    set widths {}
+    foreach list $items {
+        set w 0
+        foreach it $list {incr w [dict get $it width]}
+        lappend widths $w
+    }
+    set W [tcl::mathfunc::max {*}$widths]
+
+    # the channel from y = 0 down: each track {net width y}
+    set channel {}
+    set y [expr {-$EDGE}]
+    foreach entry [dict get $plan channel] {
+        set net [lindex $entry 0]
+        set w [expr {[llength $entry] > 1 ? int([lindex $entry 1] * $U) : $TRACKW}]
+        lappend channel [list $net $w [expr {$y - $w / 2}]]
+        set y [expr {$y - $w - $SPACE}]
+    }
+    set cbottom [expr {$y + $SPACE}]
+    set ybottomrow [expr {$cbottom - $EDGE}]
+
+    # cells: the upper row stands on the channel, the lower row hangs from it
+    load $cell
+    set wires {}
+    set place [dict create]
+    set gaps {}
+    set rowsof [dict create]
+    for {set r 0} {$r < 2} {incr r} {
+        set x 0
+        set list [lindex $items $r]
+        set slack [expr {$W - [lindex $widths $r]}]
+        set k 0
+        set count [llength $list]
+        foreach it $list {
+            switch [dict get $it kind] {
+                fill {incr x $slack}
+                gap {
+                    set xs {}
+                    set tx [expr {$x + $EDGE + $TRACKW / 2}]
+                    foreach net [dict get $it tracks] {
+                        lappend xs [list $net $tx]
+                        incr tx $PITCH
+                    }
+                    lappend gaps [dict create row $r x1 $x x2 [expr {$x + [dict get $it width]}] tracks $xs index $k]
+                    incr x [dict get $it width]
+                }
+                cell {
+                    set name [dict get $it name]
+                    set leaf [dict get $it leaf]
+                    set orient [dict get $it orient]
+                    lassign [dict get [leaf_shapes $leaf] box] bx1 by1 bx2 by2
+                    set X $x
+                    set Y [expr {$r == 0 ? 0 : $ybottomrow - [dict get $it height]}]
+                    set dx [expr {$orient in {180 h} ? $X + $bx2 : $X - $bx1}]
+                    set dy [expr {$orient in {180 v} ? $Y + $by2 : $Y - $by1}]
+                    set p [list $orient $dx $dy]
+                    set want [list $X $Y [expr {$X + $bx2 - $bx1}] [expr {$Y + $by2 - $by1}]]
+                    if {[rect_to_top $p [list $bx1 $by1 $bx2 $by2]] ne $want} {fail "$name: placement does not give its box"}
+                    box values $X $Y $X $Y
+                    set use [getcell $leaf $orient]
+                    select cell $use
+                    identify $name
+                    set got [box values]
+                    select clear
+                    if {$got ne $want} {fail "$name is at $got, not at $want"}
+                    dict set place $name [dict create leaf $leaf place $p box $want row $r index $k \
+                        first [expr {$k == 0}] last [expr {$k == $count - 1}]]
+                    dict lappend rowsof $r $name
+                    incr x [dict get $it width]
+                }
+            }
+            incr k
+        }
+    }
+    set toprow [tcl::mathfunc::max {*}[lmap n [dict get $rowsof 0] {lindex [dict get $place $n box] 3}]]
+    set lowrow [tcl::mathfunc::min {*}[lmap n [dict get $rowsof 1] {lindex [dict get $place $n box] 1}]]
+    set pinroom [expr {$EDGE + $PINW + $BORDER}]
+    set west [expr {-$pinroom}]
+    set east [expr {$W + $pinroom}]
+    set north [expr {$toprow + $pinroom}]
+    set south [expr {$lowrow - $BORDER}]
+
+    set trackys [dict create]
+    foreach t $channel {
+        lassign $t net w y
+        dict lappend trackys $net $y
+    }
+    foreach net [dict keys $pins] {
+        if {$net ni $ports} {fail "top($cell) pins $net, which is no port of $cell"}
+    }
+    foreach net $ports {
+        if {$net ni $supplies && ![dict exists $pins $net]} {fail "port $net of $cell has no pin in top($cell)"}
+    }
+
+    # the taps: for each port of each cell, from each of the port's tracks, a column to the
+    # channel, a column to a pin's edge or an exit into the gap beside it; the cheapest that the
+    # wiring drawn so far leaves room for
+    set landings [dict create]
+    set centreof [dict create]
+    dict for {name info} $place {
+        lassign [dict get $info box] a b c e
+        foreach net [lsort -unique [dict values [lindex [dict get $byname $name] 2]]] {dict lappend centreof $net [list $name [expr {($a + $c) / 2}]]}
+    }
+    set stubs {}
+    set plans {}
+    dict for {name info} $place {
+        set leaf [dict get $info leaf]
+        set p [dict get $info place]
+        set orient [lindex $p 0]
+        set r [dict get $info row]
+        set s [leaf_shapes $leaf]
+        set nets [lindex [dict get $byname $name] 2]
+        set tochannel [expr {$r == 0 ? "down" : "up"}]
+        dict for {port net} $nets {
+            set options {}
+            foreach label [dict get $s labels] {
+                lassign $label text lx ly
+                if {$text ne $port} continue
+                set track [track_of [dict get $s m3] $lx $ly]
+                if {$track eq ""} {fail "$leaf: the label $port at [um $lx], [um $ly] um lies on no metal3"}
+                lassign [rect_to_top $p $track] tx1 ty1 tx2 ty2
+                set yt [expr {($ty1 + $ty2) / 2}]
+                foreach dir {up down} {
+                    set topdir [dir_to_top $orient $dir]
+                    lassign [dict get $info box] ix1 iy1 ix2 iy2
+                    if {$topdir eq $tochannel && [dict exists $trackys $net]} {
+                        set goal channel
+                    } elseif {[dict exists $pins $net] && [dict get $pins $net] eq ($topdir eq "up" ? "north" : "south")
+                              && (($r == 0) == ($topdir eq "up"))} {
+                        set goal pin
+                    } else {
+                        continue
+                    }
+                    lassign [column_room $s $track $dir] free aligned
+                    set length [expr {$topdir eq "up" ? $iy2 - $yt : $yt - $iy1}]
+                    set xs {}
+                    foreach iv $free {
+                        lassign [to_top $p [lindex $iv 0] 0] a
+                        lassign [to_top $p [lindex $iv 1] 0] b
+                        lappend xs [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+                    }
+                    set al [lmap x $aligned {lindex [to_top $p $x 0] 0}]
+                    if {![llength $xs] && ![llength $al]} continue
+                    lappend options [dict create kind column goal $goal dir $topdir cost $length yt $yt \
+                        free $xs aligned $al track [list $tx1 $ty1 $tx2 $ty2]]
+                }
+                foreach dir {left right} {
+                    set topdir [dir_to_top $orient $dir]
+                    set exit [exit_room $s $track $dir]
+                    if {$exit eq ""} continue
+                    set e [rect_to_top $p $exit]
+                    set length [expr {[lindex $e 2] - [lindex $e 0]}]
+                    set goal ""
+                    foreach g $gaps {
+                        if {[dict get $g row] != $r} continue
+                        set side [expr {$topdir eq "left" ? [dict get $info index] - 1 : [dict get $info index] + 1}]
+                        if {[dict get $g index] != $side} continue
+                        if {$net in [lmap t [dict get $g tracks] {lindex $t 0}]} {set goal $g}
+                    }
+                    if {$goal ne ""} {
+                        set down [expr {$r == 0 ? $yt : $ybottomrow - $yt}]
+                        lappend options [dict create kind exit goal gap gap $goal dir $topdir cost [expr {$length + abs($down)}] \
+                            yt $yt exit $e track [list $tx1 $ty1 $tx2 $ty2]]
+                    } elseif {[dict exists $pins $net] && [dict get $pins $net] eq ($topdir eq "left" ? "west" : "east")
+                              && [dict get $info [expr {$topdir eq "left" ? "first" : "last"}]]} {
+                        lappend options [dict create kind exit goal pin dir $topdir cost $length yt $yt exit $e \
+                            track [list $tx1 $ty1 $tx2 $ty2]]
+                    }
+                }
+            }
+            if {![llength $options]} {fail "$name: port $port ($net) has no way to the channel, a gap or its pin"}
+            # a shielded net takes a gap's shielded track where it can
+            set keyed {}
+            foreach o $options {
+                set open [expr {!($net in $shielded && [dict get $o goal] eq "gap")}]
+                lappend keyed [list $o $open [dict get $o cost]]
+            }
+            set options [lsort -integer -index 1 [lsort -integer -index 2 $keyed]]
+            lappend plans [list [expr {$net in $supplies}] $name $port $net [lmap o $options {lindex $o 0}]]
+        }
+    }
+
+    # signals first, then the supplies, which take several columns each
+    foreach entry [lsort -integer -index 0 $plans] {
+        lassign $entry supply name port net options
+        set info [dict get $place $name]
+        lassign [dict get $info box] ix1 iy1 ix2 iy2
+        set done 0
+        foreach o $options {
+            if {[dict get $o kind] eq "column"} {
+                set dir [dict get $o dir]
+                set yt [dict get $o yt]
+                if {[dict get $o goal] eq "channel"} {
+                    set ys [dict get $trackys $net]
+                    set yc [lindex [lsort -integer -index 0 [lmap y $ys {list [expr {abs($y - $yt)}] $y}]] 0 1]
+                    set yend $yc
+                } else {
+                    set yend [expr {$dir eq "up" ? $iy2 + $EDGE + $PINW / 2 : $iy1 - $EDGE - $PINW / 2}]
+                }
+                set cands {}
+                foreach x [dict get $o aligned] {lappend cands [list $x 1]}
+                set cx [expr {($ix1 + $ix2) / 2}]
+                set others {}
+                foreach c [dict get $centreof $net] {if {[lindex $c 0] ne $name} {lappend others [lindex $c 1]}}
+                if {!$supply && [llength $others]} {set cx [expr {round([tcl::mathop::+ {*}$others] / double([llength $others]))}]}
+                foreach x [centres [dict get $o free] $cx 20] {lappend cands [list $x 0]}
+                if {!$supply} {
+                    set cands [lsort -integer -index 0 [lmap c $cands {list [expr {abs([lindex $c 0] - $cx)}] {*}$c}]]
+                    set cands [lmap c $cands {lrange $c 1 2}]
+                }
+                set chosen {}
+                set targets [expr {$supply ? max(2, ($ix2 - $ix1) / $SUPPLYSTEP) : 1}]
+                for {set t 0} {$t < $targets} {incr t} {
+                    set want [expr {$supply ? $ix1 + ($ix2 - $ix1) * (2 * $t + 1) / (2 * $targets) : $cx}]
+                    set ordered [lsort -integer -index 0 [lmap c $cands {list [expr {abs([lindex $c 0] - $want)}] {*}$c}]]
+                    foreach c $ordered {
+                        lassign $c -> x aligned
+                        if {[lsearch -exact $chosen $x] >= 0} continue
+                        set far 1
+                        foreach y $chosen {if {abs($y - $x) < 2000} {set far 0}}
+                        if {!$far} continue
+                        set column [list [expr {$x - $h}] [expr {min($yt, $yend) - $h}] [expr {$x + $h}] [expr {max($yt, $yend) + $h}]]
+                        if {[dict get $o goal] eq "pin"} {
+                            set pad [list [expr {$x - $V4 / 2}] [expr {$yend - $V4 / 2}] [expr {$x + $V4 / 2}] [expr {$yend + $V4 / 2}]]
+                            if {[clash metal4 $net $pad] ne ""} continue
+                        }
+                        if {[clash metal4 $net $column] ne ""} continue
+                        wire metal4 $net {*}$column
+                        if {!$aligned} {via via3 $x $yt 64}
+                        if {[dict get $o goal] eq "channel"} {
+                            via via3 $x $yend 64
+                            dict lappend landings $net $x
+                        } else {
+                            wire metal4 $net {*}$pad
+                            via via4 $x $yend $V4
+                            set top5 [expr {$dir eq "up" ? $north : $south}]
+                            wire metal5 $net [expr {$x - $PINW / 2}] [expr {$yend - $PINW / 2 * ($dir eq "up" ? 1 : -1)}] [expr {$x + $PINW / 2}] $top5
+                            dict set pinat $net [list [expr {$x - $PINW / 2}] [expr {min($yend, $top5)}] [expr {$x + $PINW / 2}] [expr {max($yend, $top5)}]]
+                        }
+                        lappend chosen $x
+                        break
+                    }
+                }
+                if {[llength $chosen]} {
+                    puts [format "core.tcl: %s: %s.%s (%s) by %d column%s %s from %s um" $cell $name $port $net [llength $chosen] \
+                        [expr {[llength $chosen] > 1 ? "s" : ""}] $dir [join [lmap x $chosen {um $x}] ", "]]
+                    dict lappend taps $net [list $name column $dir $chosen]
+                    set done 1
+                    break
+                }
+            } else {
+                set e [dict get $o exit]
+                lassign $e ex1 ey1 ex2 ey2
+                set yt [dict get $o yt]
+                set dir [dict get $o dir]
+                lassign [dict get $o track] tx1 ty1 tx2 ty2
+                if {[dict get $o goal] eq "gap"} {
+                    set g [dict get $o gap]
+                    set gx [lindex [lsearch -inline -index 0 [dict get $g tracks] $net] 1]
+                } else {
+                    set gx [expr {$dir eq "right" ? $ix2 + $EDGE + $PINW / 2 : $ix1 - $EDGE - $PINW / 2}]
+                }
+                # the stub overlaps the track by a strap's width and ends on the gap's track
+                if {$dir eq "right"} {
+                    set stub [list [expr {$tx2 - $TW}] $ty1 [expr {$gx + $h}] $ty2]
+                } else {
+                    set stub [list [expr {$gx - $h}] $ty1 [expr {$tx1 + $TW}] $ty2]
+                }
+                if {[clash metal3 $net $stub] ne ""} continue
+                wire metal3 $net {*}$stub
+                if {[dict get $o goal] eq "gap"} {
+                    via via3 $gx $yt 64
+                    lappend stubs [list [dict get $g row] [dict get $g index] $net $gx $yt]
+                } else {
+                    wire metal4 $net [expr {$gx - $V4 / 2}] [expr {$yt - $V4 / 2}] [expr {$gx + $V4 / 2}] [expr {$yt + $V4 / 2}]
+                    via via3 $gx $yt 64
+                    via via4 $gx $yt $V4
+                    set edge5 [expr {$dir eq "right" ? $east : $west}]
+                    wire metal5 $net [expr {$gx - $PINW / 2 * ($dir eq "right" ? 1 : -1)}] [expr {$yt - $PINW / 2}] $edge5 [expr {$yt + $PINW / 2}]
+                    dict set pinat $net [list [expr {min($gx, $edge5)}] [expr {$yt - $PINW / 2}] [expr {max($gx, $edge5)}] [expr {$yt + $PINW / 2}]]
+                }
+                puts [format "core.tcl: %s: %s.%s (%s) by an exit %s at %s um" $cell $name $port $net $dir [um $yt]]
+                dict lappend taps $net [list $name exit $dir $yt]
+                set done 1
+                break
+            }
+        }
+        if {!$done} {fail "$name: port $port ($net) finds no room for any of its [llength $options] ways out"}
+    }
+
+    # gap tracks: from the channel to the farthest stub; a gap's vss tracks shield the tracks
+    # between them over the height that those take
+    foreach g $gaps {
+        set r [dict get $g row]
+        set ys {}
+        foreach st $stubs {
+            lassign $st sr si net gx yt
+            if {$sr == $r && $si == [dict get $g index]} {lappend ys $yt}
+        }
+        set reach [expr {[llength $ys] ? ($r == 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]) : ""}]
+        foreach t [dict get $g tracks] {
+            lassign $t net gx
+            set mine {}
+            foreach st $stubs {
+                lassign $st sr si n x yt
+                if {$sr == $r && $si == [dict get $g index] && $n eq $net} {lappend mine $yt}
+            }
+            if {[llength $mine]} {
+                set far [expr {$r == 0 ? [tcl::mathfunc::max {*}$mine] : [tcl::mathfunc::min {*}$mine]}]
+            } elseif {$net in $supplies && $reach ne ""} {
+                set far $reach
+            } else {
+                puts "core.tcl: $cell: no stub reaches the $net track of its gap, which is left out"
+                continue
+            }
+            if {![dict exists $trackys $net]} {fail "the gap's $net has no channel track"}
+            set ys [dict get $trackys $net]
+            set yc [expr {$r == 0 ? [tcl::mathfunc::max {*}$ys] : [tcl::mathfunc::min {*}$ys]}]
+            wire metal4 $net [expr {$gx - $h}] [expr {min($yc, $far) - $h}] [expr {$gx + $h}] [expr {max($yc, $far) + $h}]
+            via via3 $gx $yc 64
+            dict lappend landings $net $gx
+        }
+    }
+
+    # channel tracks: a signal from its first landing to its last, the supplies and shields across
+    set tracklabels {}
+    set cx1 [expr {$west + $BORDER}]
+    set cx2 [expr {$east - $BORDER}]
+    set spinex [list [expr {$cx1 + $V4 / 2}] [expr {$cx2 - $V4 / 2}]]
+    foreach t $channel {
+        lassign $t net w y
+        if {$net in $supplies} {
+            set a $cx1
+            set e $cx2
+        } else {
+            if {![dict exists $landings $net]} {fail "nothing lands on the channel's $net track"}
+            set xs [dict get $landings $net]
+            set a [expr {[tcl::mathfunc::min {*}$xs] - $h - 100}]
+            set e [expr {[tcl::mathfunc::max {*}$xs] + $h + 100}]
+        }
+        wire metal3 $net $a [expr {$y - $w / 2}] $e [expr {$y + $w / 2}]
+        lappend tracklabels [list $net [expr {$a + 10}] [expr {$y - $h + 10}] [expr {$a + 70}] [expr {$y + $h - 10}]]
+    }
+
+    # rails over the channel, in the floorplan's order from the top, with a spine at each end for
+    # each supply that joins its tracks to its rail
+    set ctop [expr {-$EDGE}]
+    set n [llength $supplies]
+    set railw [expr {(($ctop - $cbottom) - ($n - 1) * $M5W) / $n}]
+    if {$railw < $M5W} {fail "the channel of $cell is too low for [llength $supplies] rails"}
+    set railof [dict create]
+    set y $ctop
+    foreach net $supplies {
+        set rail [list $west [expr {$y - $railw}] $east $y]
+        wire metal5 $net {*}$rail
+        dict set railof $net $rail
+        set y [expr {$y - $railw - $M5W}]
+    }
+    set k 0
+    foreach net $supplies {
+        set ys [dict get $trackys $net]
+        lassign [dict get $railof $net] -> r1 -> r2
+        set ymid [expr {($r1 + $r2) / 2}]
+        set ya [expr {min([tcl::mathfunc::min {*}$ys], $ymid)}]
+        set ye [expr {max([tcl::mathfunc::max {*}$ys], $ymid)}]
+        foreach end {0 1} {
+            set x [expr {$end == 0 ? $cx1 + $V4 / 2 + $k * ($V4 + $SPACE) : $cx2 - $V4 / 2 - $k * ($V4 + $SPACE)}]
+            wire metal4 $net [expr {$x - $V4 / 2}] [expr {$ya - $V4 / 2}] [expr {$x + $V4 / 2}] [expr {$ye + $V4 / 2}]
+            foreach y $ys {via via3 $x $y 64}
+            via via4 $x $ymid $V4
+        }
+        incr k
+    }
+    # and straps from the wide supply tracks to their rails along the channel, where no column runs
+    foreach t $channel {
+        lassign $t net w y
+        if {$net ni $supplies || $w <= $TRACKW} continue
+        lassign [dict get $railof $net] -> r1 -> r2
+        # the via4 stays 0.2 um inside the rail (met5.3)
+        set ymid [expr {min(max($y, $r1 + $V4 / 2 + 40), $r2 - $V4 / 2 - 40)}]
+        set count 0
+        for {set x [expr {$cx1 + $RAILSTEP}]} {$x < $cx2 - $RAILSTEP / 2} {incr x $RAILSTEP} {
+            foreach shift {0 200 -200 400 -400 800 -800 1600 -1600} {
+                set xs [expr {$x + $shift}]
+                set strap [list [expr {$xs - $V4 / 2}] [expr {min($y, $ymid) - $V4 / 2}] [expr {$xs + $V4 / 2}] [expr {max($y, $ymid) + $V4 / 2}]]
+                if {[clash metal4 $net $strap] ne ""} continue
+                wire metal4 $net {*}$strap
+                paintbox via3 [expr {$xs - $V4 / 2}] [expr {$y - min($w, $V4) / 2}] [expr {$xs + $V4 / 2}] [expr {$y + min($w, $V4) / 2}]
+                via via4 $xs $ymid $V4
+                incr count
+                break
+            }
+        }
+        puts "core.tcl: $cell: $count straps from the [um $w] um $net track at [um $y] um to its rail"
+    }
+
+    # pins: the rails across the macro, the signals' metal5 at their edges
+    set number 0
+    foreach net $ports {
+        incr number
+        if {$net in $supplies} {
+            lassign [dict get $railof $net] a b c e
+        } else {
+            if {![info exists pinat] || ![dict exists $pinat $net]} {fail "$net of $cell reaches no pin"}
+            lassign [dict get $pinat $net] a b c e
+        }
+        box values $a $b $c $e
+        label $net c metal5
+        port make $number
+        port class [dict get $kinds $net class]
+        port use [dict get $kinds $net use]
+    }
+    # the channel's labels after the pins, since a port is made of the one label under the box
+    foreach t $tracklabels {
+        lassign $t net a b c e
+        box values $a $b $c $e
+        label $net c metal3
+    }
+
+    # the keep-out over a sensitive input: the cells that take it and its way to the pin
+    if {[dict exists $plan keepout]} {
+        foreach net [dict get $plan keepout] {
+            set rs {}
+            dict for {name info} $place {
+                if {$net in [dict values [lindex [dict get $byname $name] 2]]} {lappend rs [dict get $info box]}
+            }
+            if {[info exists pinat] && [dict exists $pinat $net]} {lappend rs [dict get $pinat $net]}
+            lassign [bbox $rs] a b c e
+            puts [format "core.tcl: %s: keep-out over %s: %.2f %.2f %.2f %.2f um from the macro's lower left corner" $cell $net \
+                [expr {($a - $west) / double($U)}] [expr {($b - $south) / double($U)}] \
+                [expr {($c - $west) / double($U)}] [expr {($e - $south) / double($U)}]]
+        }
+    }
+
+    property FIXED_BBOX "$west $south $east $north"
+    select top cell
+    set width [expr {($east - $west) / double($U)}]
+    set height [expr {($north - $south) / double($U)}]
+    puts [format "core.tcl: %s: %d cells, %.2f x %.2f um, %.0f um2" $cell [dict size $place] $width $height [expr {$width * $height}]]
+    gds write [file join $out $cell.gds]
+    lef write [file join $out $cell.lef] -hide
+}
+
+if {$cells eq ""} {set cells [lmap inst [lindex [read_top blotrig] 1] {lindex $inst 1}]}
+set drawn {}
 foreach cell $cells {
     set source [file join $root layout $cell.tcl]
     if {![file exists $source]} {fail "no floorplan for $cell: $source is missing"}
     source $source
-    draw $cell
+    if {![info exists top($cell)]} {
+        draw $cell
+        lappend drawn $cell
+        continue
+    }
+    # Magic writes a drawn resistor's URPM layer into the first GDS of a session only, so a top
+    # cell is assembled in a session of its own from the built GDS
+    if {[llength $drawn]} {fail "$cell is assembled in a Magic run of its own (LAYOUT_CELLS=$cell), after [join $drawn {, }]"}
+    assemble $cell
 }
 quit -noprompt
