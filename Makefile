@@ -106,11 +106,14 @@ wirecap:
 		$(WIRECAP_ONESHOT:%=--target %) || status=1; \
 	exit $$status
 
-# the wires between the drawn cells, estimated from their port labels for cells/blotrig.spice
+# the wires between the drawn cells for cells/$(TOP).spice: each net's capacitance in the top cell's
+# flat extraction less what the cells' own extractions give their ports (tools/interconnect.py);
+# WRITE=1 writes the figures into the schematic
 .PHONY: interconnect
 interconnect:
 	@$(need_layout)
-	klayout -zz -r layout/ports.py -rd gds=build/layout
+	signoff extract signoff/core.toml $(LEAVES) $(TOP)
+	$(PYTHON) tools/interconnect.py cells/$(TOP).spice --cell $(TOP) --extracted build/extracted $(if $(WRITE),--write)
 
 # doc/core_layout.png is the top cell, from the built GDS (make layout first) by layout/png.py
 layout-png:

@@ -5,14 +5,14 @@ xoneshot vdd vss trip empty ready pbias nbias wake clear pulse oneshot
 xdriver vdd vss pulse gate driver
 
 * wires between the drawn cells
-* Estimates from the cells' port labels with the cells side by side in signal-flow order, at
-* 0.1 fF/um (make interconnect, layout/ports.py).
-cwpbias pbias vdd 46f
-cwnbias nbias vss 53f
-cwready ready vss 28f
-cwtrip trip vss 31f
-cwempty empty vss 17f
-cwwake wake vss 6f
-cwclear clear vss 28f
-cwpulse pulse vss 26f
+* Each net's capacitance in the top cell's extraction less the cells' own on their ports, from
+* signoff extract signoff/core.toml (make interconnect, tools/interconnect.py).
+cwpbias pbias vdd 41.0f
+cwnbias nbias vss 44.8f
+cwready ready vss 6.0f
+cwtrip trip vss 18.9f
+cwempty empty vss 24.9f
+cwwake wake vss 28.1f
+cwclear clear vss 32.8f
+cwpulse pulse vss 20.3f
 .ends blotrig

@@ -528,6 +528,51 @@ Start-up fault on the drawn bias block
    ``startup_time``. The fault now rebuilds the layout (``build = "make layout"``), as the mirror
    fault does.
 
+Top cell
+--------
+
+The top cell is assembled by ``layout/core.tcl`` from the floorplan in ``layout/blotrig.tcl``
+(README, layout). The notes below are of ``make layout`` with the cells of commit 30d615a.
+
+Resistors without their implant in the top cell
+   The first top cell was written in the Magic session that had drawn the cells. Its match
+   reported three ``res_generic_po`` in place of the three ``res_xhigh_po``: Magic writes a drawn
+   resistor's 79/20 implant only into the first GDS that holds the resistor in a session, and the
+   cells had been written before. A second ``gds write`` of the comparator alone showed the same
+   loss. The top cell is now assembled in a Magic run of its own, which reads the cells' built GDS,
+   and ``layout/core.tcl`` refuses to assemble it after drawing cells. Two drawn cells that shared a
+   resistor of one size and length would meet the same loss in the second one written.
+
+Wire capacitance from a hierarchical extraction
+   The first measure of the wires between the cells summed the top cell's own capacitors in a
+   hierarchical extraction (``layout/wirecap.tcl``), as ``make wirecap`` does for the cells. It gave
+   -19.1 fF on ``nbias``, -2.7 fF on ``sense`` and -0.3 fF on ``gate``, because the parent's
+   corrections to the cells' own capacitance (-35.7 fF from ``nbias`` to vss) are written into the
+   parent. The benches simulate each cell's flat extraction with the wire capacitors beside it, so
+   ``make interconnect`` now takes each net's total in the top cell's flat extraction less the
+   cells' totals on their ports, which gives 6 to 45 fF on every net.
+
+Metal5 enclosure and area
+   KLayout found six errors of ``m5.3`` and three of ``m5.4`` in the first top cell: the via4 of
+   each strap from the bottom vss track to its rail sat 0.1 um inside the rail, short of the via's
+   0.31 um enclosure, and the 1.6 um square pins were under the 4 um² of ``m5.4``. The strap's via now stays 0.2 um inside
+   its rail and each signal pin is 2 um wide and 3 um long.
+
+Ports of the rails
+   ``port make`` turned no label into a port when its box, a whole rail, also held the channel's
+   labels, so the first abstract had no ``vdd`` or ``vss`` pin. The pins are now labelled before
+   the channel's tracks.
+
+Logic nets side by side in the channel
+   With one track a net at 0.7 um pitch, ``clear`` coupled 4.9 fF to ``empty`` and 4.2 fF to
+   ``wake``, a sixth of each net's wire. An empty height between each two logic nets took
+   ``clear`` from 36.4 to 32.8 fF, ``wake`` from 31.9 to 28.1 fF and ``empty`` from 27.4 to
+   24.9 fF, for 3.5 um more channel (1,260 um²).
+
+The lvs check of ``signoff/core.toml`` refuses the top cell's schematic for its eight wire
+capacitors ("the schematic holds ideal elements, which can't be drawn"). ``signoff extract`` runs
+the same match with them left out and passes, and stands in as ``make top-match`` (pending row).
+
 Simulation time
 ---------------
 

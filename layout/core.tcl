@@ -1557,10 +1557,14 @@ proc assemble {cell} {
     }
     set W [tcl::mathfunc::max {*}$widths]
 
-    # the channel from y = 0 down: each track {net width y}
+    # the channel from y = 0 down: each track {net width y}; "-" leaves a height empty
     set channel {}
     set y [expr {-$EDGE}]
     foreach entry [dict get $plan channel] {
+        if {$entry eq "-"} {
+            set y [expr {$y - $TRACKW - $SPACE}]
+            continue
+        }
         set net [lindex $entry 0]
         set w [expr {[llength $entry] > 1 ? int([lindex $entry 1] * $U) : $TRACKW}]
         lappend channel [list $net $w [expr {$y - $w / 2}]]

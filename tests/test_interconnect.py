@@ -1,40 +1,107 @@
+import io
 import os
+import shutil
 import sys
+import tempfile
 import unittest
+from contextlib import redirect_stderr, redirect_stdout
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
 import interconnect  # noqa: E402
 
-
-class TreeLength(unittest.TestCase):
-    def test_two_ports(self):
-        self.assertAlmostEqual(interconnect.tree_length([(0, 0), (30, 40)]), 70.0)
-
-    def test_three_ports_in_any_order(self):
-        points = [(0, 0), (100, 0), (100, 50)]
-        for order in (points, points[::-1], [points[1], points[0], points[2]]):
-            self.assertAlmostEqual(interconnect.tree_length(order), 150.0)
-
-    def test_one_port_fails(self):
-        with self.assertRaises(ValueError):
-            interconnect.tree_length([(0, 0)])
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
-class Estimate(unittest.TestCase):
-    NETS = {"trip": [("comparator", "trip"), ("oneshot", "trip")], "pulse": [("oneshot", "pulse"), ("driver", "in")]}
+def folder(name):
+    return os.path.join(CASES, f"interconnect_{name}")
 
+
+def run_main(*args):
+    out, err = io.StringIO(), io.StringIO()
+    with redirect_stdout(out), redirect_stderr(err):
+        code = interconnect.main(list(args))
+    return code, out.getvalue(), err.getvalue()
+
+
+def measure(name):
+    with open(os.path.join(folder(name), "top.spice")) as handle:
+        instances, wires = interconnect.schematic(handle.readlines(), "top")
+    cells = {}
+    for cell in ("a", "b", "top"):
+        with open(os.path.join(folder(name), "extracted", f"{cell}.spice")) as handle:
+            cells[cell] = handle.readlines()
+    top = cells.pop("top")
+    return interconnect.measure(top, "top", cells, instances, [net for _, net, _, _ in wires])
+
+
+class Measure(unittest.TestCase):
     def test_known_answer(self):
-        labels = {("comparator", "trip"): (10, 20), ("oneshot", "trip"): (210, 70),
-                  ("oneshot", "pulse"): (300, 5), ("driver", "in"): (320, 5)}
-        rows = interconnect.estimate(labels, self.NETS)
-        self.assertEqual([row[0] for row in rows], ["trip", "pulse"])
-        self.assertAlmostEqual(rows[0][2], 250.0)
-        self.assertAlmostEqual(rows[0][3], 25.0)
-        self.assertAlmostEqual(rows[1][3], 2.0)
+        values = measure("known")
+        self.assertAlmostEqual(values["mid"], 2.75e-15)
+        self.assertAlmostEqual(values["in"], 2.0e-15)
 
-    def test_missing_port_fails(self):
+    def test_both_orders(self):
+        self.assertEqual(set(measure("reversed")), {"mid", "in"})
+        for net, value in measure("known").items():
+            self.assertAlmostEqual(measure("reversed")[net], value)
+
+    def test_garbled_value_fails(self):
         with self.assertRaises(ValueError):
-            interconnect.estimate({("comparator", "trip"): (0, 0)}, self.NETS)
+            measure("garbled")
+
+    def test_missing_net_fails(self):
+        with self.assertRaises(ValueError):
+            interconnect.measure([".subckt top a b\n", "C0 a b 1f\n", ".ends\n"], "top", {}, [], ["mid"])
+
+    def test_schematic_without_wires_fails(self):
+        with self.assertRaises(ValueError):
+            interconnect.schematic([".subckt top a\n", "xa a a\n", ".ends\n"], "top")
+
+
+class Command(unittest.TestCase):
+    def args(self, name, *more):
+        return [os.path.join(folder(name), "top.spice"), "--cell", "top", "--extracted",
+                os.path.join(folder(name), "extracted"), *more]
+
+    def test_table(self):
+        code, out, _ = run_main(*self.args("known"))
+        self.assertEqual(code, 0)
+        self.assertIn("| cwmid | mid | vss | 2.8 fF | 10f |", out)
+        self.assertIn("| cwin | in | vdd | 2.0 fF | 3f |", out)
+
+    def test_write(self):
+        with tempfile.TemporaryDirectory() as work:
+            shutil.copytree(folder("known"), work, dirs_exist_ok=True)
+            path = os.path.join(work, "top.spice")
+            code, _, _ = run_main(path, "--cell", "top", "--extracted", os.path.join(work, "extracted"), "--write")
+            self.assertEqual(code, 0)
+            with open(path) as handle:
+                text = handle.read()
+        self.assertIn("cwmid mid vss 2.8f\ncwin in vdd 2.0f\n", text)
+        self.assertIn("\n".join(interconnect.COMMENT) + "\ncwmid", text)
+        self.assertNotIn("estimates", text)
+        self.assertTrue(text.startswith(".subckt top vdd vss in out\nxa vdd vss in mid a\nxb vdd vss mid out b\n\n"))
+        self.assertTrue(text.endswith(".ends top\n"))
+
+    def test_garbled_file_fails(self):
+        code, _, err = run_main(*self.args("garbled"))
+        self.assertEqual(code, 2)
+        self.assertIn("unreadable capacitance", err)
+
+    def test_negative_wire_fails_and_writes_nothing(self):
+        with tempfile.TemporaryDirectory() as work:
+            shutil.copytree(folder("negative"), work, dirs_exist_ok=True)
+            path = os.path.join(work, "top.spice")
+            code, _, err = run_main(path, "--cell", "top", "--extracted", os.path.join(work, "extracted"), "--write")
+            with open(path) as handle:
+                text = handle.read()
+        self.assertEqual(code, 1)
+        self.assertIn("mid", err)
+        self.assertIn("cwmid mid vss 10f", text)
+
+    def test_missing_extraction_fails(self):
+        code, _, _ = run_main(os.path.join(folder("known"), "top.spice"), "--cell", "top", "--extracted", CASES)
+        self.assertEqual(code, 2)
 
 
 if __name__ == "__main__":

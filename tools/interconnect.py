@@ -1,43 +1,163 @@
-"""Wire estimates between the drawn cells from their port positions."""
+#!/usr/bin/env python3
+"""Capacitance of the wires drawn between the cells, for the wire capacitors of a top cell's schematic.
 
-FF_PER_UM = 0.1
+A net's wire is its total capacitance in the top cell's flat extraction less the totals that the
+cells' own extractions give their ports on it, so that what the cells carry themselves, and the
+benches already simulate, is not counted twice. A coupling counts as load on both of its nets.
+"""
+import argparse
+import os
+import re
+import sys
 
-# each net between the blocks and the ports that it joins, as cells/blotrig.spice wires them
-NETS = {
-    "pbias": [("bias", "pbias"), ("comparator", "pbias"), ("oneshot", "pbias")],
-    "nbias": [("bias", "nbias"), ("comparator", "nbias"), ("oneshot", "nbias")],
-    "ready": [("bias", "ready"), ("oneshot", "ready")],
-    "trip": [("comparator", "trip"), ("oneshot", "trip")],
-    "empty": [("comparator", "empty"), ("oneshot", "empty")],
-    "wake": [("oneshot", "wake"), ("comparator", "wake")],
-    "clear": [("oneshot", "clear"), ("comparator", "clear")],
-    "pulse": [("oneshot", "pulse"), ("driver", "in")],
-}
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import wirecap  # noqa: E402
 
-
-def tree_length(points):
-    """Length of the minimum spanning tree of points (x, y) in um, by Manhattan distance."""
-    if len(points) < 2:
-        raise ValueError("a net needs two or more ports")
-    tree = [points[0]]
-    rest = list(points[1:])
-    length = 0.0
-    while rest:
-        distance, nearest = min(
-            ((abs(a[0] - b[0]) + abs(a[1] - b[1]), b) for a in tree for b in rest), key=lambda pair: pair[0])
-        length += distance
-        tree.append(nearest)
-        rest.remove(nearest)
-    return length
+COMMENT = [
+    "* wires between the drawn cells",
+    "* Each net's capacitance in the top cell's extraction less the cells' own on their ports, from",
+    "* signoff extract signoff/core.toml (make interconnect, tools/interconnect.py).",
+]
 
 
-def estimate(labels, nets=NETS):
-    """Rows (net, cells, length in um, capacitance in fF) from labels {(cell, port): (x, y)}."""
-    rows = []
-    for net, ports in nets.items():
-        missing = [f"{cell}.{port}" for cell, port in ports if (cell, port) not in labels]
-        if missing:
-            raise ValueError(f"no label for {', '.join(missing)}")
-        length = tree_length([labels[port] for port in ports])
-        rows.append((net, ", ".join(cell for cell, _ in ports), length, length * FF_PER_UM))
-    return rows
+def logical_lines(lines):
+    """SPICE lines with comments dropped and continuations joined."""
+    out = []
+    for raw in lines:
+        line = re.sub(r"[$;].*$", "", raw.strip()).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:].strip()
+        else:
+            out.append(line)
+    return out
+
+
+def subckt(lines, cell):
+    """The ports and the element lines of .subckt cell."""
+    ports = None
+    body = []
+    for line in logical_lines(lines):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            if ports is None and len(words) > 1 and words[1] == cell:
+                ports = words[2:]
+            elif ports is not None:
+                raise ValueError(f"a .subckt inside {cell}")
+            continue
+        if head == ".ends":
+            if ports is not None:
+                return ports, body
+            continue
+        if ports is not None:
+            body.append(words)
+    raise ValueError(f"no complete subcircuit {cell}")
+
+
+def schematic(lines, cell):
+    """The top cell's instances [(name, cell, nodes)] and wire capacitors [(name, net, reference, value)]."""
+    _, body = subckt(lines, cell)
+    instances = []
+    wires = []
+    for words in body:
+        kind = words[0][0].lower()
+        if kind == "x":
+            instances.append((words[0], words[-1], words[1:-1]))
+        elif kind == "c":
+            if len(words) < 4:
+                raise ValueError(f"capacitor with too few fields: {' '.join(words)}")
+            wires.append((words[0], words[1], words[2], words[3]))
+    if not wires:
+        raise ValueError(f"{cell} holds no wire capacitor")
+    return instances, wires
+
+
+def totals(lines, cell):
+    """The ports of the extracted .subckt cell and each net's summed capacitance in it."""
+    ports, _ = subckt(lines, cell)
+    return ports, wirecap.wire_capacitance(lines, cell)
+
+
+def measure(top_lines, top_cell, cell_lines, instances, nets):
+    """The wire capacitance of each of nets in farads.
+
+    top_lines is the top cell's flat extraction, cell_lines {cell: lines} each cell's own.
+    """
+    _, top = totals(top_lines, top_cell)
+    own = {}
+    for name, cell, nodes in instances:
+        if cell not in cell_lines:
+            raise ValueError(f"no extraction of {cell} ({name})")
+        ports, values = totals(cell_lines[cell], cell)
+        if len(ports) != len(nodes):
+            raise ValueError(f"{name} has {len(nodes)} nodes, the extracted {cell} {len(ports)} ports")
+        for port, node in zip(ports, nodes):
+            own[node] = own.get(node, 0.0) + values.get(port, 0.0)
+    result = {}
+    for net in nets:
+        if net not in top:
+            raise ValueError(f"the top cell's extraction has no net {net}")
+        result[net] = top[net] - own.get(net, 0.0)
+    return result
+
+
+def rewrite(lines, wires, values):
+    """The schematic's lines with each wire capacitor's value replaced and COMMENT above the first."""
+    names = {name.lower(): net for name, net, _, _ in wires}
+    out = []
+    first = None
+    for raw in lines:
+        words = raw.split()
+        if words and words[0].lower() in names:
+            net = names[words[0].lower()]
+            words[3] = f"{values[net] * 1e15:.1f}f"
+            if first is None:
+                first = len(out)
+            out.append(" ".join(words) + "\n")
+        else:
+            out.append(raw)
+    start = first
+    while start > 0 and out[start - 1].lstrip().startswith("*"):
+        start -= 1
+    return out[:start] + [line + "\n" for line in COMMENT] + out[first:]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("schematic", help="the top cell's schematic, whose wire capacitors are measured")
+    parser.add_argument("--cell", required=True, help="the top cell")
+    parser.add_argument("--extracted", required=True, help="folder of the flat extractions, one CELL.spice a cell")
+    parser.add_argument("--write", action="store_true", help="write the figures into the schematic")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.schematic) as handle:
+            lines = handle.readlines()
+        instances, wires = schematic(lines, args.cell)
+        cells = {}
+        for cell in sorted({cell for _, cell, _ in instances} | {args.cell}):
+            with open(os.path.join(args.extracted, f"{cell}.spice")) as handle:
+                cells[cell] = handle.readlines()
+        top = cells.pop(args.cell)
+        values = measure(top, args.cell, cells, instances, [net for _, net, _, _ in wires])
+    except (OSError, ValueError) as error:
+        print(f"interconnect: {error}", file=sys.stderr)
+        return 2
+    print("| wire | net | to | extracted | schematic |")
+    print("|---|---|---|---|---|")
+    for name, net, reference, value in wires:
+        print(f"| {name} | {net} | {reference} | {values[net] * 1e15:.1f} fF | {value} |")
+    negative = [net for net, value in values.items() if value < 0]
+    if negative:
+        print(f"interconnect: less capacitance in the top cell than in its cells on {', '.join(negative)}", file=sys.stderr)
+        return 1
+    if args.write:
+        with open(args.schematic, "w") as handle:
+            handle.writelines(rewrite(lines, wires, values))
+        print(f"wrote {args.schematic}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -44,7 +44,8 @@ Figures are from one whole `.ci/run` on a clean clone of commit cfc8b67 (`signof
 signoff/blotrig.toml` and `signoff run signoff/core.toml`). All four blocks are drawn
 (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with
 estimated wires between the cells (`cells/blotrig.spice`). Each row gives its worst corner of
-those it is run at. `doc/results.md` is that run's own table, with every row's least and greatest
+those it is run at. The wire capacitors now hold the drawn top cell's extracted figures (layout,
+below), and the rows have not been run again with them. `doc/results.md` is that run's own table, with every row's least and greatest
 figure.
 
 | row | limit | worst figure | corner | met | netlist |
@@ -93,6 +94,43 @@ rise on metal2, through a free column beside their devices (a join) or on a spin
 side. The bias lines run between vss tracks in every cell. All four cells pass DRC and LVS in
 `signoff/core.toml`.
 
+The top cell `blotrig` is assembled from the four drawn cells of `cells/blotrig.spice` by
+`layout/blotrig.tcl`, in a second Magic run of `make layout` that reads the cells' built GDS. The
+comparator and the bias stand above one channel, and the one-shot, turned half a turn so that its
+logic band faces the channel, hangs below it with the driver at the far end of the pulse. The
+channel holds one metal3 track a net in the floorplan's order: `pbias` and `nbias` between vss
+tracks, the logic nets with an empty height between each two, then the wide vdd and vss tracks.
+Each port reaches the channel by a metal4 column from one of the cell's own tracks, or leaves the
+cell sideways on its track's metal3 into a gap between two cells, where `clear`, `wake` and the
+shielded bias lines run on metal4. The script finds each column and exit at run time from the
+cell's built shapes and fails when a port has no way out, so a redrawn cell needs no new numbers.
+The top cell passes DRC and is matched to its schematic (`make top-match`); the lvs check of
+`signoff/core.toml` refuses the schematic's wire capacitors, which stands in `signoff/pending`.
+
+| cell | size | area |
+|---|---|---|
+| blotrig | 359.3 x 316.9 um | 113,866 um² |
+
+The wire capacitors of `cells/blotrig.spice` are measured by `make interconnect`: each net's
+capacitance in the top cell's flat extraction (`signoff extract`) less what the cells' own
+extractions give their ports, so that only the wiring drawn between the cells is counted
+(`WRITE=1` writes them into the schematic). Couplings count as load.
+
+| wire | to | extracted | estimate before |
+|---|---|---|---|
+| `pbias` | vdd | 41.0 fF | 46 fF |
+| `nbias` | vss | 44.8 fF | 53 fF |
+| `ready` | vss | 6.0 fF | 28 fF |
+| `trip` | vss | 18.9 fF | 31 fF |
+| `empty` | vss | 24.9 fF | 17 fF |
+| `wake` | vss | 28.1 fF | 6 fF |
+| `clear` | vss | 32.8 fF | 28 fF |
+| `pulse` | vss | 20.3 fF | 26 fF |
+
+The estimates were port-to-port distances at 0.1 fF/um with the cells side by side. The gaps and
+the channel's length add most to `clear` and `wake`, which run from the comparator's outer side to
+the far half of the one-shot.
+
 | cell | size | area | before |
 |---|---|---|---|
 | comparator | 162.6 x 143.3 um | 23,300 um² | 23,445 um² (annealed placement) |
@@ -129,6 +167,31 @@ step and what it gained.
 
 ![layout](doc/core_layout.png)
 
+## Placing the macro
+
+`make layout` writes the macro to `build/layout/blotrig.gds` and its abstract to
+`build/layout/blotrig.lef` (CLASS BLOCK, 359.29 x 316.92 um). Every pin is on metal5, which no drawn
+cell uses: the cells keep their tracks on metal3, their straps on metal2 and metal4, and the MIM
+capacitors on metal3, capm and metal4. The supply pins are the two rails that cross the macro over
+the channel, reachable at the west and east edges. The abstract obstructs metal1 to metal5 over the
+rest of the area. Positions are from the macro's lower left corner, with the cells of commit
+30d615a; the script prints the keep-out on every build.
+
+| pin | layer | edge | position | size |
+|---|---|---|---|---|
+| `vdd` | metal5 | west and east | y 151.97 to 158.92 um | rail across the macro |
+| `vss` | metal5 | west and east | y 160.52 to 167.47 um | rail across the macro |
+| `sense` | metal5 | north | x 88.43 to 90.43 um | 2 x 2 um |
+| `vref` | metal5 | north | x 97.52 to 99.52 um | 2 x 2 um |
+| `gate` | metal5 | east | y 134.10 to 136.10 um | 2 x 2 um |
+
+`sense` drops about 25 um from its pin onto the comparator's input pair, and the comparator carries
+it on to its hysteresis and empty detector bands. No wire of the chip may cross the keep-out over
+the comparator and the two input pins, x 8.20 to 170.75 um and y 169.07 to 316.92 um, on any layer;
+the `sense` wire should arrive from the north. `gate` leaves at the east edge, 180 um below and 270
+um to the right of `sense`, with the channel's vss tracks and both rails between them, and the chip
+should keep the gate wire away from the north edge.
+
 ## Simulation time
 
 A CI run must fit 8,000 s of ngspice time, summed over every run's elapsed time, so that it fits a
@@ -163,14 +226,15 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
 `signoff` command:
 
     make sim     # draws the cells, then simulates the whole circuit at the typical corner
-    make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list, ngspice time
+    make test    # rule check of the cells, unit tests, the layout, the top cell's match, signoff run on each configuration, pending list, ngspice time
 
 `.ci/run` installs what the tests need and runs `make test`.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
-above, from the built GDS), `make wirecap` (the wire capacitance of the high-impedance nets against
-their targets), `make interconnect` (the wire estimates between the cells for
-`cells/blotrig.spice`), `make ngspice-time` (the table above, from `build/signoff`), `make
+above, from the top cell's built GDS), `make wirecap` (the wire capacitance of the high-impedance
+nets against their targets), `make interconnect` (the wires between the cells from the top cell's
+extraction, for `cells/blotrig.spice`), `make top-match` (the top cell against its schematic
+without the wire capacitors), `make ngspice-time` (the table above, from `build/signoff`), `make
 crossings` (about 6 minutes on 8 cores with `CROSSINGS_JOBS=8`), `make harvest` (the model with the
 doubler for 200 s of harvest, written to `doc/harvest.md`), and `make plots` (the datasheet's plots
 in `doc/plots/` from a sign-off run's `values.csv`, the model bench's transistor chain at tt and the
@@ -188,9 +252,9 @@ met or not built yet.
 |---|---|
 | `cells/` | one subcircuit a block (`bias`, `comparator`, `oneshot`, `driver`) and the top cell `blotrig` |
 | `benches/` | ngspice decks, the board models in `board.spice`, and one bench for each block |
-| `layout/` | the Magic script that draws the cells, one floorplan a cell, the hierarchical extraction for the wire capacitance, and the scripts of the layout picture and the wire estimates between the cells |
+| `layout/` | the Magic script that draws the cells and assembles the top cell, one floorplan a cell, the hierarchical extraction for the wire capacitance, and the script of the layout picture |
 | `signoff/` | the locked limits, the whole circuit's configuration, the drawn core's (`core.toml`), and `pending` |
 | `crossings/` | the corner crossings' configuration, run by `make crossings` and never by CI |
 | `model/` | the controller, board and doubler models, their testbenches, and the model bench with its decks |
-| `tools/`, `tests/` | the cell rule check, the crossings table's, harvest report's and plots' generators, their tests and inputs, and the planted faults |
+| `tools/`, `tests/` | the cell rule check, the wire capacitance readers, the crossings table's, harvest report's and plots' generators, their tests and inputs, and the planted faults |
 | `doc/` | the datasheet and its plots, design review, design notes, the recorded results, crossings and harvest run, attempt records, the layout picture |
