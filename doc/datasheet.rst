@@ -62,7 +62,8 @@ Each figure carries a tag for the netlist that made it:
 
 - **E**: all four blocks from their drawn and extracted layouts (Magic, capacitance extracted),
   with estimated wires between them. This is the configuration that every sign-off bench
-  simulates.
+  simulates; the wires now hold the drawn top cell's extracted figures, with which the figures
+  below have not been run again.
 - **S**: the schematics alone.
 - **M**: the real-number SystemVerilog model with its parameters from E block runs at the same
   corner.
@@ -217,10 +218,12 @@ The 200 s harvest run (M).
 
 .. image:: core_layout.png
 
-The drawn cells, from the top: the driver (1,118 um²), the bias block (19,995 um²), the one-shot
-(39,568 um²) and the comparator (23,300 um²), bounding boxes from ``make layout`` of the
-clean-clone run's commit. Each cell is a floorplan of bands, each band a row of devices above a
-channel of metal3 tracks and a row below it; matched groups sit in their own guard rings.
+The macro ``blotrig`` (359.3 x 316.9 um, 113,866 um², ``make layout`` with the cells of commit
+30d615a): the comparator (23,300 um²) and the bias block (19,995 um²) above the channel, the
+one-shot (39,568 um²) turned half a turn below it and the driver (1,118 um²) at its right. Each
+cell is a floorplan of bands, each band a row of devices above a channel of metal3 tracks and a
+row below it; matched groups sit in their own guard rings. The channel between the cells carries
+their nets on metal3 under the metal5 supply rails.
 
 Start-up
 --------

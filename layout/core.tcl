@@ -1452,7 +1452,7 @@ proc wire {layer net x1 y1 x2 y2} {
     set r [list [expr {int(min($x1, $x2))}] [expr {int(min($y1, $y2))}] [expr {int(max($x1, $x2))}] [expr {int(max($y1, $y2))}]]
     set other [clash $layer $net $r]
     if {$other ne ""} {
-        fail [format "the %s of %s at %.2f, %.2f um meets %s" $layer $net [expr {[lindex $r 0] / 200.0}] [expr {[lindex $r 1] / 200.0}] $other]
+        fail "the $layer of $net at [um [lindex $r 0]], [um [lindex $r 1]] um meets $other"
     }
     lappend wires [list $layer $net {*}$r]
     paintbox $layer {*}$r
@@ -1462,7 +1462,7 @@ proc via {layer x y size} {
     square $layer $x $y $size
 }
 
-proc um {v} {return [format %.2f [expr {$v / 200.0}]]}
+proc um {v} {return [format %.2f [expr {$v / double($::U)}]]}
 
 # the candidate centres of intervals, nearest to want first, every step
 proc centres {intervals want step} {
@@ -1477,9 +1477,9 @@ proc centres {intervals want step} {
 }
 
 proc assemble {cell} {
-    global root out top TW SPACE EDGE V4 M5W PINW BORDER SUPPLYSTEP RAILSTEP wires U
-    set PITCH 140
-    set TRACKW 80
+    global root out top TW SPACE EDGE V4 M5W PINW BORDER SUPPLYSTEP RAILSTEP wires U PITCH_DEFAULT TRACKW_DEFAULT
+    set PITCH $PITCH_DEFAULT
+    set TRACKW $TRACKW_DEFAULT
     set h [expr {$TW / 2}]
     lassign [read_top $cell] ports instances
     set plan $top($cell)
@@ -1880,7 +1880,6 @@ proc assemble {cell} {
     set tracklabels {}
     set cx1 [expr {$west + $BORDER}]
     set cx2 [expr {$east - $BORDER}]
-    set spinex [list [expr {$cx1 + $V4 / 2}] [expr {$cx2 - $V4 / 2}]]
     foreach t $channel {
         lassign $t net w y
         if {$net in $supplies} {
