@@ -1,7 +1,13 @@
 bias block bench: supply ramp from 0 V, start-up, settling, unit current and supply current
 
 .param tramp=100u tlook={tramp+2.5m} tend={2*tlook}
-vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+
+* supply triangle after the settled run, for the supply-good levels
+* Below 3.0 V the supply moves at 0.2 V/ms, where the detector's lag shifts each level by about 10
+* mV; at 1 V/ms the hysteresis read 0.1 V wider.
+.param vslow=3.0 vlow=1.85 slope=0.2e3
+.param tslow={tend+max(vdd-vslow, 0.01)/1e3} tdown={tslow+(vslow-vlow)/slope} tup={tdown+(vslow-vlow)/slope}
+vsupply vdd 0 pwl(0 0 {tramp} {vdd} {tend} {vdd} {tslow} {vslow} {tdown} {vlow} {tup} {vslow})
 btemperature temperature 0 v = temper
 vblock vdd vddbias 0
 xbias vddbias 0 pbias nbias ready bias
@@ -62,8 +68,11 @@ bref90 ref90 0 v = 0.9*v(xbias.vres)
 * vres wherever ready is above 0.3 V
 bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 
-.tran {tramp/200} {tend} 0 {tramp/100}
-.save v(vdd) v(temperature) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) i(vblock) i(vpc0) i(vnc0)
+* ready less half the present supply
+bhalf half 0 v = v(ready) - v(vdd)/2
+
+.tran {tramp/200} {tup+0.1m} 0 {tramp/20}
+.save v(vdd) v(temperature) v(ready) v(xbias.vres) v(xbias.up) v(pbias) v(nbias) v(seen) v(dlate) v(ref90) v(half) i(vblock) i(vpc0) i(vnc0)
 
 * settling
 .meas tran vres_end avg v(xbias.vres) from={tend-0.2m} to={tend}
@@ -77,16 +86,21 @@ bseen seen 0 v = v(ready) > 0.3 ? v(xbias.vres) : 10
 .meas tran vres_mv param='vres_end*1e3'
 
 * overshoot and ringing
-.meas tran vres_peak max v(xbias.vres)
+.meas tran vres_peak max v(xbias.vres) from=0 to={tend}
 .meas tran overshoot_pct param='100*(vres_peak/vres_end-1)'
 .meas tran vres_low min v(xbias.vres) from={tramp} to={tend}
 .meas tran undershoot_pct param='100*(1-vres_low/vres_end)'
 
 * ready
-.meas tran seen_min min v(seen)
+.meas tran seen_min min v(seen) from=0 to={tend}
 .meas tran ready_fraction param='seen_min/vres_end'
 .meas tran tready when v(ready)={vdd/2} rise=1
 .meas tran ready_us param='tready*1e6'
+
+* supply-good levels
+.meas tran sg_fall_v find v(vdd) when v(half)=0 fall=1 from={tend}
+.meas tran sg_rise_v find v(vdd) when v(half)=0 rise=1 from={tdown}
+.meas tran sg_hysteresis_v param='sg_rise_v-sg_fall_v'
 
 * currents
 .meas tran idd avg i(vblock) from={tend-0.2m} to={tend}

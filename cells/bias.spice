@@ -112,11 +112,37 @@ Xsu1 kick up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.121
 Xsu2 nbias up kick vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long pair limits the kick
 Xcup up vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds up low against su gate coupling during the ramp
 
+* supply-good detector
+* Two p diodes and the n gate under them must all conduct before sgsense falls, so good rises near
+* 2 Vsg + Vgs with no resistor on vdd. While good the stack's sink drops to its held part, so the
+* diodes need less voltage and good falls 0.26 to 0.30 V lower.
+Xsgp1 sgtop sgtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, Vsg spreads less over the corners
+Xsgp2 sgstack sgstack sgtop vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches sgp1
+Xsglo1 sgstack nbias sglo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held sink, four long units for about 0.35 na
+Xsglo2 sglo1 nbias sglo2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held sink
+Xsglo3 sglo2 nbias sglo3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held sink
+Xsglo4 sglo3 nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held sink
+Xsghi sgstack goodb sghisw vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch, minimum
+Xsghisrc1 sghisw nbias sghisrc vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair about seven times the held sink, sets the hysteresis
+Xsghisrc2 sghisrc nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pair about seven times the held sink, sets the hysteresis
+Xsgdet sgsense sgstack vss vss sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ wide, its Vgs places the levels
+Xsgload1 sgload1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load, four long units for about 0.75 na
+Xsgload2 sgload2 pbias sgload1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
+Xsgload3 sgload3 pbias sgload2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
+Xsgload4 sgsense pbias sgload3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
+Xsgi1p good sgsense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow sgsense
+Xsgi1n good sgsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow sgsense
+Xsgi2p goodb good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xsgi2n goodb good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
 * ready buffer
 Xi1p upb up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow up
 Xi1n upb up vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow up
 Xcupb upb vdd sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ upb follows the ramp, so ready stays low below threshold
-Xi2p ready upb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the oneshot gates
-Xi2n ready upb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* ready is up and good
+Xi2p1 ready_1 upb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the oneshot gates
+Xi2p2 ready goodb ready_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the oneshot gates
+Xi2n1 ready upb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xi2n2 ready goodb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
 .ends bias

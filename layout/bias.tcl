@@ -1,5 +1,6 @@
 # bias: the two 4 x 4 mirror arrays as common-centroid blocks across their channels, the half-current
-# detector's long pairs, then the core resistor beside the start-up branch and the ready buffer
+# detector's long pairs, the core resistor beside the start-up branch and the ready buffer, then the
+# supply-good detector
 
 set groups(bias) {
     pmirror {A {xp1_1_1 xp1_1_2 xp1_1_3 xp1_1_4 xp1_2_1 xp1_2_2 xp1_2_3 xp1_2_4 xp1_3_1 xp1_3_2 xp1_3_3 xp1_3_4 xp1_4_1 xp1_4_2 xp1_4_3 xp1_4_4}
@@ -8,6 +9,8 @@ set groups(bias) {
         B {xn2_1 xn2_2 xn2_3 xn2_4 xn2_5 xn2_6 xn2_7 xn2_8 xn2_9 xn2_10 xn2_11 xn2_12 xn2_13 xn2_14 xn2_15 xn2_16} dummy vss}
     detp {A xdp B xmp split 2 dummy vdd}
     detn {A {xdb1 xdb2} B {xda1a xda1b xda2a xda2b xda3a xda3b xda4a xda4b} dummy vss}
+    sgp {A {xsgp1 xsgp2} B {xsgload1 xsgload2 xsgload3 xsgload4} dummy vdd}
+    sgn {A {xsglo1 xsglo2 xsglo3 xsglo4} B {xsghisrc1 xsghisrc2} dummy vss}
     rcore {R {xr1 xr2 xr3 xr4 xr5 xr6 xr7 xr8 xr9 xr10 xr11 xr12 xr13 xr14 xr15 xr16} dummy vss}
 }
 
@@ -21,5 +24,7 @@ set floorplan(bias) {
     {top {{detn {D B B A B B D}}}
      bottom {{detn {D B B A B B D}}}}
     {top {{rcore {D R R D R R D R R D R R D R R D R R D R R D R R D}} {detp {D A B B A D}}}
-     bottom {xsu1 xsu2 xcup xi1p xi1n xcupb xi2p xi2n}}
+     bottom {xsu1 xsu2 xcup xi1p xi1n xcupb xi2p1 xi2p2 xi2n1 xi2n2}}
+    {top {{sgp {D B A B B A B D}} xsgi1p xsgi2p}
+     bottom {{sgn {D A B A A B A D}} xsghi xsgdet xsgi1n xsgi2n}}
 }
