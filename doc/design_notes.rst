@@ -96,6 +96,59 @@ Latches jumping within one long time step
    about 0.1 V in a microsecond step. The ``trip`` bench at tt then fired once in each of its 30
    samples (trip voltage 149.2 to 151.9 V at 3 sigma).
 
+Supply supervision
+------------------
+
+``ready`` is high only while the bias core passes half current and the supply is above a
+supply-good level. Two long p diodes (w = 0.42 um, l = 20 um) from vdd feed ``sgstack``, which an
+nbias copy sinks, and ``sgstack`` drives a wide n device against a four-unit pbias load. The output
+``sgsense`` falls once vdd exceeds two diode drops and one gate-source voltage. While the supply is
+bad a second sink, about seven times the held one, is switched in, so the diodes need more voltage
+to rise than to stay on, which gives the hysteresis. ``ready`` is the NOR of the half-current
+detector's inverted output and ``goodb``. No resistor hangs on vdd, and the detector draws 1.1 nA at
+tt (``aux_na`` 3.08 nA against 1.97 nA before it, ``bias_block``).
+
+The levels below are from ``signoff sim signoff/blotrig.toml bias_block --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2`` on the extracted cell. They are read where
+``ready`` crosses half the present supply, with the supply moving at 0.2 V/ms. At slow_cold a run
+at 0.05 V/ms gave 2.630 V and 2.871 V, so the bench's lag is about 20 mV on each level and it
+reads the hysteresis about 35 mV wide.
+
+==========  ============  =============  ==========
+corner      rising (V)    falling (V)    hysteresis
+==========  ============  =============  ==========
+tt          2.657         2.336          0.321
+slow_cold   2.880         2.580          0.299
+slow_hot    2.479         2.132          0.347
+fast_hot    2.346         1.996          0.350
+==========  ============  =============  ==========
+
+Over 30 mismatch samples at slow_cold (``--samples 30``) the rising level has a mean of 2.879 V and
+a sigma of 12.6 mV (2.918 V at 3 sigma), the falling level 2.578 V and 9.6 mV, and the hysteresis
+0.301 V and 7.3 mV (0.278 V at 3 sigma).
+
+The falling level must stay above the lowest supply at which the rest of the chain works at slow
+and 0 C. It was found with the ``trip`` bench on the circuit before the detector (commit 0825890), ``signoff sim
+signoff/blotrig.toml trip --corner slow_cold --samples 0 --at vdd=2.6,2.4,2.2,2.0,1.8,1.6``. Down to
+1.8 V the chain fired once at 150.2 to 150.4 V, and the pulse ended on ``empty`` 6.4 us after the
+gate rose. At 1.6 V it fired at 128.9 V and four times. The run at 2.4 V stopped on a time step in
+the board's high-side switch model. The ``supply_good_fall`` row therefore holds the falling level
+above 1.8 V. Note that the pulse width there is 15.7 to 15.9 us against 13.5 us at 3.0 V, outside
+the width window, which the specification sets only from 3.0 V up.
+
+Levels too high and hysteresis too wide
+   With w = 0.42 um, l = 20 um diodes, a unit-size gate device and a stronger switched sink, the
+   schematic rose at 2.95 V at tt and never at slow_cold, with 0.39 to 0.44 V of hysteresis. The
+   gate device was widened to w = 3 um, l = 1 um and the switched sink made weaker. Unit-size
+   (w = 2 um, l = 4 um) diodes placed the levels as well, but their rising level spread 0.61 V from
+   slow_cold to fast_hot against 0.52 V for the long ones (schematic, supply at 0.5 V/ms).
+
+Lag of the level measure
+   At 1 V/ms the block bench read 0.39 V of hysteresis at tt where 0.2 V/ms reads 0.30 V, because
+   ``sgsense`` moves on about 0.75 nA. The triangle now runs at 0.2 V/ms below 3.0 V and the bench's
+   step limit was raised from 1 us to 5 us, which moved the settling time by 0.15% and cut the run
+   from 12 s to 6 s.
+
 Board and benches
 -----------------
 
