@@ -6,7 +6,7 @@ blotrig supply dip to 1.6 V while armed, node 1 rising through the threshold
 * through the threshold during the dip and stops at 155 V, so exactly one pulse must follow the
 * recovery.
 vramp ramp 0 pwl(0 0 100u {vdd})
-bvdd vdd 0 v = v(ramp) - ({vdd} - 1.6) * v(dip)
+evdd vdd ramp dip 0 {1.6 - vdd}
 vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
