@@ -8,7 +8,7 @@ PYTHON ?= python3
 sim: layout
 	signoff sim signoff/blotrig.toml whole trip quiescent --corner tt --samples 0
 
-test: check-cells unit layout top-match signoff pending ngspice-time
+test: check-cells unit layout signoff pending ngspice-time
 
 check-cells:
 	$(PYTHON) tools/cellcheck.py $(CELLS)
@@ -75,7 +75,7 @@ TOP_LEF := build/layout/$(TOP).lef
 # fails a target that reads the built GDS before make layout has written it
 need_layout = for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "$@: $$gds is not built (make layout)"; exit 1; }; done
 
-.PHONY: layout layout-png top-match
+.PHONY: layout layout-png
 layout:
 	@rm -f $(LAYOUT_GDS) $(TOP_LEF)
 	LAYOUT_CELLS="$(LEAVES)" magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null
@@ -83,12 +83,6 @@ layout:
 	@for gds in $(LAYOUT_GDS); do test -s $$gds || { echo "layout: $$gds was not written"; exit 1; }; done
 	@grep -qx "MACRO $(TOP)" $(TOP_LEF) 2>/dev/null || { echo "layout: $(TOP_LEF) was not written"; exit 1; }
 	@for pin in $(TOP_PORTS); do grep -qx " *PIN $$pin" $(TOP_LEF) || { echo "layout: $(TOP_LEF) has no pin $$pin"; exit 1; }; done
-
-# the top cell matched against its schematic without the wire capacitors, which the lvs check of
-# signoff/core.toml refuses (signoff/pending); signoff extract runs the same match
-top-match:
-	@$(need_layout)
-	signoff extract signoff/core.toml $(TOP)
 
 # wire capacitance of the high-impedance nets from a hierarchical extraction of the built cells, in
 # which each generated device keeps its own capacitance (layout/wirecap.tcl, tools/wirecap.py)
@@ -106,14 +100,15 @@ wirecap:
 		$(WIRECAP_ONESHOT:%=--target %) || status=1; \
 	exit $$status
 
-# the wires between the drawn cells for cells/$(TOP).spice: each net's capacitance in the top cell's
-# flat extraction less what the cells' own extractions give their ports (tools/interconnect.py);
-# WRITE=1 writes the figures into the schematic
+# the wires between the drawn cells for cells/$(TOP)_wired.spice, the top cell as the benches
+# simulate it: each net's capacitance in the top cell's flat extraction less what the cells' own
+# extractions give their ports (tools/interconnect.py); WRITE=1 writes the figures into that file
 .PHONY: interconnect
 interconnect:
 	@$(need_layout)
 	signoff extract signoff/core.toml $(LEAVES) $(TOP)
-	$(PYTHON) tools/interconnect.py cells/$(TOP).spice --cell $(TOP) --extracted build/extracted $(if $(WRITE),--write)
+	$(PYTHON) tools/interconnect.py cells/$(TOP).spice --cell $(TOP) --wires cells/$(TOP)_wired.spice \
+		--wrapper $(TOP)_wired --extracted build/extracted $(if $(WRITE),--write)
 
 # doc/core_layout.png is the top cell, from the built GDS (make layout first) by layout/png.py
 layout-png:

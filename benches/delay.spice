@@ -1,5 +1,6 @@
 blotrig delay: static trip level at 0.2 V/ms, then a 20 V/ms ramp through it
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
@@ -7,7 +8,7 @@ vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=0.5m tpause=2m vslow=148 slow_ratio=0.01
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 

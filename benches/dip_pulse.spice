@@ -1,19 +1,23 @@
 blotrig supply dip to 1.6 V during a pulse
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 * The supply falls 2 us after the gate's first rise, stays at 1.6 V for 1 ms and returns. The cut
 * pulse leaves node 1 partly charged; the charger tops it up to 155 V, so exactly one more pulse
 * must follow the recovery.
+* The supply reaches the chip through 1 Ohm, and the dip pulls it to 1.6 V through 1 mOhm. A
+* controlled voltage source in series with the supply made the run about 30 times slower.
 vramp ramp 0 pwl(0 0 100u {vdd})
-evdd vdd ramp dip 0 {1.6 - vdd}
+rsupply ramp vdd 1
+bdip_pull vdd 0 i = 1k * v(dip) * (v(vdd) - 1.6)
 vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
 
 * 100 V/ms to 130 V, then 20 V/ms until the first pulse
 xcharge node1 gate charger vdd={vdd} ichg=565u tstart=1.2m vslow=130 slow_ratio=0.2 vstop=155
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 
 * The counter sees the gate at 1.0 V, so that a pulse at a low supply is counted too.

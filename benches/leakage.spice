@@ -1,5 +1,6 @@
 blotrig sense pin leakage, reset switch off
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 .option gmin=1e-15
 
@@ -10,7 +11,7 @@ xreference vref reference
 * comparator may trip and the one-shot fire once per hold-off, and a pulse's gate charge on the
 * empty detector's pair then lands in the averaging window
 vsense sense 0 pwl(0 0 100u 1.19)
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 rnode1 node1 0 1meg
 

@@ -1,5 +1,6 @@
 blotrig open discharge switch: node 1 stays above the threshold
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
@@ -12,7 +13,7 @@ xcharge node1 gate charger vdd={vdd} tstart=0.5m vstop=153
 * the switch loads the gate but never reaches node 1
 xswitch gate dead_node1 battery switch
 rdead dead_node1 0 1meg
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xcount gate count counter vdd={vdd}
 
 * 10 us steps moved timeout_us by 0.1 us at fast_hot, as much as the choice of matrix solver does

@@ -1,5 +1,6 @@
 blotrig power-up with node 1 already at 155 V
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 * node 1 is charged to 155 V with the chip unpowered, then the supply ramps
@@ -9,7 +10,7 @@ vreference_source reference_source 0 pwl(0 0 8m 0 8.1m 1.2)
 rreference reference_source vref 10k
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=10u vstop=155
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 

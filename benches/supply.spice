@@ -1,5 +1,6 @@
 blotrig pulse width at 3.0 V and at 4.5 V, two whole chains side by side
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 xreference vref reference
@@ -8,14 +9,14 @@ xreference vref reference
 vdd_low vdd_low 0 pwl(0 0 100u 3.0)
 xnode1_low node1_low sense_low divider
 xcharge_low node1_low gate_low charger vdd=3.0 tstart=0.5m
-xdut_low vdd_low 0 sense_low vref gate_low blotrig
+xdut_low vdd_low 0 sense_low vref gate_low blotrig_wired
 xswitch_low gate_low node1_low vdd_low switch
 
 * chain at 4.5 V
 vdd_high vdd_high 0 pwl(0 0 100u 4.5)
 xnode1_high node1_high sense_high divider
 xcharge_high node1_high gate_high charger vdd=4.5 tstart=0.5m
-xdut_high vdd_high 0 sense_high vref gate_high blotrig
+xdut_high vdd_high 0 sense_high vref gate_high blotrig_wired
 xswitch_high gate_high node1_high vdd_high switch
 
 .option klu

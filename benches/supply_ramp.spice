@@ -1,5 +1,6 @@
 blotrig slow supply ramp with node 1 already at 155 V
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 * node 1 is charged to 155 V with the chip unpowered, then the supply ramps over 10 ms
@@ -13,7 +14,7 @@ rreference reference_source vref 10k
 
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} ichg=1.13m tstart=10u vstop=155
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 
 * The counter sees the gate at 1.0 V, so that a pulse at a low supply is counted too.

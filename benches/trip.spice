@@ -1,5 +1,6 @@
 blotrig trip voltage and pulse width, node 1 ramped at 20 V/ms
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 * die temperature as a voltage, for the resistor's temperature coefficient below
@@ -10,7 +11,7 @@ vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=0.5m
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
@@ -31,7 +32,7 @@ xcount gate count counter vdd={vdd}
 * sheet resistance less 2000 ohm/sq, and tc2 = 2.7e-6
 .param restc1 = {-1.47e-3 - 5e-7*(sw_sky130_fd_pr__res_xhigh_po_rs - 2000)}
 .meas tran die_c find v(temperature) at=1m
-.meas tran rc_s trig v(xdut.empty) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
+.meas tran rc_s trig v(xdut.xblotrig.empty) val={vdd/2} rise=1 targ v(gate) val={vdd/2} fall=1
 .meas tran width_tc_us param='(width + rc_s*(restc1*(die_c-25) + 2.7e-6*(die_c-25)*(die_c-25)))*1e6'
 .meas tran count_end find v(count) at=11m
 .meas tran pulses param='floor(count_end+0.5)'

@@ -1,5 +1,6 @@
 blotrig whole chain: power-up, one ramp through the threshold, node 1 emptied
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 vdd vdd 0 pwl(0 0 100u {vdd})
@@ -7,7 +8,7 @@ vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} tstart=0.5m tpause=3m
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 

@@ -622,9 +622,14 @@ Logic nets side by side in the channel
    ``clear`` from 36.4 to 32.8 fF, ``wake`` from 31.9 to 28.1 fF and ``empty`` from 27.4 to
    24.9 fF, for 3.5 um more channel (1,260 um²).
 
-The lvs check of ``signoff/core.toml`` refuses the top cell's schematic for its eight wire
-capacitors ("the schematic holds ideal elements, which can't be drawn"). ``signoff extract`` runs
-the same match with them left out and passes, and stands in as ``make top-match`` (pending row).
+Wire capacitors in the top cell's schematic
+   The lvs check of ``signoff/core.toml`` refused the top cell's schematic for its eight wire
+   capacitors ("the schematic holds ideal elements, which can't be drawn"). The capacitors moved
+   to a wrapper, ``cells/blotrig_wired.spice``, which instantiates the drawn top cell and reaches
+   its inner nets by ngspice's hierarchical node names (``xblotrig.pbias``). The top cell's
+   schematic now holds only its four cells and passes LVS, and ``tools/interconnect.py`` fails on
+   a capacitor whose node is neither a net inside the top cell nor a port of the wrapper, because
+   ngspice would silently make a new node of it.
 
 Simulation time
 ---------------

@@ -1,5 +1,6 @@
 transistor chain for the controller model: trip point, width and currents at one corner
 .include cells/blotrig.spice
+.include cells/blotrig_wired.spice
 .include benches/board.spice
 
 * Node 1 charges ten times faster up to 140 V, from after the latest hold-off, and then at 20 V/ms
@@ -9,7 +10,7 @@ vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
 xcharge node1 gate charger vdd={vdd} ichg=1.13m tstart=2.2m vslow=140 slow_ratio=0.1
-xdut vdd 0 sense vref gate blotrig
+xdut vdd 0 sense vref gate blotrig_wired
 xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 

@@ -1,9 +1,13 @@
 #!/usr/bin/env python3
-"""Capacitance of the wires drawn between the cells, for the wire capacitors of a top cell's schematic.
+"""Capacitance of the wires drawn between the cells, for the wire capacitors around a top cell.
 
 A net's wire is its total capacitance in the top cell's flat extraction less the totals that the
 cells' own extractions give their ports on it, so that what the cells carry themselves, and the
 benches already simulate, is not counted twice. A coupling counts as load on both of its nets.
+
+The capacitors sit in a wrapper of the top cell, so that the top cell's schematic holds only what is
+drawn. A capacitor on a net inside the top cell names it through the wrapper's instance
+(INSTANCE.NET, ngspice's hierarchical node name); one on a port net names the wrapper's own node.
 """
 import argparse
 import os
@@ -57,21 +61,53 @@ def subckt(lines, cell):
 
 
 def schematic(lines, cell):
-    """The top cell's instances [(name, cell, nodes)] and wire capacitors [(name, net, reference, value)]."""
-    _, body = subckt(lines, cell)
+    """The top cell's ports and instances [(name, cell, nodes)]."""
+    ports, body = subckt(lines, cell)
     instances = []
-    wires = []
     for words in body:
         kind = words[0][0].lower()
         if kind == "x":
             instances.append((words[0], words[-1], words[1:-1]))
-        elif kind == "c":
-            if len(words) < 4:
-                raise ValueError(f"capacitor with too few fields: {' '.join(words)}")
-            wires.append((words[0], words[1], words[2], words[3]))
-    if not wires:
-        raise ValueError(f"{cell} holds no wire capacitor")
-    return instances, wires
+        else:
+            raise ValueError(f"{cell} holds an element that is not drawn: {' '.join(words)}")
+    return ports, instances
+
+
+def wires(lines, wrapper, cell, ports, instances):
+    """The wrapper's wire capacitors [(name, net, reference, value)], net being the top cell's.
+
+    ports and instances are the top cell's, from schematic().
+    """
+    outer, body = subckt(lines, wrapper)
+    tops = [words for words in body if words[0][0].lower() == "x" and words[-1] == cell]
+    if len(tops) != 1:
+        raise ValueError(f"{wrapper} must hold exactly one instance of {cell}")
+    instance = tops[0][0]
+    inner = {node: port for node, port in zip(tops[0][1:-1], ports)}
+    if len(tops[0]) - 2 != len(ports):
+        raise ValueError(f"{instance} has {len(tops[0]) - 2} nodes, {cell} {len(ports)} ports")
+    nets = {node for _, _, nodes in instances for node in nodes} - set(ports)
+    found = []
+    for words in body:
+        if words[0][0].lower() != "c":
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor with too few fields: {' '.join(words)}")
+        name, node, reference, value = words[:4]
+        if node.startswith(instance + "."):
+            net = node[len(instance) + 1:]
+            if net not in nets:
+                raise ValueError(f"{name}: {cell} has no inner net {net}")
+        elif node in inner:
+            net = inner[node]
+        else:
+            raise ValueError(f"{name}: {node} is neither a net of {instance} nor a port of {wrapper}")
+        if reference not in outer:
+            raise ValueError(f"{name}: {reference} is not a port of {wrapper}")
+        found.append((name, net, reference, value))
+    if not found:
+        raise ValueError(f"{wrapper} holds no wire capacitor")
+    return found
 
 
 def totals(lines, cell):
@@ -126,36 +162,40 @@ def rewrite(lines, wires, values):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("schematic", help="the top cell's schematic, whose wire capacitors are measured")
+    parser.add_argument("schematic", help="the top cell's schematic")
     parser.add_argument("--cell", required=True, help="the top cell")
+    parser.add_argument("--wires", required=True, help="the file of the wrapper that holds the wire capacitors")
+    parser.add_argument("--wrapper", required=True, help="the wrapper's subcircuit")
     parser.add_argument("--extracted", required=True, help="folder of the flat extractions, one CELL.spice a cell")
-    parser.add_argument("--write", action="store_true", help="write the figures into the schematic")
+    parser.add_argument("--write", action="store_true", help="write the figures into the wrapper's file")
     args = parser.parse_args(argv)
     try:
         with open(args.schematic) as handle:
+            ports, instances = schematic(handle.readlines(), args.cell)
+        with open(args.wires) as handle:
             lines = handle.readlines()
-        instances, wires = schematic(lines, args.cell)
+        found = wires(lines, args.wrapper, args.cell, ports, instances)
         cells = {}
         for cell in sorted({cell for _, cell, _ in instances} | {args.cell}):
             with open(os.path.join(args.extracted, f"{cell}.spice")) as handle:
                 cells[cell] = handle.readlines()
         top = cells.pop(args.cell)
-        values = measure(top, args.cell, cells, instances, [net for _, net, _, _ in wires])
+        values = measure(top, args.cell, cells, instances, [net for _, net, _, _ in found])
     except (OSError, ValueError) as error:
         print(f"interconnect: {error}", file=sys.stderr)
         return 2
     print("| wire | net | to | extracted | schematic |")
     print("|---|---|---|---|---|")
-    for name, net, reference, value in wires:
+    for name, net, reference, value in found:
         print(f"| {name} | {net} | {reference} | {values[net] * 1e15:.1f} fF | {value} |")
     negative = [net for net, value in values.items() if value < 0]
     if negative:
         print(f"interconnect: less capacitance in the top cell than in its cells on {', '.join(negative)}", file=sys.stderr)
         return 1
     if args.write:
-        with open(args.schematic, "w") as handle:
-            handle.writelines(rewrite(lines, wires, values))
-        print(f"wrote {args.schematic}")
+        with open(args.wires, "w") as handle:
+            handle.writelines(rewrite(lines, found, values))
+        print(f"wrote {args.wires}")
     return 0
 
 

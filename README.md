@@ -104,14 +104,15 @@ Each port reaches the channel by a metal4 column from one of the cell's own trac
 cell sideways on its track's metal3 into a gap between two cells, where `clear`, `wake` and the
 shielded bias lines run on metal4. The script finds each column and exit at run time from the
 cell's built shapes and fails when a port has no way out, so a redrawn cell needs no new numbers.
-The top cell passes DRC and is matched to its schematic (`make top-match`); the lvs check of
-`signoff/core.toml` refuses the schematic's wire capacitors, which stands in `signoff/pending`.
+The top cell passes DRC and LVS against `cells/blotrig.spice` in `signoff/core.toml`. The benches
+simulate it as `cells/blotrig_wired.spice`, which adds the extracted capacitance of the wires
+between the cells on the top cell's own nets.
 
 | cell | size | area |
 |---|---|---|
 | blotrig | 359.3 x 316.9 um | 113,866 um² |
 
-The wire capacitors of `cells/blotrig.spice` are measured by `make interconnect`: each net's
+The wire capacitors of `cells/blotrig_wired.spice` are measured by `make interconnect`: each net's
 capacitance in the top cell's flat extraction (`signoff extract`) less what the cells' own
 extractions give their ports, so that only the wiring drawn between the cells is counted
 (`WRITE=1` writes them into the schematic). Couplings count as load.
@@ -233,8 +234,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
 above, from the top cell's built GDS), `make wirecap` (the wire capacitance of the high-impedance
 nets against their targets), `make interconnect` (the wires between the cells from the top cell's
-extraction, for `cells/blotrig.spice`), `make top-match` (the top cell against its schematic
-without the wire capacitors), `make ngspice-time` (the table above, from `build/signoff`), `make
+extraction, for `cells/blotrig_wired.spice`), `make ngspice-time` (the table above, from `build/signoff`), `make
 crossings` (about 6 minutes on 8 cores with `CROSSINGS_JOBS=8`), `make harvest` (the model with the
 doubler for 200 s of harvest, written to `doc/harvest.md`), and `make plots` (the datasheet's plots
 in `doc/plots/` from a sign-off run's `values.csv`, the model bench's transistor chain at tt and the
