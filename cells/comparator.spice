@@ -37,37 +37,38 @@ xlimit4a out2 out2 limit4 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as
 xlimit4b limit4 out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ second of the stack
 
 * latch
-* xlatchin is two copies of xload3 against twice its current in pull-down, so the latch still flips
-* where out2 crosses diode2. The drawn latch node carries about 56 fF, and a single copy at half the
-* stage current took 11 us to flip it at slow_hot. The pull-down runs while idle, so it is kept at
-* 100 nA.
-xlatchin latch out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice xload3
-xlatchdn1 latch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in parallel, 100 nA
-xlatchdn2 latch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+* The pull-down runs while idle, so it is a single unit copy against one copy of xload3. The latch
+* regenerates once latchb starts to rise (below), so the latch node only has to fall by a p-channel
+* threshold from vdd.
+xlatchin latch out2 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xload3
+xlatchdn latch nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, 25 nA idle
 xholdsw latch latchb hold vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
-xhold1 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 100 nA more once tripped
-xhold2 hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
+xhold hold nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy more once tripped
 
 * latch inverter
+* Four unit copies on the p side against one on the n side put the switching point a p-channel
+* threshold under vdd, so latchb rises, and the hold and the steering regenerate, as soon as the
+* latch node leaves vdd. With equal limits the latch node had to fall to about 1 V first.
 xinvlp invp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four unit copies limit the current into latchb's 45 fF
 xinvp latchb latch invp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xinvn latchb latch invn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xinvln invn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four unit copies
+xinvln invn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit copy, a quarter of the p side
 
 * output inverter
-xoutlp outp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xoutlp outp pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four unit copies, trip rises early and fast
 xoutp trip latch outp vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
 xoutn trip latch outn vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-xoutln outn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the current
+xoutln outn nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy, a quarter of the p side
 
 * wake inverter
 xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ small logic
 xwaken wakeb wake vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small logic
 
 * empty bias
-* One unit copy is switched on by wake and multiplied locally, so the detector's
+* Two unit copies are switched on by wake and multiplied locally, so the detector's
 * switching never reaches pbias.
-xemsrc emsrc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy
+xemsrc1 emsrc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies, 50 nA
+xemsrc2 emsrc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second copy
 xemsw embias wakeb emsrc vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 xemnd embias embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ local diode
 xemnoff embias wakeb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ holds the mirror off
@@ -76,8 +77,10 @@ xempd empgate empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 
 xemtail emtail empgate vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 600 nA tail
 
 * empty reference
-xref1 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies, 100 nA
+xref1 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four unit copies, 100 nA
 xref2 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second copy
+xref3 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ third copy
+xref4 refm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fourth copy
 xrefsw level wakeb refm vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum switch
 xrefres level vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=127 $ 400 kohm, 40 mV at 100 nA
 
@@ -94,7 +97,7 @@ xemhold emout emwait vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 a
 * A single copy of xemnd against the 25 nA pull-up left emwait near 1.1 V in one slow_cold mismatch
 * sample, so emout was never released. Four copies give an 8:1 ratio.
 xemok emwait embias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four copies of xemnd, 200 nA once biased
-xemwait1 emwaitm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in series, 25 nA
+xemwait1 emwaitm pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two unit copies in series, about 12 nA
 xemwait2 emwait pbias emwaitm vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ second of the pair
 
 * empty gain stage

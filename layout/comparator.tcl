@@ -7,7 +7,6 @@ set groups(comparator) {
     inpair {A xinsense B xinref split 2 dummy vss}
     gainpair {A xgainp B xgainn split 2 dummy vss}
     stage2 {A xload3 B xload4 C {xlimit3a xlimit3b} E {xlimit4a xlimit4b} split {A 2 B 2} dummy vdd}
-    latchn {A {xlatchdn1 xlatchdn2} B {xhold1 xhold2} dummy vss}
     emmirror {A xempd B xemtail split 2 dummy vdd}
     empair {A xemsense B xemlevel split 4 dummy vdd}
     emloads {A xemloadd B xemloadm split 2 dummy vss}
@@ -17,11 +16,11 @@ set SHIELD(comparator) {out1 diode1 out2 diode2 latch latchb pbias nbias}
 
 set floorplan(comparator) {
     {top {{stage1 {D A C B E E B C A D}} xtail1 xtail2}
-     bottom {{gainpair {D A B B A D}} xsteerfall xsteerrise {inpair {D A B B A D}}}}
-    {top {{stage2 {D A C B E E B C A D}} xlatchin xinvp xinvlp xoutp xoutlp xwakep xnorp1 xnorp2}
-     bottom {{latchn {D A B B A D}} xholdsw xinvn xinvln xoutn xoutln xwaken xnorn1 xnorn2}}
+     bottom {xsteerfall xsteerrise {gainpair {D A B B A D}} {inpair {D A B B A D}}}}
+    {top {xlatchin {stage2 {D A C B E E B C A D}} xwakep xnorp1 xnorp2}
+     bottom {xinvlp xinvp xinvn xinvln xoutlp xoutp xoutn xoutln xholdsw xlatchdn xhold xwaken xnorn1 xnorn2}}
     {top {xhyst1 xhyst2 xhyst3 xhyst4 xhyst5}
-     bottom {xreset xref1 xref2 xrefsw xemsrc xemsw xrefres}}
+     bottom {xreset xref1 xref2 xref3 xref4 xrefsw xemsrc1 xemsrc2 xemsw xrefres}}
     {top {{emmirror {D A B B A D}} {empair {D A B B A A B B A D}} xemwait1 xemwait2 xemcsload xempre}
      bottom {xemnd xemnoff xemnm {emloads {D A B B A D}} xemhold xemok xemcs}}
 }
@@ -36,4 +35,4 @@ set style(comparator) {shield gap bias {pbias nbias}}
 set SEGMENT(comparator) {xrefres 6}
 
 # the wide current sources folded, so that they set no row's height
-set FOLD(comparator) {xinvlp 2 xinvln 2}
+set FOLD(comparator) {xinvlp 2 xoutlp 2}

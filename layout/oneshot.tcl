@@ -8,9 +8,10 @@ dict set groups(oneshot) cmploads {A xcmploadd B xcmploado split 2 dummy vss}
 # xtoinramp as four units the size of xtointhresh
 dict set groups(oneshot) topair {A xtoinramp B xtointhresh unitw 2 dummy vdd}
 dict set groups(oneshot) toloads {A xtoloadd B xtoloado split 2 dummy vss}
-dict set groups(oneshot) mirref {A {xmirref1 xmirref2 xmirref3 xmirref4 xmirref5 xmirref6 xmirref7 xmirref8} merge 1}
-dict set groups(oneshot) cmptail {A {xcmptail1 xcmptail2 xcmptail3 xcmptail4} merge 1}
-dict set groups(oneshot) cmpload {A {xcmpload1 xcmpload2 xcmpload3 xcmpload4} merge 1}
+dict set groups(oneshot) mirref {A {xmirref1 xmirref2 xmirref3 xmirref4 xmirref5 xmirref6 xmirref7 xmirref8
+    xmirref9 xmirref10 xmirref11 xmirref12 xmirref13 xmirref14 xmirref15 xmirref16} merge 1}
+dict set groups(oneshot) cmptail {A {xcmptail1 xcmptail2 xcmptail3 xcmptail4 xcmptail5 xcmptail6 xcmptail7 xcmptail8} merge 1}
+dict set groups(oneshot) cmpload {A {xcmpload1 xcmpload2 xcmpload3 xcmpload4 xcmpload5 xcmpload6 xcmpload7 xcmpload8} merge 1}
 
 set SHIELD(oneshot) {ramp thresh timeramp holdoff cmpout cmpdiode todiode tocmp pbias nbias}
 
@@ -18,7 +19,7 @@ set floorplan(oneshot) {}
 
 # hold-off ramp, armed detector and time-out stack
 lappend floorplan(oneshot) {
-    top {xholdsrc1 xholdsrc2 xholdsrc3 xholdsrc4 xholdsrc5 xholdsrc6 xholdsrc7 xholdsrc8 xholdsrc9 xholdsrc10
+    top {xholdsrc1 xholdsrc2 xholdsrc3 xholdsrc4 xholdsrc5
         xholddetp xarmedp1 xarmedp2 xarmedpf xarmedn1 xtimesrc1 xtimesrc2 xtimesrc3 xtimesrc4}
     bottom {xholdcap xholdclr xholddetn xarmedn2 xarmednf xtimesrc5 xtimesrc6 xtimesrc7 xtimesrc8}
 }
@@ -32,8 +33,8 @@ lappend floorplan(oneshot) {
 
 # keeper bias copies, mirror, comparator loads and second stages
 lappend floorplan(oneshot) {
-    top {xendkeepp1 xendkeepn2 xfirekeepp1 xfirekeepn2 xmirdiode xmirup {cmptail A} xcmptailen xtotailsrc xtotailen
-        {cmpload A} xcmploaden xcmpgainup xtoloadsrc xtoloaden xtostageup xdonep xdonen xtimeoutp {gap 12} xtimeoutn
+    top {xendkeepp1 xendkeepn2 xfirekeepp1 xfirekeepn2 xmirdiode xmirup {gap 10} {cmptail A} xcmptailen xtotailsrc xtotailen
+        {cmpload A} xcmploaden xcmpgainup {gap 8} xtoloadsrc xtoloaden xtostageup xdonep xdonen xtimeoutp {gap 12} xtimeoutn
         xtimeoutbp xtimeoutbn}
     bottom {{mirref A} xmirrefen xcmpgain xcmpoutclr {cmploads {D A B B A D}} xtogain xtooutclr
         {toloads {D A B B A D}}}
