@@ -528,6 +528,104 @@ Start-up fault on the drawn bias block
    ``startup_time``. The fault now rebuilds the layout (``build = "make layout"``), as the mirror
    fault does.
 
+Unit current halved
+-------------------
+
+The bias core runs at 25 nA a branch, half the unit of the first drawn core, so every copy of the
+unit halved with it. The comparator's idle branches were then re-sized for the budget, and the
+one-shot's switched branches, which draw nothing while armed, were given twice the copies so that
+their currents, the threshold I_t·R_t and the timing stay where they were centred.
+
+Branch currents while armed, at tt (3.6 V, 27 C), ``sense`` at 1.19 V, from the device currents
+of an operating point of the extracted comparator and bias cells in a scratch copy of the
+comparator's block bench; the totals are from ``signoff sim signoff/blotrig.toml quiescent
+--corner tt --samples 0``:
+
+==============================  ============  ============  ============
+branch                          30d615a       0825890       this design
+==============================  ============  ============  ============
+bias core, pbias branch         50 nA         23.8 nA       23.8 nA
+bias core, nbias branch         50 nA         23.9 nA       23.9 nA
+bias half-current detector      about 2 nA    1.3 nA        1.3 nA
+comparator first stage          100 nA        48.1 nA       48.1 nA
+comparator second stage         100 nA        49.4 nA       49.4 nA
+comparator latch pull-down      100 nA        48.8 nA       24.4 nA
+comparator hysteresis           3.5 nA        1.9 nA        1.9 nA
+one-shot idle                   under 1 nA    under 1 nA    0.3 nA
+quiescent, whole circuit        0.414 uA      0.199 uA      0.174 uA
+==============================  ============  ============  ============
+
+The 30d615a column is the design's own unit counts at 50 nA, whose total was the quiescent bench's
+figure then. The one-shot's idle current is ``iq_na`` of its block bench. The drawn areas are now
+23,247 um² (comparator) and 44,866 um² (one-shot, 39,568 um² before the added copies).
+
+Comparator at half current
+   With the 25 nA unit the comparator's block bench gave a delay of 9.55 us at tt and 9.69 us at
+   slow_cold, over the 8 us of ``comparator_delay_block``, at 152.6 nA of idle current. The latch
+   node (about 46 fF drawn) had to fall from vdd to about 1 V before ``latchb`` rose, because the
+   latch inverter's p and n sides were limited to equal currents, and only then did the hold
+   current and the hysteresis steering regenerate. The inverter's n side is now a quarter of its p
+   side, so ``latchb`` rises once the latch node is a p-channel threshold under vdd, and the output
+   inverter's p side grew from one to four unit copies for the same reason. That alone took the
+   delay to 5.4 us at tt at the same current (extracted netlist, scratch bench with a 4 uV/us
+   static ramp). With it the latch branch could drop from two unit copies to one (about 25 nA). A
+   halved first or second stage cost 2 us at tt and 3 us at slow_cold, since the drawn stage nodes
+   carry 40 to 60 fF. The latch and its inverters now sit at the left of the second band, next to
+   their spines, and the steering switches at the left of the first, which took the wire on
+   ``latch`` from 46 to 31 fF and on ``latchb`` from 32 to 20 fF (flat totals). Block figures
+   (``signoff sim signoff/core.toml comparator_block --corner tt,slow_cold,fast_hot --samples 0``):
+
+   ======================  ==========  ==========  ==========
+   figure                  tt          slow_cold   fast_hot
+   ======================  ==========  ==========  ==========
+   idle current (nA)       127.2       121.6       165.6
+   delay (us)              5.11        6.48        3.87
+   hysteresis (mV)         9.69        9.42        10.15
+   empty level (mV)        38.7        34.0        46.7
+   ======================  ==========  ==========  ==========
+
+   The whole chain's delay at slow_cold is 7.78 us (``signoff sim signoff/blotrig.toml delay
+   --corner slow_cold --samples 0``), against 5.80 us at the doubled currents. The same drawing
+   with the inverters in the lower row of the band gave 8.05 us. The comparator's idle current is
+   127 nA at tt, above its 120 nA share of the budget, and the whole circuit draws 0.174 uA.
+
+``empty`` never rose in the comparator's block bench
+   The empty reference is a copy of the unit into 400 kOhm, so the halved unit put the level at
+   20 mV, below the 2.5 V at node 1 that the bench's slow fall ends at, and the measure found
+   nothing. The reference now takes four unit copies (40 mV again), and the detector's local bias
+   two, so the pair's tail stays at 600 nA. Both are switched by ``wake`` and draw nothing idle.
+
+One-shot timing on the halved unit
+   The one-shot's threshold is I_t·R_t, and I_t is a ratio of the mirror reference, so the halved
+   unit halved the threshold against the time-out comparator's fixed 50 mV offset and slowed both
+   comparators. The mirror reference is now sixteen unit copies, the threshold comparator's tail
+   and load eight each and the time-out comparator's two each, so every current of a pulse is as it
+   was. They run only while a pulse is active. The hold-off source is five stacked unit copies
+   in place of ten, a fifth of the unit, which is the current it had. In the one-shot's block bench
+   (``signoff sim signoff/core.toml oneshot_block --corner tt,slow_cold,fast_hot --samples 0``)
+   the hold-off is 1.75, 1.84 and 1.57 ms, the time-out 28.94, 38.56 and 21.09 us, and empty to
+   the pulse's end 5.14, 6.58 and 3.92 us at tt, slow_cold and fast_hot. The trip bench's width
+   (``signoff sim signoff/blotrig.toml trip --corner tt,slow_cold,fast_hot --samples 0``) is 11.90,
+   13.41 and 10.61 us, 10.64 us at fast_hot with 3.0 V, and with the resistor's coefficient
+   restored 11.88, 13.69, 10.40 and 10.42 us, within 0.1 us of the figures before the unit was
+   halved, so R_t and C_t stay. The rows with 3 sigma of mismatch were not run.
+
+Time-out under 20 us and over 40 us in silicon
+   With the one-shot redrawn for the new copies, the one-shot bench's time-out with R_t's
+   coefficient restored reads 19.95 us at fast_hot and 40.19 us at slow_cold, so
+   ``oneshot_timeout_silicon`` is missed at both ends by under 0.5%, where it kept 0.6% after the
+   last centring. The span is 2.01 to 1, so no C_to meets both ends. The cause is the one named
+   under the earlier note, the time-out comparator's fixed offset against a threshold that follows
+   the thermal voltage.
+
+Harvest share
+   ``make harvest`` with the controller parameters of ``model/params_tt.txt`` and its idle current
+   replaced by the quiescent bench's 0.174 uA gives a controller share of 5.66% of the harvested
+   power (34.88 uC from vdd over 200 s, 55 shots), against 13.55% with the 0.417 uA of the last
+   model bench run. The other parameters were not regenerated, because the model bench
+   (``signoff sim signoff/blotrig.toml model --corner tt``) was not run, so ``doc/harvest.md``
+   still holds the earlier run.
+
 Simulation time
 ---------------
 
