@@ -1778,7 +1778,8 @@ proc assemble {cell} {
                             set pad [list [expr {$x - $V4 / 2}] [expr {$yend - $V4 / 2}] [expr {$x + $V4 / 2}] [expr {$yend + $V4 / 2}]]
                             if {[clash metal4 $net $pad] ne ""} continue
                         }
-                        if {[clash metal4 $net $column] ne ""} continue
+                        # any net's metal4, its own too, since a piece closer than the spacing is a notch
+                        if {[clash metal4 "" $column] ne ""} continue
                         wire metal4 $net {*}$column
                         if {!$aligned} {via via3 $x $yt 64}
                         if {[dict get $o goal] eq "channel"} {
@@ -1917,7 +1918,13 @@ proc assemble {cell} {
         set ya [expr {min([tcl::mathfunc::min {*}$ys], $ymid)}]
         set ye [expr {max([tcl::mathfunc::max {*}$ys], $ymid)}]
         foreach end {0 1} {
-            set x [expr {$end == 0 ? $cx1 + $V4 / 2 + $k * ($V4 + $SPACE) : $cx2 - $V4 / 2 - $k * ($V4 + $SPACE)}]
+            # a spine steps inwards, past every supply's slot, from a column of any net at the end
+            set inward [expr {$end == 0 ? 1 : -1}]
+            for {set j 0} {$j < 20} {incr j} {
+                set x [expr {$end == 0 ? $cx1 + $V4 / 2 + $k * ($V4 + $SPACE) : $cx2 - $V4 / 2 - $k * ($V4 + $SPACE)}]
+                set x [expr {$x + $inward * $j * $n * ($V4 + $SPACE)}]
+                if {[clash metal4 "" [list [expr {$x - $V4 / 2}] [expr {$ya - $V4 / 2}] [expr {$x + $V4 / 2}] [expr {$ye + $V4 / 2}]]] eq ""} break
+            }
             wire metal4 $net [expr {$x - $V4 / 2}] [expr {$ya - $V4 / 2}] [expr {$x + $V4 / 2}] [expr {$ye + $V4 / 2}]
             foreach y $ys {via via3 $x $y 64}
             via via4 $x $ymid $V4
@@ -1925,6 +1932,12 @@ proc assemble {cell} {
         incr k
     }
     # and straps from the wide supply tracks to their rails along the channel, where no column runs
+    # and clear of the cells' own metal4, which the channel's edge can reach
+    set cellm4 {}
+    dict for {name info} $place {
+        set s [leaf_shapes [dict get $info leaf]]
+        foreach r [concat [dict get $s m4] [dict get $s cap]] {lappend cellm4 [rect_to_top [dict get $info place] $r]}
+    }
     foreach t $channel {
         lassign $t net w y
         if {$net ni $supplies || $w <= $TRACKW} continue
@@ -1936,7 +1949,13 @@ proc assemble {cell} {
             foreach shift {0 200 -200 400 -400 800 -800 1600 -1600} {
                 set xs [expr {$x + $shift}]
                 set strap [list [expr {$xs - $V4 / 2}] [expr {min($y, $ymid) - $V4 / 2}] [expr {$xs + $V4 / 2}] [expr {max($y, $ymid) + $V4 / 2}]]
-                if {[clash metal4 $net $strap] ne ""} continue
+                # any net's metal4, its own too, since two pieces closer than the spacing are a notch
+                if {[clash metal4 "" $strap] ne ""} continue
+                set hit 0
+                foreach r $cellm4 {
+                    if {[near $r $strap $SPACE]} {set hit 1; break}
+                }
+                if {$hit} continue
                 wire metal4 $net {*}$strap
                 paintbox via3 [expr {$xs - $V4 / 2}] [expr {$y - min($w, $V4) / 2}] [expr {$xs + $V4 / 2}] [expr {$y + min($w, $V4) / 2}]
                 via via4 $xs $ymid $V4
