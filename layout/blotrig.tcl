@@ -6,7 +6,7 @@
 
 set top(blotrig) {
     rows {
-        {{gap clear} comparator {gap {vss nbias vss pbias vss}} bias}
+        {{gap {clear trip}} comparator {gap {vss nbias vss pbias vss}} bias}
         {{oneshot 180} {gap wake} fill driver}
     }
     channel {vss pbias vss nbias vss ready - trip - empty - clear - wake - pulse {vdd 2} {vss 2}}

@@ -17,8 +17,8 @@ set SHIELD(comparator) {out1 diode1 out2 diode2 latch latchb pbias nbias}
 set floorplan(comparator) {
     {top {{stage1 {D A C B E E B C A D}} xtail1 xtail2}
      bottom {xsteerfall xsteerrise {gainpair {D A B B A D}} {inpair {D A B B A D}}}}
-    {top {xinvp xinvlp xlatchin {stage2 {D A C B E E B C A D}} xoutp xoutlp xwakep xnorp1 xnorp2}
-     bottom {xinvn xinvln xholdsw xlatchdn xhold xoutn xoutln xwaken xnorn1 xnorn2}}
+    {top {xoutp xoutlp xinvp xinvlp xlatchin {stage2 {D A C B E E B C A D}} xwakep xnorp1 xnorp2}
+     bottom {xoutn xoutln xinvn xinvln xholdsw xlatchdn xhold xwaken xnorn1 xnorn2}}
     {top {xhyst1 xhyst2 xhyst3 xhyst4 xhyst5}
      bottom {xreset xref1 xref2 xref3 xref4 xrefsw xemsrc1 xemsrc2 xemsw xrefres}}
     {top {{emmirror {D A B B A D}} {empair {D A B B A A B B A D}} xemwait1 xemwait2 xemcsload xempre}
