@@ -7,10 +7,11 @@ blotrig supply dip to 1.6 V while armed, node 1 rising through the threshold
 * through the threshold during the dip and stops at 155 V, so exactly one pulse must follow the
 * recovery.
 * The supply reaches the chip through 1 Ohm, and the dip pulls it to 1.6 V through 1 mOhm. A
-* controlled voltage source in series with the supply made the run about 30 times slower.
+* controlled voltage source in series with the supply made the run about 30 times slower. The pull
+* goes as the cube of dip, so that the tail of dip's tanh takes nothing off the supply before the dip.
 vramp ramp 0 pwl(0 0 100u {vdd})
 rsupply ramp vdd 1
-bdip_pull vdd 0 i = 1k * v(dip) * (v(vdd) - 1.6)
+bdip_pull vdd 0 i = 1k * v(dip) * v(dip) * v(dip) * (v(vdd) - 1.6)
 vbattery battery 0 pwl(0 0 100u {vdd})
 xreference vref reference
 xnode1 node1 sense divider
