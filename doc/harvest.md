@@ -16,7 +16,7 @@ The controller model, the board model and a real-number Bennet doubler run toget
 | doubler diode drop | 0.6 V |
 | seed across Cb | 3 V |
 | C12, C11, divider bottom | 5.6 nF, 47 pF, 5.828 nF |
-| simulation wall time | 6.0 s |
+| simulation wall time | 4.5 s |
 
 ## Results
 
@@ -32,9 +32,9 @@ The controller model, the board model and a real-number Bennet doubler run toget
 | node-1 peak at a shot, highest | 152.35 V (shot 1) |
 | node 1 after a shot, highest | 0.000 V (shot 1) |
 | battery energy over node 1's stored energy, lowest | 62.19% (shot 1) |
-| controller charge from vdd | 83.55 uC |
-| controller charge per cycle | 20.89 nC |
-| controller share of the harvested power | 13.55% |
+| controller charge from vdd | 35.8 uC |
+| controller charge per cycle | 8.951 nC |
+| controller share of the harvested power | 5.81% |
 
 The controller's share is its charge times vdd over the battery's charge times vbat. The stored energy of a shot is half of node 1's capacitance times the square of its peak.
 
