@@ -149,6 +149,32 @@ Lag of the level measure
    step limit was raised from 1 us to 5 us, which moved the settling time by 0.15% and cut the run
    from 12 s to 6 s.
 
+Three benches count pulses around the supply (``signoff sim signoff/blotrig.toml BENCH --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0``, extracted cells, commits 1c3447f and df4b0c7).
+``supply_ramp`` charges node 1 to 147 V with the chip unpowered and ramps the supply over 10 ms to
+3.0 V and to 4.5 V: every run fired exactly once, after the hold-off that follows ``ready``, with the
+supply at 2.59 V (fast_hot, 3.0 V) to 4.20 V (slow_cold, 4.5 V). ``dip_armed`` dips the supply to
+1.6 V for 1 ms 0.2 ms after arming while node 1 is charged through the threshold: no run fired in
+the dip, and each fired once 1.55 to 1.76 ms after the supply returned, a fresh hold-off. ``dip_pulse``
+dips the supply 2 us into a pulse: the pulse ended 42.5 to 112.8 us into the dip, none started
+while the supply was low, and exactly one more followed the recovery.
+
+The cut pulse lasts that long because ``sgsense`` swings on under 1 nA, so ``ready`` falls some tens
+of microseconds after the supply. The one-shot's own time-out does not end the pulse sooner at
+1.6 V. By then the transfer has emptied node 1 with the gate at 1.6 V, so the pulse after the
+recovery follows a fresh charge of node 1. ``dip_pulse_cut`` holds the cut pulse within half the
+dip.
+
+Supply dip from a controlled source
+   With the supply written as the ramp plus a controlled voltage source (E or B) in series, the
+   dip benches reached 0.27 ms of simulated time in 100 s, against 4.5 ms with a plain source. The
+   supply now comes through 1 Ohm and the dip pulls it to 1.6 V through a controlled current.
+
+Supply sagging before the dip
+   The pull first went as the dip's control itself, whose tanh tail at 3.4e-4 drew 0.67 A through the
+   1 Ohm before the dip, so the pulse bench fired at 3.1 V and the counts depended on the run. The
+   pull now goes as the cube of the control.
+
 Board and benches
 -----------------
 
@@ -630,6 +656,21 @@ Wire capacitors in the top cell's schematic
    schematic now holds only its four cells and passes LVS, and ``tools/interconnect.py`` fails on
    a capacitor whose node is neither a net inside the top cell nor a port of the wrapper, because
    ngspice would silently make a new node of it.
+
+Comparator's output with no way out
+   With the comparator redrawn for the halved current (output inverter beside the latch spine),
+   the assembly failed: ``trip``'s track shared its height with another net's to the left, and the
+   band below was full of metal4 joins, so no column or exit was free. With the output inverter
+   right of the second stage a column was found, but ``latch`` grew from 26.7 to 31.6 fF and the
+   ``delay`` bench at slow_cold went from 7.21 to 8.40 us. The output inverter now stands first in
+   its band, so ``trip`` leaves sideways into the gap left of the comparator, with ``latch`` at
+   26.7 fF and ``latchb`` at 17.4 fF (``make wirecap``) and the delay at 7.64 us (``signoff sim
+   signoff/blotrig.toml delay --corner slow_cold``, commit 05a9096).
+
+Notch between two pieces of one supply
+   DRC then found ``m4.2`` at the right end of the channel: the vdd spine that joins the tracks to
+   the rail ran 0.075 um from the driver's vdd column, and the column search ignored metal4 of its
+   own net. Columns, spines and straps now keep the spacing from metal4 of every net.
 
 Unit current halved
 -------------------
