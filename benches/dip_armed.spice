@@ -33,6 +33,7 @@ carmed_seen armed_seen 0 1n
 rarmed_seen armed_seen 0 1e12
 btimer 0 timer i = 1u * v(armed_seen)
 ctimer timer 0 1n
+rtimer timer 0 1e12
 bdip dip 0 v = 0.25 * (1 + tanh((v(timer) - 0.2) / 2m)) * (1 - tanh((v(timer) - 1.2) / 2m))
 
 .option klu

@@ -32,6 +32,7 @@ cfired fired 0 1n
 rfired fired 0 1e12
 btimer 0 timer i = 1u * v(fired)
 ctimer timer 0 1n
+rtimer timer 0 1e12
 bdip dip 0 v = 0.25 * (1 + tanh((v(timer) - 2m) / 0.5m)) * (1 - tanh((v(timer) - 1.002) / 2m))
 
 .option klu

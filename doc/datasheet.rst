@@ -7,13 +7,14 @@ storage node (node 1) through an off-chip 125:1 capacitive divider, compares the
 1.20 V reference, and when node 1 reaches 150 V it fires one gate pulse into the external
 discharge switch. The switch empties node 1 into the battery through a 2.9 mH inductor. The pulse
 ends a fixed R·C time after node 1 has been emptied, so it is long enough for every transfer and
-short enough for the doubler to resume at once. The controller draws about 0.4 uA while it waits.
+short enough for the doubler to resume at once. The controller draws about 0.18 uA while it waits.
 
 Operation
 ---------
 
-After power-up the bias block's reference current settles and raises ``ready``. The one-shot then
-holds off for about 1.6 ms and arms. While armed, the comparator follows ``sense``. When ``sense``
+After power-up the bias block's reference current settles, and once the supply is above the
+supply-good level the bias block raises ``ready``. The one-shot then holds off for about 1.75 ms
+and arms. While armed, the comparator follows ``sense``. When ``sense``
 passes ``vref`` plus the comparator's built-in offset (about 3 mV, 0.37 V at node 1), the
 comparator trips, and the one-shot raises ``gate`` within 30 ns. The switch closes, node 1
 discharges through the inductor, and the comparator's empty detector flags ``empty`` once ``sense``
@@ -61,9 +62,8 @@ Sources of the figures
 Each figure carries a tag for the netlist that made it:
 
 - **E**: all four blocks from their drawn and extracted layouts (Magic, capacitance extracted),
-  with estimated wires between them. This is the configuration that every sign-off bench
-  simulates; the wires now hold the drawn top cell's extracted figures, with which the figures
-  below have not been run again.
+  with the wires between them from the drawn top cell's extraction. This is the configuration that
+  every sign-off bench simulates.
 - **S**: the schematics alone.
 - **M**: the real-number SystemVerilog model with its parameters from E block runs at the same
   corner.
@@ -80,24 +80,29 @@ Electrical characteristics
 =====================================================  =======  =======  =======  =====  ===  ====================================
 characteristic                                         min      typ      max      unit   tag  conditions
 =====================================================  =======  =======  =======  =====  ===  ====================================
-trip voltage at node 1, 3 sigma of mismatch            149.14   150.4    151.58   V      E    20 V/ms from 0 V, all corners
-static rising threshold at ``sense``, above ``vref``   2.45     2.59     3.42     mV     E    comparator alone, all corners
-hysteresis at ``sense``                                8.20     8.40     10.27    mV     E    comparator alone, all corners
-delay, node 1 at its static level to ``gate``                            5.80     us     E    20 V/ms, slow_cold
-pulse width                                            10.69    12.00    13.54    us     E    all corners
-pulse width, 3 sigma of mismatch                       10.49             13.93    us     E    all corners and fast_hot at 3.0 V
-pulse width, silicon estimate                          10.44             13.82    us     E    coefficient restored, all corners
-pulse width change, 3.0 V to 4.5 V                     0.03     0.03     0.78     %      E    all corners
-pulse width, model against transistors                 1.04     1.32     1.49     %      M/E  all corners
+trip voltage at node 1, 3 sigma of mismatch            149.41   150.35   151.42   V      E    20 V/ms from 0 V, all corners
+static rising threshold at ``sense``, above ``vref``   2.52     2.64     3.45     mV     E    comparator alone, all corners
+hysteresis at ``sense``                                9.42     9.74     11.63    mV     E    comparator alone, all corners
+delay, node 1 at its static level to ``gate``          4.62     6.08     7.64     us     E    20 V/ms, all corners (row: slow_cold)
+pulse width                                            10.55    11.88    13.40    us     E    all corners
+pulse width, 3 sigma of mismatch                       10.46             13.76    us     E    all corners and fast_hot at 3.0 V
+pulse width, silicon estimate                          10.34             13.68    us     E    coefficient restored, all corners
+pulse width, silicon estimate and 3 sigma              10.25             14.05    us     E    all corners and fast_hot at 3.0 V
+pulse width change, 3.0 V to 4.5 V                              0.89              %      E    tt
+pulse width, model against transistors                 1.23     1.61     1.80     %      M/E  all corners
 gate rise, 10 to 90%                                   43.2              71.4     ns     E    into the switch model
 gate fall, 90 to 10%                                   34.6              45.2     ns     E    into the switch model
-supply current, armed                                  0.336    0.416    0.564    uA     E    divider excluded, all corners
-supply current while pulsing                           53       83       120      uA     E    mostly the gate drive into C13
-start-up, reference within 90%                         0.064             0.097    ms     E    100 us supply ramp, both supplies
-hold-off, ready to armed                               1.53     1.70     1.78     ms     E    one-shot alone, all corners
-time-out, pulse with node 1 never emptied              20.92             38.27    us     E    open switch, tt and hot corners
-time-out, silicon estimate                             19.80             35.69    us     E    open switch, coefficient restored
+supply current, armed                                  0.143    0.175    0.238    uA     E    divider excluded, all corners
+supply current while pulsing                           56       75       109      uA     E    mostly the gate drive into C13
+start-up, reference within 90%                         0.066             0.100    ms     E    100 us supply ramp, both supplies
+supply-good level, rising                              2.35     2.66     2.88     V      E    all corners; 2.92 V at 3 sigma
+supply-good level, falling                             2.00     2.34     2.58     V      E    all corners
+supply-good hysteresis                                 0.30     0.32     0.35     V      E    all corners; 0.28 V at 3 sigma
+hold-off, ready to armed                               1.56     1.75     1.84     ms     E    one-shot alone, all corners
+time-out, pulse with node 1 never emptied              20.75             38.65    us     E    open switch, tt and hot corners
+time-out, silicon estimate                             19.63             36.05    us     E    open switch, coefficient restored
 ``sense`` leakage at 1.19 V, reset switch off          0.25              0.60     pA     E    slow_hot and fast_hot
+share of a ``sense`` shift removed by one reset        28.1     40.2     63.2     %      E    all corners, 3.0 V and 4.5 V
 =====================================================  =======  =======  =======  =====  ===  ====================================
 
 The supply current while pulsing is from the model bench's transistor chain (E). The rising
@@ -106,32 +111,43 @@ threshold and the hysteresis are the comparator's block bench, which feeds the m
 Trip-error budget
 -----------------
 
-The parts below come from the sign-off run of commit f06478a, on the former drawing of the
-comparator and the one-shot with the bias block and the driver from their schematics. They have not
-been run again on the floorplanned cells. The specification allows 150 V ± 6 V at node 1. The contributions, referred to node 1 through the
-125:1 divider:
+The specification allows 150 V ± 6 V at node 1. The contributions below are referred to node 1
+through the 125:1 divider and come from the clean-clone sign-off run named in ``doc/results.md``.
 
 ==========================================================  ====================  ===  ==========================================
 contribution                                                at node 1             tag  how
 ==========================================================  ====================  ===  ==========================================
-comparator offset, 3 sigma of mismatch                      ±1.09 V               E    half the 3 sigma spread of trip_v, worst
-                                                                                       corner (slow_hot, 149.42 to 151.60 V)
-built-in rising threshold (the upper side of the            +0.36 to +0.47 V      E    2.87 to 3.75 mV at ``sense`` x 125
-hysteresis window)
-delay at 20 V/ms                                            +0.06 to +0.08 V      E    2.88 to 4.09 us x 20 V/ms (delay bench)
-leakage at 70 C over 18 s between shots                     0 to +0.23 V          E    0.60 pA x 18 s on the 5.88 nF at
-                                                                                       ``sense``, 1.8 mV x 125
-sum of the parts about 150.0 V                              149.33 to 151.87 V
-measured total, 3 sigma                                     149.32 to 151.60 V    E    trip_voltage row, every corner
+comparator offset, 3 sigma of mismatch                      ±0.93 to ±0.95 V      E    half the 3 sigma spread of trip_v at each
+                                                                                       corner (worst slow_hot, 149.51 to 151.42 V)
+built-in rising threshold (the upper side of the            +0.32 to +0.43 V      E    2.52 to 3.45 mV at ``sense`` x 125, the
+hysteresis window)                                                                     model bench's comparator at each corner
+delay at 20 V/ms                                            +0.09 to +0.15 V      E    4.62 to 7.64 us x 20 V/ms (delay bench)
+leakage between shots, settled over the resets              0 to +d/f             E    table below
+measured total, 3 sigma                                     149.41 to 151.42 V    E    trip_voltage row, every corner
 ==========================================================  ====================  ===  ==========================================
 
-The hysteresis matters to the trip only through the rising threshold above. The falling threshold
-(8.3 to 10.7 mV lower) decides when the comparator releases, which happens while the switch
-empties node 1. The leakage figure is the pin's own current at 1.2 V with the reset switch off,
-flowing into the pin, which lowers ``sense`` against node 1 and so delays the trip. It acts only
-between two resets, and 18 s between shots is the design review's case. The shots of the harvest
-run below came every 3.35 s. The trip bench's ramp lasts 7.5 ms, so its measured total holds
-almost none of the leakage.
+The offset term is still taken from the measured spread, so it explains the total rather than
+predicting it. The hysteresis matters to the trip only through the rising threshold. The falling
+threshold (9.4 to 11.6 mV lower) decides when the comparator releases, which happens while the
+switch empties node 1.
+
+The pin's leakage flows into ``sense`` (0.25 pA at slow_hot, 0.60 pA at fast_hot, 1.19 V, reset
+switch off), lowers it against node 1 and so delays the trip. Between two shots it shifts the trip
+by d = I·T/C11 at node 1 for an interval T. Each reset removes only the share f of the shift that
+``reset_drift`` measures, so over many shots the error settles at d/f, not at d. The trip bench's
+ramp lasts 7.5 ms, so its measured total holds almost none of it. At 70 C:
+
+=========  =========  =================  ===========  ===========  ==============  ============
+corner     leakage    f at 3.0 / 4.5 V   d/f, 18 s    d/f, 100 s   3 sigma trip    longest T
+=========  =========  =================  ===========  ===========  ==============  ============
+slow_hot   0.25 pA    39.6% / 50.7%      +0.24 V      +1.36 V      151.42 V        338 s
+fast_hot   0.60 pA    28.1% / 37.4%      +0.82 V      +4.58 V      151.29 V        103 s
+=========  =========  =================  ===========  ===========  ==============  ============
+
+The settled error uses the smaller f of the two supplies. The trip row therefore holds at 70 C for
+intervals between shots of up to about 100 s (fast_hot; 137 s with f at fast_hot's own 4.5 V
+supply), and the harvest run below shot every 3.4 s. At 0 and 27 C the leakage is far lower and was
+not measured.
 
 Pulse-width budget
 ------------------
@@ -242,6 +258,37 @@ order, since the core runs in moderate inversion, where the current depends on R
 than inversely. With node 1
 already at 155 V when the supply comes up, the controller fires exactly one pulse once it is armed
 (E, tt, slow_hot and fast_hot).
+
+Supply supervision
+------------------
+
+``ready`` is high only while the bias core runs above half its current and the supply is above a
+supply-good level, which has hysteresis. The detector in the bias block compares two long p diodes
+and a gate-source voltage, fed by bias copies, with the supply; no resistor hangs on vdd, and it
+draws about 1 nA. A supply that falls below the falling level drops ``ready``, which disarms the
+one-shot, ends a pulse that is running and holds the reset of ``sense`` off. Once the supply is
+back above the rising level the hold-off runs again before the one-shot arms.
+
+=========  ============  =============  ==========  ===
+corner     rising        falling        hysteresis  tag
+=========  ============  =============  ==========  ===
+tt         2.657 V       2.336 V        0.321 V     E
+slow_cold  2.880 V       2.580 V        0.299 V     E
+slow_hot   2.479 V       2.132 V        0.347 V     E
+fast_hot   2.346 V       1.996 V        0.350 V     E
+=========  ============  =============  ==========  ===
+
+The levels are read by the bias block's bench with the supply moving at 0.2 V/ms, which reads each
+about 20 mV late. Over 30 mismatch samples at slow_cold the rising level reaches 2.918 V at 3 sigma,
+under the 3.0 V of the lowest supply, and the hysteresis is at least 0.278 V. The falling level
+stays above 1.8 V, the lowest supply at which the chain still fired once at 150 V at slow_cold.
+
+With node 1 already charged, a supply ramped over 10 ms to 3.0 V or 4.5 V fires exactly one pulse,
+once armed, with the supply at 2.59 V or more (E, every corner). A dip to 1.6 V for 1 ms while
+armed and node 1 rises through the threshold fires nothing in the dip and exactly one pulse after
+the hold-off that follows the recovery. A dip 2 us into a pulse ends the pulse 43 to 113 us into
+the dip, when ``ready`` falls. The detector runs on about 1 nA, so it does not catch a dip much
+shorter than that, and a transfer that has started completes with the gate at the lower supply.
 
 After a failed transfer
 -----------------------

@@ -86,6 +86,16 @@ Pulse latch settling back into the firing state
    vanished within one long time step while the latch was still flipping. The end request is now
    held in its own latch until ``armed`` is set again (``whole`` bench at tt: one pulse).
 
+Pulse latch set by charge sharing at arming
+   After the unit current was halved, the ``supply`` bench's 4.5 V chain fired at arming with
+   ``trip`` low and node 1 at 43 V at slow_hot (a full pulse) and gave a 30 ns runt at fast_hot
+   (clean-clone run of 3ef7aa6). The pulse latch's set path was two p devices in series, the one
+   gated by ``startb`` at vdd and the one gated by ``stop`` at ``fire``. While disarmed the node
+   between them floated and leaked up to vdd at 70 C, and when ``stop`` fell at arming its charge
+   was dumped onto ``fire``, which the keeper, now on 25 nA, could not pull back. The two devices
+   swapped places, so the ``stop`` device charges the middle node from vdd while the ``startb``
+   device still isolates ``fire``. The end latch had the same order and was changed likewise.
+
 Latches jumping within one long time step
    With a few fF on its nodes, a latch was seen to settle in its other state in a single time step
    of over a microsecond, with no set input; a run of the same schematic forced to 5 ns steps
@@ -289,6 +299,16 @@ Reset switch size
    w=12 l=4 nf=2        1.01 V                  0.60 pA at fast_hot (kept)
    w=20 l=4 nf=4        1.41 V                  1.03 V at fast_hot, 3.0 V, 0.96 pA
    ===================  ======================  =================================
+
+   A larger f at the same leakage was then looked for, on paper only; no further size was run. The
+   two fingers already share the ``sense`` side, so the junction on ``sense`` is one diffusion for
+   12 um of width, and more fingers keep that ratio (four fingers put two drains on ``sense`` for
+   twice the width). A p switch in a well held near ``sense`` would leak little, but it cannot pull
+   ``sense`` to ground, and an n switch in a p well raised toward ``sense`` forward-biases its
+   source junction at ground. The reset time is fixed by the sequence, from ``empty`` to the
+   pulse's end, because charge that arrives after the transfer must not be erased. The share f is
+   printed by ``reset_drift`` (row ``reset_share``), and the datasheet's trip budget enters the
+   settled error d/f per corner.
 
 Board inductor without losses
    The transfer inductor had only its 10 Ohm winding, so after power-up it rang with the diodes'

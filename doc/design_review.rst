@@ -241,11 +241,14 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - high
      - Device footprints filled 16 to 18% of the cells, every net's track spanned the cell, and the
        comparator's currents were doubled to cope with 33 to 52 fF on its high-impedance nodes.
-     - Short bands, the high-impedance nets between empty track heights, joins between bands
-       next to the devices. The figures against the targets are in the design notes (floorplan)
-       and the README. Halving the currents again is open; the work on the quiescent current
-       covers it.
-     - ``make wirecap``; ``quiescent`` at tt.
+     - Short bands, the high-impedance nets between empty height tracks, joins between bands next
+       to the devices. The bias core then went to 25 nA a branch (its resistor doubled), the
+       comparator's latch branch to one unit copy, and the latch inverter's n side to a quarter of
+       its p side, so the latch regenerates a p threshold below vdd. The one-shot's switched
+       branches took twice the copies, which keeps its pulse currents. The design notes (unit
+       current halved) give every branch before and after.
+     - ``quiescent`` at tt (0.175 uA against 0.414 uA); ``delay`` at slow_cold (at most 8 us,
+       7.64 us); ``make wirecap``; ``make harvest`` (controller share 5.81% against 13.55%).
    * - C3
      - high
      - One CI run spent 12,900 s of ngspice time, about 110 of the 120 minutes that CI may take
@@ -269,14 +272,22 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - Nothing watches the supply. ``ready`` rises at 1.22 to 1.47 V, so a pulse can fire with the
        gate swinging that far, and a dip to 1.6 V while node 1 rises fires early or fires three
        times.
-     - Open. The supply supervision covers it.
-     - None yet.
+     - A supply-good detector in the bias cell, from two long p diodes and a gate-source voltage
+       fed by bias copies, with a switched sink for hysteresis and no resistor on vdd. ``ready``
+       needs both the core's half current and a good supply. It rises at 2.35 to 2.88 V and falls
+       at 2.00 to 2.58 V over the corners, and draws 1.1 nA.
+     - Rows ``supply_good_rise``, ``supply_good_fall`` and ``supply_good_hysteresis`` at every
+       corner, with 30 mismatch samples at slow_cold; ``supply_ramp`` (10 ms ramps to 3.0 V and
+       4.5 V with node 1 high), ``dip_armed`` and ``dip_pulse`` (1 ms at 1.6 V) at every corner,
+       each with the pulse counter.
    * - C7
      - medium
      - The reset removes only a share f of a ``sense`` shift each shot, so the leakage error
        settles at d/f, which the budget does not enter.
-     - Open. The budgets built from measured parts cover it.
-     - ``reset_drift`` figures; none per corner yet.
+     - ``reset_drift`` prints f, and the datasheet's trip budget enters d/f per corner and states
+       the longest interval between shots for which the trip row holds at 70 C. A cheaper switch
+       for a larger f was looked for and none was found (design notes, reset switch size).
+     - Row ``reset_share`` (at least 20%) at every corner and both supplies; the budget table.
    * - C8
      - medium
      - The trip-error budget is circular: its offset term is half the measured spread of

@@ -110,23 +110,23 @@ between the cells on the top cell's own nets.
 
 | cell | size | area |
 |---|---|---|
-| blotrig | 359.3 x 316.9 um | 113,866 um² |
+| blotrig | 404.1 x 314.9 um | 127,272 um² |
 
 The wire capacitors of `cells/blotrig_wired.spice` are measured by `make interconnect`: each net's
 capacitance in the top cell's flat extraction (`signoff extract`) less what the cells' own
 extractions give their ports, so that only the wiring drawn between the cells is counted
-(`WRITE=1` writes them into the schematic). Couplings count as load.
+(`WRITE=1` writes them into that file). Couplings count as load. The figures are of commit 3ef7aa6.
 
 | wire | to | extracted | estimate before |
 |---|---|---|---|
-| `pbias` | vdd | 41.0 fF | 46 fF |
-| `nbias` | vss | 44.8 fF | 53 fF |
-| `ready` | vss | 6.0 fF | 28 fF |
-| `trip` | vss | 18.9 fF | 31 fF |
-| `empty` | vss | 24.9 fF | 17 fF |
-| `wake` | vss | 28.1 fF | 6 fF |
-| `clear` | vss | 32.8 fF | 28 fF |
-| `pulse` | vss | 20.3 fF | 26 fF |
+| `pbias` | vdd | 31.4 fF | 46 fF |
+| `nbias` | vss | 41.3 fF | 53 fF |
+| `ready` | vss | 12.5 fF | 28 fF |
+| `trip` | vss | 28.4 fF | 31 fF |
+| `empty` | vss | 28.2 fF | 17 fF |
+| `wake` | vss | 33.4 fF | 6 fF |
+| `clear` | vss | 37.3 fF | 28 fF |
+| `pulse` | vss | 22.7 fF | 26 fF |
 
 The estimates were port-to-port distances at 0.1 fF/um with the cells side by side. The gaps and
 the channel's length add most to `clear` and `wake`, which run from the comparator's outer side to
@@ -134,32 +134,34 @@ the far half of the one-shot.
 
 | cell | size | area | before |
 |---|---|---|---|
-| comparator | 162.6 x 143.3 um | 23,300 um² | 23,445 um² (annealed placement) |
-| one-shot | 264.9 x 149.4 um | 39,568 um² | 51,305 um² |
-| bias | 177.5 x 112.6 um | 19,995 um² | not drawn |
+| comparator | 166.8 x 139.2 um | 23,364 um² | 23,445 um² (annealed placement) |
+| one-shot | 296.4 x 151.4 um | 44,866 um² | 51,305 um² |
+| bias, with the supply-good detector | 217.4 x 138.3 um | 30,065 um² | 19,995 um² without it, at 50 nA a branch |
 | driver | 31.3 x 35.8 um | 1,118 um² | not drawn |
 
-The comparator and the one-shot together take 62,868 um², against a target of 45,000 um² (74,750
-um² before). The target is missed because the matched groups of long devices set the rows' length:
+The comparator and the one-shot together take 68,230 um², against a target of 45,000 um² (74,750
+um² for the annealed placement). The one-shot grew by 5,300 um² when its switched branches took
+twice the copies of the halved unit, and the bias block by the supply-good detector and the doubled
+core resistor. The target is missed because the matched groups of long devices set the rows' length:
 the charge and threshold copies alone are ten units of 23 um in one row.
 
 Wire capacitance of the high-impedance nets, from `make wirecap`: a hierarchical extraction in
 which each generated device keeps its own capacitance, so that the figure is the wiring's. The
 same measurement was made on the annealed placement of the complete specification, built from
-that commit. The flat totals of the extracted netlist that the benches simulate are given beside
-them; they include each device's own gate poly and pads.
+that commit, and on the first floorplan (commit 30d615a). The last column is of commit 3ef7aa6,
+with the comparator redrawn for the halved currents.
 
-| net | target | annealed placement | floorplan | floorplan, flat total |
+| net | target | annealed placement | first floorplan | floorplan now |
 |---|---|---|---|---|
-| `out1` | 15 fF | 29.1 fF | 27.7 fF | 41.2 fF |
-| `diode1` | 15 fF | 31.8 fF | 34.3 fF | 62.6 fF |
-| `out2` | 15 fF | 25.1 fF | 29.1 fF | 38.8 fF |
-| `diode2` | 15 fF | 23.6 fF | 30.1 fF | 45.1 fF |
-| `latch` | 15 fF | 42.8 fF | 37.6 fF | 46.0 fF |
-| `latchb` | 15 fF | 42.1 fF | 26.8 fF | 32.4 fF |
-| `ramp` | 30 fF | 41.0 fF | 23.7 fF | 76.3 fF |
-| `thresh` | 30 fF | 35.5 fF | 33.8 fF | 43.6 fF |
-| `timeramp` | 30 fF | 37.9 fF | 27.0 fF | 95.5 fF |
+| `out1` | 15 fF | 29.1 fF | 27.7 fF | 26.7 fF |
+| `diode1` | 15 fF | 31.8 fF | 34.3 fF | 34.6 fF |
+| `out2` | 15 fF | 25.1 fF | 29.1 fF | 32.7 fF |
+| `diode2` | 15 fF | 23.6 fF | 30.1 fF | 36.6 fF |
+| `latch` | 15 fF | 42.8 fF | 37.6 fF | 26.7 fF |
+| `latchb` | 15 fF | 42.1 fF | 26.8 fF | 17.4 fF |
+| `ramp` | 30 fF | 41.0 fF | 23.7 fF | 23.7 fF |
+| `thresh` | 30 fF | 35.5 fF | 33.8 fF | 34.0 fF |
+| `timeramp` | 30 fF | 37.9 fF | 27.0 fF | 27.0 fF |
 
 `ramp` and `timeramp` meet their targets; the six comparator nets and `thresh` do not. The
 comparator's matched groups, now all common-centroid with dummies, are 70 to 120 um wide, and every
@@ -171,25 +173,25 @@ step and what it gained.
 ## Placing the macro
 
 `make layout` writes the macro to `build/layout/blotrig.gds` and its abstract to
-`build/layout/blotrig.lef` (CLASS BLOCK, 359.29 x 316.92 um). Every pin is on metal5, which no drawn
+`build/layout/blotrig.lef` (CLASS BLOCK, 404.14 x 314.92 um). Every pin is on metal5, which no drawn
 cell uses: the cells keep their tracks on metal3, their straps on metal2 and metal4, and the MIM
 capacitors on metal3, capm and metal4. The supply pins are the two rails that cross the macro over
 the channel, reachable at the west and east edges. The abstract obstructs metal1 to metal5 over the
 rest of the area. Positions are from the macro's lower left corner, with the cells of commit
-30d615a; the script prints the keep-out on every build.
+3ef7aa6; the script prints the keep-out on every build.
 
 | pin | layer | edge | position | size |
 |---|---|---|---|---|
-| `vdd` | metal5 | west and east | y 151.97 to 158.92 um | rail across the macro |
-| `vss` | metal5 | west and east | y 160.52 to 167.47 um | rail across the macro |
-| `sense` | metal5 | north | x 88.43 to 90.43 um | 2 x 2 um |
-| `vref` | metal5 | north | x 97.52 to 99.52 um | 2 x 2 um |
-| `gate` | metal5 | east | y 134.10 to 136.10 um | 2 x 2 um |
+| `vdd` | metal5 | west and east | y 153.97 to 160.92 um | rail across the macro |
+| `vss` | metal5 | west and east | y 162.52 to 169.47 um | rail across the macro |
+| `sense` | metal5 | north | x 91.33 to 93.33 um | 2 x 2 um |
+| `vref` | metal5 | north | x 98.22 to 100.22 um | 2 x 2 um |
+| `gate` | metal5 | east | y 136.10 to 138.10 um | 2 x 2 um |
 
 `sense` drops about 25 um from its pin onto the comparator's input pair, and the comparator carries
 it on to its hysteresis and empty detector bands. No wire of the chip may cross the keep-out over
-the comparator and the two input pins, x 8.20 to 170.75 um and y 169.07 to 316.92 um, on any layer;
-the `sense` wire should arrive from the north. `gate` leaves at the east edge, 180 um below and 270
+the comparator and the two input pins, x 8.90 to 175.74 um and y 171.07 to 314.92 um, on any layer;
+the `sense` wire should arrive from the north. `gate` leaves at the east edge, 177 um below and 311
 um to the right of `sense`, with the channel's vss tracks and both rails between them, and the chip
 should keep the gate wire away from the north edge.
 
