@@ -988,6 +988,34 @@ Open-switch bench (dropped)
    time-out pulses is not a row, but it moves with the simulator settings, so the repeated firing
    with an open switch needs a closer look.
 
+Time points of one trip run (kept)
+   ``.option acct`` and a histogram of the time points of one ``trip`` run at tt (9,476 accepted,
+   3,542 rejected, 43 s) showed 2,650 in the power-up, 3,050 in the 30 us of the shot, 2,200 in the
+   60 us after it and only 50 in each flat half millisecond of the ramp. The 2,200 followed the
+   switch node, which rang with the diodes' junctions at a Q near 18 once the freewheel current had
+   ended, and the same ring ran after the battery's power-up ramp. ``rcore`` went from 220 to
+   33 kOhm (a Q near 2.7): the run took 6,400 points and 33 s, ``trip_v`` moved by 0.3 mV and
+   ``width_us`` by -0.25%, the second being the transfer's own change with the added loss. An RC
+   snubber across the inductor (12 kOhm, 68 pF) doubled the points instead, and 22 and 47 kOhm gave
+   6,400 and 6,900. The shot's own points sit at the logic's edges, with steps of 4 to 250 ps on
+   nodes of a few fF, which the charge tolerance sets.
+
+Step limits of the delay and open-switch benches (kept in part)
+   The delay bench's hard switched monitors stopped a run on a time step once the limit was raised,
+   so they were made smooth (tanh), which moved ``delay_us`` at slow_cold from 12.12 to 12.10 us at
+   2 us steps (before the comparator was redrawn). At 5 and 10 us it moved by 0.07 and 0.21 us, so
+   the limit stays at 2 us, with KLU. In the open-switch bench 10 us steps moved ``timeout_us`` at
+   fast_hot by 0.1 us, as much as the choice of matrix solver did, kept ``gap_ms`` within 0.03% and
+   the count, and took a run from about 150 to 89 s; that limit was kept. In ``reset_drift`` 10 us
+   moved ``reset_share_pct`` by 0.05 points at fast_hot, but the step had moved ``reset_step_v`` by
+   0.7% at slow_cold before, so it stays at 2 us.
+
+Clean-clone run with the supply supervision
+   The run of commit 3ef7aa6 (``make ngspice-time``) spent 16,609 s: 7,849 s in the ``trip`` bench
+   (50.6 s a run with eight at once, against 42 s on cfc8b67), 1,071 s in ``oneshot_start``, 853 s
+   in the model bench, 805 s in ``reset_drift``'s eight runs, and 974 s in the three new
+   supply benches. The limit stays missed, with these five attempts in the pending list.
+
 Looser reltol or chgtol (not tried)
    The configuration's values are where the pulse width stops moving (simulator settings above).
 
