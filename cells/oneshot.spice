@@ -182,9 +182,8 @@ xendreqn3 endreq_2 readyi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 * without a ratio fight. ended holds the end request until armed is set again.
 xendreqbp endreqb endreq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendreqbn endreqb endreq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
-* The clear device sits at vdd, as in the pulse latch, so that no charge waits next to ended.
-xendsetp1 ended_1 emptyclri vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear dominates
-xendsetp2 ended endreqb ended_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+xendsetp1 ended_1 endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+xendsetp2 ended emptyclri ended_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear dominates
 xendclr ended emptyclri vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong clear
 xendkeepp1 ended_k1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
 xendkeepp2 ended endedb ended_k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
@@ -205,12 +204,12 @@ xstartn1 startb trip start_1 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 
 xstartn2 start_1 armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 
 * pulse latch
-* Same keepers as the end latch. Set needs start and no stop, so stop dominates. The stop device
-* sits at vdd and the start device at fire, because with the order reversed the node between them
-* leaked up to vdd while disarmed and was dumped onto fire when stop fell at arming, which fired the
-* 4.5 V chain at slow_hot and fast_hot with trip low.
-xfiresetp1 fire_1 stop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stop dominates
-xfiresetp2 fire startb fire_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+* Same keepers as the end latch. Set needs start and no stop, so stop dominates. fire_1 is held at
+* ground while stop is high, because it leaked up to vdd while disarmed at 70 C and was dumped onto
+* fire when stop fell at arming, which fired the 4.5 V chain at slow_hot and fast_hot with trip low.
+xfiresetp1 fire_1 startb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
+xfiresetp2 fire stop fire_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stop dominates
+xfirepre fire_1 stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, empties fire_1 while stopped
 xfireclr fire stop vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong reset
 xfirekeepp1 fire_k1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
 xfirekeepp2 fire fireb fire_k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper

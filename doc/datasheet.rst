@@ -205,9 +205,11 @@ Harvest
 
 ``make harvest`` runs the controller model with the doubler for 200 s (4000 doubler cycles, Ca and
 Cb from 10 to 100 pF at 20 Hz, 0.6 V diodes) with the parameters of the extracted core at tt, and
-writes ``doc/harvest.md``. The run below used the parameters of the former drawing. Node 1 reached 151.5 V at each shot after the first, and each of the 55
-shots delivered 11.2 uC to the 3.6 V battery, 154 nC per doubler cycle on average. The controller
-drew 83.6 uC in the same time, mostly its idle current, which is 13.6% of the harvested power (M).
+writes ``doc/harvest.md``. The run below used the parameters of the model bench at tt on the drawn
+cells with the halved currents (``model/params_tt.txt``). Each of the 55 shots delivered 11.2 uC to
+the 3.6 V battery, 154 nC per doubler cycle on average. The controller drew 35.8 uC in the same
+time, mostly its idle current of 0.179 uA, which is 5.81% of the harvested power (M), against
+13.6% with the first floorplan's 0.417 uA.
 
 Plots
 -----
@@ -234,9 +236,9 @@ The 200 s harvest run (M).
 
 .. image:: core_layout.png
 
-The macro ``blotrig`` (359.3 x 316.9 um, 113,866 um², ``make layout`` with the cells of commit
-30d615a): the comparator (23,300 um²) and the bias block (19,995 um²) above the channel, the
-one-shot (39,568 um²) turned half a turn below it and the driver (1,118 um²) at its right. Each
+The macro ``blotrig`` (404.1 x 314.9 um, 127,272 um², ``make layout``): the comparator
+(23,247 um²) and the bias block with its supply-good detector (30,065 um²) above the channel, the
+one-shot (44,866 um²) turned half a turn below it and the driver (1,118 um²) at its right. Each
 cell is a floorplan of bands, each band a row of devices above a channel of metal3 tracks and a
 row below it; matched groups sit in their own guard rings. The channel between the cells carries
 their nets on metal3 under the metal5 supply rails.
@@ -294,8 +296,8 @@ After a failed transfer
 -----------------------
 
 If the switch does not close, node 1 is never emptied and ``empty`` never rises. The pulse then
-ends by its time-out, 20.9 to 38.3 us after its start, and the one-shot holds off and re-arms. With
-node 1 still above the threshold it fires again, 1.59 to 1.75 ms after the first pulse (E, open
+ends by its time-out, 20.8 to 38.7 us after its start, and the one-shot holds off and re-arms. With
+node 1 still above the threshold it fires again, 1.63 to 1.81 ms after the first pulse (E, open
 switch bench). The gate's duty cycle in this state is 1 to 2.5%, and the controller keeps trying
 until the switch works or node 1 falls.
 
@@ -306,11 +308,16 @@ Limits of the models
   models (``benches/board.spice``), so the transfer time is that of those models.
 - ngspice drops res_xhigh_po's temperature coefficient. The silicon estimates restore it on the
   width's R·C part, on the time-out and on the bias current, and nowhere else. The time-out's
-  estimate at fast_hot is 19.80 us, under its 20 us limit, and that row is open.
+  estimate is 19.63 us with an open switch at fast_hot, under its 20 us limit, and 40.30 us in the
+  one-shot's own bench at slow_cold, over its 40 us limit; both rows are open.
 - Noise is not simulated in transient. The comparator's input-referred noise is not part of the
   trip budget.
+- The supply-good detector runs on about 1 nA, so ``ready`` falls some tens of microseconds after
+  the supply drops. A shorter dip is not caught, and a transfer that has started completes with the
+  gate at the lower supply.
 - The model's comparator delay follows one slope law fitted at 20 V/ms, and its supply current is
   two levels, idle and pulsing.
 - The reset of ``sense`` removes less than half of a 2.5 V shift at fast_hot with a 3.0 V supply
-  (0.69 V against the 1.25 V that the design review's case asks for), because a switch large enough
-  to do it in the pulse's tail leaks more than 1 pA at 70 C. That row stays open.
+  (0.70 V, a share of 28%, against the 1.25 V that the design review's case asks for), because a
+  switch large enough to do it in the pulse's tail leaks more than 1 pA at 70 C. That row stays
+  open, and the trip budget enters the settled error d/f.

@@ -89,12 +89,15 @@ Pulse latch settling back into the firing state
 Pulse latch set by charge sharing at arming
    After the unit current was halved, the ``supply`` bench's 4.5 V chain fired at arming with
    ``trip`` low and node 1 at 43 V at slow_hot (a full pulse) and gave a 30 ns runt at fast_hot
-   (clean-clone run of 3ef7aa6). The pulse latch's set path was two p devices in series, the one
+   (clean-clone run of 3ef7aa6). The pulse latch's set path is two p devices in series, the one
    gated by ``startb`` at vdd and the one gated by ``stop`` at ``fire``. While disarmed the node
    between them floated and leaked up to vdd at 70 C, and when ``stop`` fell at arming its charge
-   was dumped onto ``fire``, which the keeper, now on 25 nA, could not pull back. The two devices
-   swapped places, so the ``stop`` device charges the middle node from vdd while the ``startb``
-   device still isolates ``fire``. The end latch had the same order and was changed likewise.
+   was dumped onto ``fire``, which the keeper, now on 25 nA, could not pull back. Swapping the two
+   devices (and those of the end latch) moved the hazard rather than removing it: in the next
+   clean-clone run (commit eb45ef4) one trip sample at fast_hot fired at 22 V with a 13 ns runt, and
+   ``reset_drift`` fired again right after its first transfer at fast_hot, 4.5 V. The original
+   order is back, and a minimum n device now holds the middle node at ground while ``stop`` is
+   high, so ``stop`` falling connects ``fire`` to an empty node.
 
 Latches jumping within one long time step
    With a few fF on its nodes, a latch was seen to settle in its other state in a single time step
@@ -783,12 +786,16 @@ Time-out under 20 us and over 40 us in silicon
    the thermal voltage.
 
 Harvest share
-   ``make harvest`` with the controller parameters of ``model/params_tt.txt`` and its idle current
-   replaced by the quiescent bench's 0.174 uA gives a controller share of 5.66% of the harvested
-   power (34.88 uC from vdd over 200 s, 55 shots), against 13.55% with the 0.417 uA of the last
-   model bench run. The other parameters were not regenerated, because the model bench
-   (``signoff sim signoff/blotrig.toml model --corner tt``) was not run, so ``doc/harvest.md``
-   still holds the earlier run.
+   A first ``make harvest`` with the earlier ``model/params_tt.txt`` and only its idle current set
+   to the quiescent bench's 0.174 uA gave a controller share of 5.66%. The model bench was then run
+   at tt on the drawn cells with the top cell's wires (``signoff sim signoff/blotrig.toml model
+   --corner tt`` on commit df4b0c7, idle current 0.179 uA), its parameters were
+   copied into ``model/params_tt.txt``, and ``make harvest`` gave 5.81% (35.8 uC from vdd over
+   200 s, 55 shots), against 13.55% with the 0.417 uA of the first floorplan. ``doc/harvest.md``
+   holds that run.
+
+The clean-clone run of 3ef7aa6 put the one-shot bench's silicon time-out at 20.10 us at fast_hot
+and 40.30 us at slow_cold, so only the upper end is missed there; the pending row carries it.
 
 Simulation time
 ---------------

@@ -253,7 +253,9 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - high
      - One CI run spent 12,900 s of ngspice time, about 110 of the 120 minutes that CI may take
        on a 2-core machine.
-     - See the design notes (simulation time).
+     - See the design notes (simulation time): KLU, step limits, a damped board inductor and
+       smooth bench monitors were kept; the limit is still missed and stands in the pending list
+       with five attempts.
      - ``make ngspice-time`` on the clean-clone run; README table.
    * - C4
      - high

@@ -49,5 +49,5 @@ lappend floorplan(oneshot) {
     bottom {xreadybn xreadyin xrampresetn1 xrampresetn2 xpulseoutp xpulseoutn xemptysetn1 xemptysetn2 xemptysetin
         xemptyclrn1 xemptyclrn2 xemptyclrin xseenn1 xseenn2 xseenbn1 xseenbn2 xchargen1 xchargen2 xchargein xclearoutn
         xrampedn1 xrampedn2 xendreqn1 xendreqn2 xendreqn3 xendreqbn xendsetp1 xendsetp2 xendclr xendedbn xstopn1
-        xstopn2 xstartn1 xstartn2 xfiresetp1 xfiresetp2 xfireclr xfirekeepn1 xpulsebn xactiven xactivebn}
+        xstopn2 xstartn1 xstartn2 xfiresetp1 xfiresetp2 xfireclr xfirepre xfirekeepn1 xpulsebn xactiven xactivebn}
 }
