@@ -42,8 +42,8 @@ proc fail {msg} {
     exit 1
 }
 
-# Returns {ports devices}; each device is a dict: name kind model nets w l nf.
-proc read_subckt {path cell} {
+# Lines of a SPICE file with comments dropped and continuations joined.
+proc spice_lines {path} {
     set f [open $path]
     set text [read $f]
     close $f
@@ -54,13 +54,18 @@ proc read_subckt {path cell} {
         regsub {[$;].*$} $line {} line
         set line [string trim $line]
         if {$line eq ""} continue
-        if {[string index $line 0] eq "+"} {
-            if {[llength $lines] == 0} continue
+        if {[string index $line 0] eq "+" && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $line 1 end]"
         } else {
             lappend lines $line
         }
     }
+    return $lines
+}
+
+# Returns {ports devices}; each device is a dict: name kind model nets w l nf.
+proc read_subckt {path cell} {
+    set lines [spice_lines $path]
     set inside 0
     set ports {}
     set devices {}
@@ -1145,27 +1150,6 @@ set PINW 400             ;# a signal pin's metal5, 2 um wide and 3 um long (4 um
 set BORDER 200           ;# the macro's edge to its nearest shape but the pins and rails, 1 um
 set SUPPLYSTEP 8000      ;# a supply column for every 40 um of a cell's width
 set RAILSTEP 10000       ;# a strap from a supply track up to its rail every 50 um
-
-# Lines of a SPICE file with comments dropped and continuations joined.
-proc spice_lines {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    set lines {}
-    foreach raw [split $text "\n"] {
-        set line [string trim $raw]
-        if {[string index $line 0] eq "*"} continue
-        regsub {[$;].*$} $line {} line
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {[string index $line 0] eq "+" && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    return $lines
-}
 
 proc subckt_ports {path cell} {
     foreach line [spice_lines $path] {
