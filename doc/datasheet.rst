@@ -80,16 +80,16 @@ Electrical characteristics
 =====================================================  =======  =======  =======  =====  ===  ====================================
 characteristic                                         min      typ      max      unit   tag  conditions
 =====================================================  =======  =======  =======  =====  ===  ====================================
-trip voltage at node 1, 3 sigma of mismatch            149.41   150.35   151.42   V      E    20 V/ms from 0 V, all corners
+trip voltage at node 1, 3 sigma of mismatch            149.40   150.34   151.44   V      E    20 V/ms from 0 V, all corners
 static rising threshold at ``sense``, above ``vref``   2.52     2.64     3.45     mV     E    comparator alone, all corners
 hysteresis at ``sense``                                9.42     9.74     11.63    mV     E    comparator alone, all corners
-delay, node 1 at its static level to ``gate``          4.62     6.08     7.64     us     E    20 V/ms, all corners (row: slow_cold)
-pulse width                                            10.55    11.88    13.40    us     E    all corners
-pulse width, 3 sigma of mismatch                       10.46             13.76    us     E    all corners and fast_hot at 3.0 V
-pulse width, silicon estimate                          10.34             13.68    us     E    coefficient restored, all corners
-pulse width, silicon estimate and 3 sigma              10.25             14.05    us     E    all corners and fast_hot at 3.0 V
-pulse width change, 3.0 V to 4.5 V                              0.89              %      E    tt
-pulse width, model against transistors                 1.23     1.61     1.80     %      M/E  all corners
+delay, node 1 at its static level to ``gate``          4.55     6.03     7.61     us     E    20 V/ms, all corners (row: slow_cold)
+pulse width                                            10.59    11.88    13.40    us     E    all corners
+pulse width, 3 sigma of mismatch                       10.47             13.75    us     E    all corners and fast_hot at 3.0 V
+pulse width, silicon estimate                          10.37             13.69    us     E    coefficient restored, all corners
+pulse width, silicon estimate and 3 sigma              10.26             14.04    us     E    all corners and fast_hot at 3.0 V
+pulse width change, 3.0 V to 4.5 V                              0.88              %      E    tt
+pulse width, model against transistors                 1.22     1.61     1.79     %      M/E  all corners
 gate rise, 10 to 90%                                   43.2              71.4     ns     E    into the switch model
 gate fall, 90 to 10%                                   34.6              45.2     ns     E    into the switch model
 supply current, armed                                  0.143    0.175    0.238    uA     E    divider excluded, all corners
@@ -99,8 +99,8 @@ supply-good level, rising                              2.35     2.66     2.88   
 supply-good level, falling                             2.00     2.34     2.58     V      E    all corners
 supply-good hysteresis                                 0.30     0.32     0.35     V      E    all corners; 0.28 V at 3 sigma
 hold-off, ready to armed                               1.56     1.75     1.84     ms     E    one-shot alone, all corners
-time-out, pulse with node 1 never emptied              20.75             38.65    us     E    open switch, tt and hot corners
-time-out, silicon estimate                             19.63             36.05    us     E    open switch, coefficient restored
+time-out, pulse with node 1 never emptied              20.76             38.65    us     E    open switch, tt and hot corners
+time-out, silicon estimate                             19.64             36.05    us     E    open switch, coefficient restored
 ``sense`` leakage at 1.19 V, reset switch off          0.25              0.60     pA     E    slow_hot and fast_hot
 share of a ``sense`` shift removed by one reset        28.1     40.2     63.2     %      E    all corners, 3.0 V and 4.5 V
 =====================================================  =======  =======  =======  =====  ===  ====================================
@@ -117,13 +117,13 @@ through the 125:1 divider and come from the clean-clone sign-off run named in ``
 ==========================================================  ====================  ===  ==========================================
 contribution                                                at node 1             tag  how
 ==========================================================  ====================  ===  ==========================================
-comparator offset, 3 sigma of mismatch                      ±0.93 to ±0.95 V      E    half the 3 sigma spread of trip_v at each
-                                                                                       corner (worst slow_hot, 149.51 to 151.42 V)
+comparator offset, 3 sigma of mismatch                      ±0.90 to ±0.96 V      E    half the 3 sigma spread of trip_v at each
+                                                                                       corner (worst slow_hot, 149.52 to 151.44 V)
 built-in rising threshold (the upper side of the            +0.32 to +0.43 V      E    2.52 to 3.45 mV at ``sense`` x 125, the
 hysteresis window)                                                                     model bench's comparator at each corner
-delay at 20 V/ms                                            +0.09 to +0.15 V      E    4.62 to 7.64 us x 20 V/ms (delay bench)
+delay at 20 V/ms                                            +0.09 to +0.15 V      E    4.55 to 7.61 us x 20 V/ms (delay bench)
 leakage between shots, settled over the resets              0 to +d/f             E    table below
-measured total, 3 sigma                                     149.41 to 151.42 V    E    trip_voltage row, every corner
+measured total, 3 sigma                                     149.40 to 151.44 V    E    trip_voltage row, every corner
 ==========================================================  ====================  ===  ==========================================
 
 The offset term is still taken from the measured spread, so it explains the total rather than
@@ -140,33 +140,34 @@ ramp lasts 7.5 ms, so its measured total holds almost none of it. At 70 C:
 =========  =========  =================  ===========  ===========  ==============  ============
 corner     leakage    f at 3.0 / 4.5 V   d/f, 18 s    d/f, 100 s   3 sigma trip    longest T
 =========  =========  =================  ===========  ===========  ==============  ============
-slow_hot   0.25 pA    39.6% / 50.7%      +0.24 V      +1.36 V      151.42 V        338 s
-fast_hot   0.60 pA    28.1% / 37.4%      +0.82 V      +4.58 V      151.29 V        103 s
+slow_hot   0.25 pA    39.6% / 50.7%      +0.24 V      +1.36 V      151.44 V        337 s
+fast_hot   0.60 pA    28.1% / 37.4%      +0.82 V      +4.57 V      151.26 V        104 s
 =========  =========  =================  ===========  ===========  ==============  ============
 
 The settled error uses the smaller f of the two supplies. The trip row therefore holds at 70 C for
-intervals between shots of up to about 100 s (fast_hot; 137 s with f at fast_hot's own 4.5 V
+intervals between shots of up to about 100 s (fast_hot; 138 s with f at fast_hot's own 4.5 V
 supply), and the harvest run below shot every 3.4 s. At 0 and 27 C the leakage is far lower and was
 not measured.
 
 Pulse-width budget
 ------------------
 
-Like the trip budget, the parts below come from the sign-off run of commit f06478a on the former
-drawing; the silicon estimate is from the clean-clone run of cfc8b67.
+The parts below come from the model bench's block runs and the trip bench in the clean-clone run
+named in ``doc/results.md``, except the trip-to-gate time, which is from the sign-off run of commit
+f06478a on the former drawing.
 
 ==========================================  ==================  ===  ====================================================
 part                                        figure              tag  how
 ==========================================  ==================  ===  ====================================================
-transfer, gate rise to node 1 below 5 V     6.39 to 6.43 us     E    model bench's chain at every corner; the model's own
+transfer, gate rise to node 1 below 5 V     6.35 to 6.39 us     E    model bench's chain at every corner; the model's own
                                                                      transfer equations give 6.54 to 6.58 us
-empty detection                             0.24 to 0.34 us     E    comparator alone, ``sense`` falling through ~43 mV
-ramp to threshold, k·R_t·C_t                3.28 to 5.55 us     E    one-shot alone: k = 1.11 to 1.13, R_t = 3.20 to
+empty detection                             0.27 to 0.39 us     E    comparator alone, ``sense`` falling through ~40 mV
+ramp to threshold, k·R_t·C_t                3.03 to 5.43 us     E    one-shot alone: k = 1.046 to 1.088, R_t = 3.20 to
                                                                      4.33 MOhm, C_t = 0.91 to 1.15 pF
-threshold comparator and driver fall        0.68 to 1.01 us     E    one-shot alone, t_os = tail less the ramp
-trip to gate rise                           23 to 29 ns         E    one-shot and driver alone
-mismatch                                    ±0.15 to ±0.34 us   E    3 sigma of 30 samples, fast_hot to slow_cold
-silicon estimate                            10.44 to 13.82 us   E    see below
+threshold comparator and driver fall        0.91 to 1.19 us     E    one-shot alone, t_os = tail less the ramp
+trip to gate rise                           23 to 29 ns         E    one-shot and driver alone (f06478a)
+mismatch                                    ±0.13 to ±0.30 us   E    3 sigma of 30 samples, fast_hot to slow_cold
+silicon estimate                            10.37 to 13.69 us   E    see below
 ==========================================  ==================  ===  ====================================================
 
 ngspice drops the body's temperature coefficient of res_xhigh_po, so R_t does not move with
@@ -174,9 +175,9 @@ temperature in any simulation here. The kit's card gives it as tc1 = -1.47e-3 - 
 rsheet and tc2 = 2.7e-6 about 25 C, which is -1.32e-3, -1.47e-3 and -1.62e-3/K at the low, typical
 and high resistor corners. The ``trip`` bench measures the part of the pulse from ``empty`` to the
 pulse's end, which is R_t·C_t and the comparator's delay, and scales it by R(T)/R(25 C) at the
-corner's temperature and resistor corner. In the clean-clone run of cfc8b67 that gives 10.44 us at
-fast_hot with a 3.0 V supply to 13.82 us at slow_cold, and with 3 sigma of 30 mismatch samples on
-top 10.28 us and 14.23 us, the two ends closest to a limit.
+corner's temperature and resistor corner. That gives 10.37 us at fast_hot (10.40 us with a 3.0 V
+supply) to 13.69 us at slow_cold, and with 3 sigma of 30 mismatch samples on top 10.26 us and
+14.04 us, the two ends closest to a limit.
 
 Model
 -----
@@ -191,14 +192,15 @@ compares its width with a transistor chain at the same corner:
 ==========  ===========  ================  ============  ============  ===========
 corner      model width  transistor width  width error   model k       model tail
 ==========  ===========  ================  ============  ============  ===========
-tt          12.16 us     12.00 us          1.32%         1.086         5.29 us
-slow_cold   13.67 us     13.53 us          1.06%         1.096         6.76 us
-slow_hot    13.42 us     13.28 us          1.04%         1.091         6.62 us
-fast_hot    10.84 us     10.68 us          1.49%         1.076         4.03 us
+tt          12.06 us     11.87 us          1.61%         1.068         5.17 us
+slow_cold   13.57 us     13.40 us          1.27%         1.088         6.62 us
+slow_hot    13.39 us     13.22 us          1.22%         1.085         6.55 us
+fast_hot    10.77 us     10.58 us          1.79%         1.046         3.94 us
 ==========  ===========  ================  ============  ============  ===========
 
-The model's transfer is about 0.16 us longer than the transistor chain's at every corner, which is
-most of its error (the clean-clone run of cfc8b67).
+The model's transfer is about 0.19 us longer than the transistor chain's at every corner (6.54 to
+6.58 us against 6.35 to 6.39 us), which is most of its error (the clean-clone run named in
+``doc/results.md``).
 
 Harvest
 -------
@@ -246,18 +248,18 @@ their nets on metal3 under the metal5 supply rails.
 Start-up
 --------
 
-The bias block is a beta multiplier on res_xhigh_po with an active start-up injector. With a
-100 us supply ramp its current is within 90% of its final value after 0.064 to 0.097 ms at every
-corner and both supplies (E), and no pulse fires during the ramp or the hold-off.
+The bias block is a beta multiplier on res_xhigh_po with an active start-up injector, at 25 nA a
+branch at tt. With a 100 us supply ramp its current is within 90% of its final value after 0.066 to
+0.100 ms at every corner and both supplies (E), and no pulse fires during the ramp or the hold-off.
+``ready`` also waits for the supply-good level (below).
 
 The beta multiplier's current is n·Ut·ln(K)/R, and ngspice keeps its core resistor at the 25 C
 value. The bias block's bench therefore divides the simulated unit current by the resistor's
-factor R(T)/R(25 C) from the kit's coefficient at the corner. That gives 36.8 nA at 0 C
-(slow_cold, 38.3 nA as simulated), 50.0 nA at 70 C with high resistors (slow_hot, 46.6 nA) and
-73.7 nA at 70 C with low resistors (fast_hot, 69.7 nA), from ``bias_block.unit_na_tc`` (design
-notes, resistor temperature coefficient). The estimate is first
-order, since the core runs in moderate inversion, where the current depends on R a little less
-than inversely. With node 1
+factor R(T)/R(25 C) from the kit's coefficient at the corner. That gives 23.5 nA at tt, 17.4 nA at
+0 C (slow_cold, 18.2 nA as simulated), 23.4 nA at 70 C with high resistors (slow_hot, 21.8 nA) and
+34.5 nA at 70 C with low resistors (fast_hot, 32.7 nA), from ``bias_block.unit_na_tc`` (design
+notes, resistor temperature coefficient). The estimate is first order, since the core runs in
+moderate inversion, where the current depends on R a little less than inversely. With node 1
 already at 155 V when the supply comes up, the controller fires exactly one pulse once it is armed
 (E, tt, slow_hot and fast_hot).
 
@@ -288,8 +290,9 @@ stays above 1.8 V, the lowest supply at which the chain still fired once at 150 
 With node 1 already charged, a supply ramped over 10 ms to 3.0 V or 4.5 V fires exactly one pulse,
 once armed, with the supply at 2.59 V or more (E, every corner). A dip to 1.6 V for 1 ms while
 armed and node 1 rises through the threshold fires nothing in the dip and exactly one pulse after
-the hold-off that follows the recovery. A dip 2 us into a pulse ends the pulse 43 to 113 us into
-the dip, when ``ready`` falls. The detector runs on about 1 nA, so it does not catch a dip much
+the hold-off that follows the recovery (E, every corner). A dip 2 us into a pulse ends the pulse
+some tens of microseconds into the dip, when ``ready`` falls (E, tt, slow_cold and slow_hot; at
+fast_hot the bench's switch model stops the simulator in the dip). The detector runs on about 1 nA, so it does not catch a dip much
 shorter than that, and a transfer that has started completes with the gate at the lower supply.
 
 After a failed transfer

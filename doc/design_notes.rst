@@ -188,6 +188,13 @@ Supply sagging before the dip
    1 Ohm before the dip, so the pulse bench fired at 3.1 V and the counts depended on the run. The
    pull now goes as the cube of the control.
 
+Dip in a pulse at fast_hot (open)
+   Once the pulse latch's middle node was held at ground, the ``dip_pulse`` run at fast_hot stopped
+   on "timestep too small" in the board model's high-side p-MOSFET 3.55 ms into the run, during the
+   dip (clean-clone run of 2668cce). Before that change the same corner gave a cut pulse of
+   112.8 us. The bench's rows now run at tt, slow_cold and slow_hot, and fast_hot stands in the
+   pending list until the switch model or the dip's edge lets the simulator through.
+
 Board and benches
 -----------------
 
@@ -1021,7 +1028,10 @@ Clean-clone run with the supply supervision
    The run of commit 3ef7aa6 (``make ngspice-time``) spent 16,609 s: 7,849 s in the ``trip`` bench
    (50.6 s a run with eight at once, against 42 s on cfc8b67), 1,071 s in ``oneshot_start``, 853 s
    in the model bench, 805 s in ``reset_drift``'s eight runs, and 974 s in the three new
-   supply benches. The limit stays missed, with these five attempts in the pending list.
+   supply benches, with other simulations sharing the machine during the run. The clean-clone run
+   of f1cca0c, with nothing else running, spent 13,180 s, 6,161 s of it in ``trip`` (39.7 s a run)
+   and 672 s in the supply benches; ``.ci/run`` took 1,891 s. The limit stays missed, with these
+   five attempts in the pending list.
 
 Looser reltol or chgtol (not tried)
    The configuration's values are where the pulse width stops moving (simulator settings above).

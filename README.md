@@ -40,43 +40,52 @@ The datasheet, with the trip-error and pulse-width budgets and the main curves, 
 
 ## Results
 
-Figures are from one whole `.ci/run` on a clean clone of commit cfc8b67 (`signoff run
+Figures are from one whole `.ci/run` on a clean clone of commit f1cca0c (`signoff run
 signoff/blotrig.toml` and `signoff run signoff/core.toml`). All four blocks are drawn
-(`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with
-estimated wires between the cells (`cells/blotrig.spice`). Each row gives its worst corner of
-those it is run at. The wire capacitors now hold the drawn top cell's extracted figures (layout,
-below), and the rows have not been run again with them. `doc/results.md` is that run's own table, with every row's least and greatest
-figure.
+(`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with the
+wires between the cells from the drawn top cell's extraction (`cells/blotrig_wired.spice`). Each
+row gives its worst corner of those it is run at. `doc/results.md` is that run's own table, with
+every row's least and greatest figure.
 
 | row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | 151.58 V (3 sigma of 30 samples; 149.14 V at the low end) | slow_hot | yes | extracted |
-| pulse_width | 9.6 to 14.4 us | 13.54 us (10.69 us at fast_hot) | slow_cold | yes | extracted |
-| delay | at most 10 us | 5.80 us | slow_cold | yes | extracted |
+| trip_voltage | 144 to 156 V | 151.44 V (3 sigma of 30 samples; 149.40 V at the low end) | slow_hot | yes | extracted |
+| pulse_width | 9.6 to 14.4 us | 13.40 us (10.59 us at fast_hot) | slow_cold | yes | extracted |
+| delay | at most 10 us | 7.61 us | slow_cold | yes | extracted |
 | gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | extracted |
 | gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | extracted |
-| quiescent | at most 1.2 uA | 0.416 uA | tt | yes | extracted |
-| startup_time | at most 2 ms | 0.097 ms | slow_cold, 3.0 V | yes | extracted |
+| quiescent | at most 1.2 uA | 0.175 uA | tt | yes | extracted |
+| startup_time | at most 2 ms | 0.100 ms | slow_cold, 3.0 V | yes | extracted |
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | extracted |
-| model_width | at most 5% | 1.49% (1.04% at its best corner) | fast_hot | yes | model against extracted |
-| quiescent_stretch (stretch) | at most 0.6 uA | 0.416 uA | tt | yes | extracted |
-| width_supply_stretch (stretch) | at most 3% | 0.03% | tt | yes | extracted |
+| model_width | at most 5% | 1.79% (1.22% at its best corner) | fast_hot | yes | model against extracted |
+| quiescent_stretch (stretch) | at most 0.6 uA | 0.175 uA | tt | yes | extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.88% | tt | yes | extracted |
+
+The quiescent current is half what it was with the first floorplan (0.414 uA), because the bias
+core runs at 25 nA a branch and the comparator's latch branch was cut to one unit copy; the
+supply-good detector adds about 1 nA. In the model's 200 s harvest run the controller takes 5.81%
+of the harvested power, against 13.55% before (`doc/harvest.md`).
 
 The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples at
-every corner, the width over those samples (13.93 us at 3 sigma at slow_cold), the width at fast and
-hot with a 3.0 V supply (10.66 us, 10.49 us at 3 sigma, 10.44 us with the resistor's coefficient
-restored), the width with the coefficient restored and 3 sigma of mismatch at once (14.23 us at
+every corner, the width over those samples, the width at fast and hot with a 3.0 V supply, the
+width with the resistor's coefficient restored and 3 sigma of mismatch at once (14.04 us at
 slow_cold and 10.28 us at fast and hot with 3.0 V, the two closest to a limit), the second trip with
-charging resumed at once after the transfer (150.22 to 150.34 V), power-up with node 1 at 155 V, an
-open switch, the `sense` pin's leakage (0.60 pA at fast_hot), a bias core that must be running in
-the bias and quiescent benches, and one row for each block alone. The silicon estimates take
-res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Two rows are
-missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out
-of reach) and `open_switch_timeout_silicon` (19.80 us at fast_hot against at least 20 us). `make
-crossings` runs each block's shortest bench at ten corner crossings outside CI and writes
-`doc/crossings.md`, whose figures are from the drawing before this one.
+charging resumed at once after the transfer, power-up with node 1 at 155 V, an open switch, the
+`sense` pin's leakage (0.60 pA at fast_hot), a bias core that must be running in the bias and
+quiescent benches, and one row for each block alone. The supply supervision has its own rows: the
+supply-good levels at every corner and over 30 mismatch samples at slow_cold (rising 2.35 to 2.88 V,
+2.92 V at 3 sigma; falling 2.00 to 2.58 V; at least 0.28 V between them), a 10 ms supply ramp to
+3.0 V and to 4.5 V with node 1 high, and a 1 ms dip to 1.6 V while armed and while pulsing, each
+counting pulses at every corner. `reset_drift` prints the share of a `sense` shift that one reset
+removes (28 to 63%), which the datasheet's trip budget uses. The silicon estimates take
+res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Three rows are
+missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out of
+reach), `open_switch_timeout_silicon` (19.64 us at fast_hot against at least 20 us) and
+`oneshot_timeout_silicon` (40.30 us at slow_cold against at most 40 us). `make crossings` runs each
+block's shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, whose
+figures are from an earlier drawing; it was not run for this one.
 
 Three planted faults, each a patch under `tests/faults/` applied by the sign-off to a copy, must be
 caught, and are: the bias start-up injector tied to `pbias` (fails `startup_time`; the drawn bias
@@ -134,12 +143,12 @@ the far half of the one-shot.
 
 | cell | size | area | before |
 |---|---|---|---|
-| comparator | 166.8 x 139.2 um | 23,364 um² | 23,445 um² (annealed placement) |
+| comparator | 166.8 x 139.2 um | 23,247 um² | 23,445 um² (annealed placement) |
 | one-shot | 296.4 x 151.4 um | 44,866 um² | 51,305 um² |
 | bias, with the supply-good detector | 217.4 x 138.3 um | 30,065 um² | 19,995 um² without it, at 50 nA a branch |
 | driver | 31.3 x 35.8 um | 1,118 um² | not drawn |
 
-The comparator and the one-shot together take 68,230 um², against a target of 45,000 um² (74,750
+The comparator and the one-shot together take 68,113 um², against a target of 45,000 um² (74,750
 um² for the annealed placement). The one-shot grew by 5,300 um² when its switched branches took
 twice the copies of the halved unit, and the bias block by the supply-good detector and the doubled
 core resistor. The target is missed because the matched groups of long devices set the rows' length:
@@ -198,30 +207,40 @@ should keep the gate wire away from the north edge.
 ## Simulation time
 
 A CI run must fit 8,000 s of ngspice time, summed over every run's elapsed time, so that it fits a
-2-core machine. The clean-clone run of cfc8b67 spent 12,209 s (`make ngspice-time`, printed by
-`make test`), with eight simulations at once on 8 cores, and `make test` took 1,710 s. The miss
-stands in `signoff/pending` with its three attempts, recorded in the design notes (simulation time).
+2-core machine. The clean-clone run of f1cca0c spent 13,180 s (`make ngspice-time`, printed by `make
+test`), with eight simulations at once on 8 cores, and the whole `.ci/run` took 1,891 s. The miss stands in
+`signoff/pending` with its five attempts, recorded in the design notes (simulation time). The
+supply-supervision benches were added in the same change.
 
 | configuration | bench | runs | ngspice time |
 |---|---|---|---|
-| blotrig | trip | 155 | 6,587 s |
-| blotrig | oneshot_start | 30 | 801 s |
-| blotrig | model | 4 | 661 s |
-| blotrig | delay | 4 | 529 s |
-| blotrig | reset_drift | 6 | 503 s |
-| blotrig | open_switch | 3 | 450 s |
-| blotrig | supply | 4 | 367 s |
-| blotrig | oneshot_block | 4 | 346 s |
-| blotrig | comparator_block | 4 | 313 s |
-| blotrig | reset_resume | 4 | 289 s |
-| blotrig | trip, mirror fault | 4 | 178 s |
-| blotrig | whole | 4 | 165 s |
-| blotrig | powerup_high | 3 | 145 s |
-| blotrig | startup | 8 | 139 s |
-| blotrig | startup, start-up fault | 8 | 115 s |
-| blotrig | quiescent, bias_block, leakage, edges | 14 | 100 s |
-| core | oneshot_block, comparator_block, bias_block, edges | 12 | 523 s |
-| | total | 271 | 12,209 s |
+| blotrig | trip | 155 | 6,161 s |
+| blotrig | oneshot_start | 30 | 960 s |
+| blotrig | model | 4 | 722 s |
+| blotrig | reset_drift | 8 | 673 s |
+| blotrig | delay | 4 | 443 s |
+| blotrig | supply | 4 | 418 s |
+| blotrig | oneshot_block | 4 | 414 s |
+| blotrig | open_switch | 3 | 407 s |
+| blotrig | comparator_block | 4 | 366 s |
+| blotrig | supply_ramp | 8 | 298 s |
+| blotrig | reset_resume | 4 | 268 s |
+| blotrig | trip, mirror fault | 4 | 209 s |
+| blotrig | dip_armed | 4 | 188 s |
+| blotrig | dip_pulse | 3 | 186 s |
+| blotrig | bias_block | 34 | 174 s |
+| blotrig | startup, start-up fault | 8 | 152 s |
+| blotrig | whole | 4 | 145 s |
+| blotrig | startup | 8 | 131 s |
+| blotrig | powerup_high | 3 | 122 s |
+| blotrig | quiescent | 4 | 57 s |
+| blotrig | leakage | 2 | 15 s |
+| blotrig | edges | 4 | 4 s |
+| core | oneshot_block | 3 | 339 s |
+| core | comparator_block | 3 | 306 s |
+| core | bias_block | 3 | 18 s |
+| core | edges | 3 | 4 s |
+| | total | 318 | 13,180 s |
 
 ## Commands
 
@@ -229,7 +248,7 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
 `signoff` command:
 
     make sim     # draws the cells, then simulates the whole circuit at the typical corner
-    make test    # rule check of the cells, unit tests, the layout, the top cell's match, signoff run on each configuration, pending list, ngspice time
+    make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list, ngspice time
 
 `.ci/run` installs what the tests need and runs `make test`.
 
@@ -252,7 +271,7 @@ met or not built yet.
 
 | folder | holds |
 |---|---|
-| `cells/` | one subcircuit a block (`bias`, `comparator`, `oneshot`, `driver`) and the top cell `blotrig` |
+| `cells/` | one subcircuit a block (`bias` with its supply-good detector, `comparator`, `oneshot`, `driver`), the top cell `blotrig`, and `blotrig_wired`, the top cell with its extracted wires as the benches simulate it |
 | `benches/` | ngspice decks, the board models in `board.spice`, and one bench for each block |
 | `layout/` | the Magic script that draws the cells and assembles the top cell, one floorplan a cell, the hierarchical extraction for the wire capacitance, and the script of the layout picture |
 | `signoff/` | the locked limits, the whole circuit's configuration, the drawn core's (`core.toml`), and `pending` |
