@@ -63,13 +63,12 @@ proc spice_lines {path} {
     return $lines
 }
 
-# Returns {ports devices}; each device is a dict: name kind model nets w l nf.
-proc read_subckt {path cell} {
-    set lines [spice_lines $path]
+# Returns {ports body} of .subckt cell; body holds the lowercase words of each line up to .ends.
+proc subckt_body {path cell} {
     set inside 0
     set ports {}
-    set devices {}
-    foreach line $lines {
+    set body {}
+    foreach line [spice_lines $path] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         set first [lindex $words 0]
         if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
@@ -79,6 +78,18 @@ proc read_subckt {path cell} {
         }
         if {!$inside} continue
         if {$first eq ".ends"} break
+        lappend body $words
+    }
+    if {!$inside} {fail "$path holds no .subckt $cell"}
+    return [list $ports $body]
+}
+
+# Returns {ports devices}; each device is a dict: name kind model nets w l nf.
+proc read_subckt {path cell} {
+    lassign [subckt_body $path $cell] ports body
+    set devices {}
+    foreach words $body {
+        set first [lindex $words 0]
         if {[string index $first 0] ne "x"} {
             if {[string index $first 0] ne "."} {
                 fail "$path: $first is no subcircuit call of a kit device, which this script cannot draw"
@@ -133,7 +144,6 @@ proc read_subckt {path cell} {
         }
         lappend devices $d
     }
-    if {!$inside} {fail "$path holds no .subckt $cell"}
     return [list $ports $devices]
 }
 
@@ -1152,31 +1162,17 @@ set SUPPLYSTEP 8000      ;# a supply column for every 40 um of a cell's width
 set RAILSTEP 10000       ;# a strap from a supply track up to its rail every 50 um
 
 proc subckt_ports {path cell} {
-    foreach line [spice_lines $path] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[lindex $words 0] eq ".subckt" && [lindex $words 1] eq $cell} {return [lrange $words 2 end]}
-    }
-    fail "$path holds no .subckt $cell"
+    return [lindex [subckt_body $path $cell] 0]
 }
 
-# Returns {ports instances}; an instance is {name cell {port net ...}}. The capacitors are the
-# schematic's figures for the wires drawn here and are not drawn.
+# Returns {ports instances}; an instance is {name cell {port net ...}}.
 proc read_top {cell} {
     global root
     set path [file join $root cells $cell.spice]
-    set inside 0
-    set ports {}
+    lassign [subckt_body $path $cell] ports body
     set instances {}
-    foreach line [spice_lines $path] {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
+    foreach words $body {
         set first [lindex $words 0]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lrange $words 2 end]
-            continue
-        }
-        if {!$inside} continue
-        if {$first eq ".ends"} break
         switch -- [string index $first 0] {
             x {
                 set leaf [lindex $words end]
@@ -1189,11 +1185,9 @@ proc read_top {cell} {
                 foreach port $leafports net $nodes {lappend nets $port $net}
                 lappend instances [list $first $leaf $nets]
             }
-            c {}
-            default {fail "$path: $first of $cell is neither a drawn cell nor a wire capacitor"}
+            default {fail "$path: $first of $cell is not a drawn cell"}
         }
     }
-    if {!$inside} {fail "$path holds no .subckt $cell"}
     return [list $ports $instances]
 }
 
