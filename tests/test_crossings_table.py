@@ -100,10 +100,10 @@ class BadInputTest(unittest.TestCase):
         self.assertIn(words, str(caught.exception))
 
     def test_missing_values_fail(self):
-        self.expect("did the run finish", run="no_such_run")
+        self.expect("cannot read", run="no_such_run")
 
     def test_garbled_value_fails_with_its_line(self):
-        self.expect("values.csv:3: the value 'fourteen' is not a number", run="crossings_garbled_run")
+        self.expect("values.csv line 3: 'fourteen' is not a number", run="crossings_garbled_run")
 
     def test_unfinished_log_fails(self):
         self.expect("the run did not finish", log="crossings_unfinished_run.log")

@@ -148,6 +148,37 @@ class RawTest(unittest.TestCase):
             plots.read_raw(case("plots_values.csv"))
 
 
+class TimingTest(unittest.TestCase):
+    def timing(self, name):
+        return plots.timing_trace(plots.read_raw(case(name)), name)
+
+    def test_known_edges(self):
+        result = self.timing("plots_timing_raw.txt")
+        self.assertAlmostEqual(result.width_us, 12.0)
+        self.assertAlmostEqual(result.empty_us, 6.4)
+        self.assertAlmostEqual(result.supply, 3.6)
+        self.assertEqual([round(time, 6) for time in result.time_us], [-1.0, -0.5, 0.5, 6.0, 6.8, 11.5, 12.5])
+
+    def test_lanes_in_order(self):
+        result = self.timing("plots_timing_raw.txt")
+        self.assertEqual([label for label, _, _ in result.lanes],
+                         ["node 1 (V)", "sense (V)", "trip", "pulse and\ngate (dashed)", "empty", "clear"])
+        label, traces, analog = result.lanes[3]
+        self.assertEqual([name for name, _ in traces], ["v(xdut.xblotrig.pulse)", "v(gate)"])
+        self.assertFalse(analog)
+        self.assertEqual(list(traces[1][1]), [0.0, 0.0, 3.6, 3.6, 3.6, 3.6, 0.0])
+        self.assertEqual(list(result.lanes[5][1][0][1]), [0.0, 0.0, 0.0, 0.0, 3.6, 3.6, 0.0])
+
+    def test_missing_vector_fails(self):
+        with self.assertRaisesRegex(plots.InputError, "no vector v\\(xdut.xblotrig.clear\\), which the timing"):
+            self.timing("plots_timing_no_clear_raw.txt")
+
+    def test_chain_without_block_nets_fails(self):
+        with self.assertRaisesRegex(plots.InputError, "no vector v\\(xdut.xblotrig.trip\\), v\\(xdut.xblotrig.pulse\\), "
+                                    "v\\(xdut.xblotrig.empty\\), v\\(xdut.xblotrig.clear\\)"):
+            self.timing("plots_shot_raw.txt")
+
+
 class HarvestTest(unittest.TestCase):
     def test_known_series(self):
         result = plots.read_harvest(case("plots_harvest.csv"))

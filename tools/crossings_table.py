@@ -2,20 +2,16 @@
 """Table of every figure at every corner crossing, written from one `signoff sim` run."""
 
 import argparse
-import csv
-import math
 import os
 import re
 import subprocess
 import sys
 import tomllib
 
-VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from values import InputError, read_values as read_values_csv  # noqa: E402
+
 CLOSING = "Not a sign-off."
-
-
-class InputError(Exception):
-    pass
 
 
 def read_config(path, root, seen=()):
@@ -103,32 +99,16 @@ def read_values(path, rows, left_out, corners):
     names = {row["name"] for row in rows}
     sampled = {row["name"] for row in left_out}
     found = {}
-    try:
-        handle = open(path, newline="")
-    except OSError as error:
-        raise InputError(f"cannot read {path}: {error.strerror}; did the run finish?") from None
-    with handle:
-        reader = csv.reader(handle)
-        if next(reader, None) != VALUES_HEADER:
-            raise InputError(f"{path}: the first line is not {','.join(VALUES_HEADER)}")
-        for line, fields in enumerate(reader, start=2):
-            if len(fields) != len(VALUES_HEADER):
-                raise InputError(f"{path}:{line}: {len(fields)} fields, not {len(VALUES_HEADER)}")
-            name, where, text = fields[:3]
-            corner, _, conditions = where.partition(" ")
-            try:
-                value = float(text)
-            except ValueError:
-                raise InputError(f"{path}:{line}: the value {text!r} is not a number") from None
-            if not math.isfinite(value):
-                raise InputError(f"{path}:{line}: the value {text!r} is not finite")
-            if name in sampled:
-                raise InputError(f"{path}:{line}: row {name!r} draws mismatch samples, which the crossings leave out (--samples 0)")
-            if name not in names:
-                raise InputError(f"{path}:{line}: row {name!r} is not a row of the configuration's benches; is the run another configuration's?")
-            if corner not in corners:
-                raise InputError(f"{path}:{line}: corner {corner!r} is not a crossing of the configuration")
-            found.setdefault((name, corner), []).append((value, conditions))
+    for value in read_values_csv(path):
+        where = f"{path} line {value.line}"
+        if value.row in sampled:
+            raise InputError(f"{where}: row {value.row!r} draws mismatch samples, which the crossings leave out (--samples 0)")
+        if value.row not in names:
+            raise InputError(f"{where}: row {value.row!r} is not a row of the configuration's benches; is the run another configuration's?")
+        if value.corner not in corners:
+            raise InputError(f"{where}: corner {value.corner!r} is not a crossing of the configuration")
+        conditions = value.where.partition(" ")[2]
+        found.setdefault((value.row, value.corner), []).append((value.value, conditions))
     return found
 
 

@@ -2,9 +2,7 @@
 """Datasheet plots from a sign-off run, one shot of the transistor chain and a long harvest run."""
 
 import argparse
-import csv
 import glob
-import math
 import os
 import re
 import sys
@@ -14,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import harvest_report  # noqa: E402
+from values import InputError, read_values  # noqa: E402
 
-VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SPREAD = re.compile(r"3sigma of (\d+) samples$")
 EXTRACTED = re.compile(r"^\*\s*(\w+), extracted by (\w+)\s*$", re.MULTILINE)
 
@@ -35,12 +33,20 @@ SHOT_BEFORE = 5e-6
 SHOT_AFTER = 20e-6
 SHOT_VECTORS = ["v(node1)", "v(sense)", "v(gate)"]
 
+TIMING_BEFORE = 4e-6
+TIMING_AFTER = 16e-6
+TIMING_BLOCK = "v(xdut.xblotrig.{})"
+TIMING_LANES = [
+    ("node 1 (V)", ["v(node1)"], True),
+    ("sense (V)", ["v(sense)"], True),
+    ("trip", [TIMING_BLOCK.format("trip")], False),
+    ("pulse and\ngate (dashed)", [TIMING_BLOCK.format("pulse"), "v(gate)"], False),
+    ("empty", [TIMING_BLOCK.format("empty")], False),
+    ("clear", [TIMING_BLOCK.format("clear")], False),
+]
+
 SIZE = (7.0, 4.5)
 DPI = 100
-
-
-class InputError(Exception):
-    pass
 
 
 def read_lines(path):
@@ -52,51 +58,6 @@ def read_lines(path):
 
 
 # sign-off figures
-
-@dataclass(frozen=True)
-class Value:
-    row: str
-    corner: str
-    condition: str
-    statistic: str
-    value: float
-    unit: str
-    netlist: str
-
-
-def read_values(path):
-    lines = read_lines(path)
-    if not lines:
-        raise InputError(f"{path} is empty")
-
-    values = []
-    for index, fields in enumerate(csv.reader(lines), 1):
-        where = f"{path} line {index}"
-        if index == 1:
-            if fields != VALUES_COLUMNS:
-                raise InputError(f"{where}: expected the column line {','.join(VALUES_COLUMNS)}")
-            continue
-        if len(fields) != len(VALUES_COLUMNS):
-            raise InputError(f"{where}: {len(fields)} fields, expected {len(VALUES_COLUMNS)}")
-        row, place, text, unit, netlist = (field.strip() for field in fields)
-        try:
-            value = float(text)
-        except ValueError:
-            raise InputError(f"{where}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise InputError(f"{where}: {row} is {text}")
-        if not row or not place or not netlist:
-            raise InputError(f"{where}: a row name, a place and a netlist are needed")
-
-        head, _, statistic = place.partition(",")
-        words = head.split(None, 1)
-        values.append(Value(row, words[0], words[1].strip() if len(words) > 1 else "", statistic.strip(),
-                            value, unit, netlist))
-
-    if not values:
-        raise InputError(f"{path} holds no figures")
-    return values
-
 
 def selected(values, row, unit):
     chosen = [value for value in values if value.row == row and not value.condition]
@@ -371,6 +332,54 @@ def shot_trace(plots, path):
                 (fall - rise) * 1e6, float(np.interp(rise, time, node1)))
 
 
+@dataclass
+class Timing:
+    time_us: np.ndarray
+    lanes: list
+    supply: float
+    width_us: float
+    empty_us: float
+
+
+def timing_trace(plots, path):
+    """The traces of one shot's timing diagram, time from the gate's 50% rise."""
+    transient = [plot for plot in plots if "time" in plot.vectors]
+    if not transient:
+        raise InputError(f"{path}: no transient plot (no time vector)")
+    vectors = transient[0].vectors
+    names = ["time"] + [name for _, lane, _ in TIMING_LANES for name in lane]
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise InputError(f"{path}: no vector {', '.join(missing)}, which the timing diagram needs")
+    for name in names:
+        if not np.all(np.isfinite(vectors[name])):
+            raise InputError(f"{path}: {name} is not finite everywhere")
+    time = vectors["time"]
+    if len(time) < 2 or np.any(np.diff(time) < 0.0):
+        raise InputError(f"{path}: time does not run forward")
+
+    gate = vectors["v(gate)"]
+    supply = float(gate.max())
+    level = 0.5 * supply
+    index, rise = crossing(time, gate, level, 1, True) if supply > 0.0 else (None, None)
+    if index is None:
+        raise InputError(f"{path}: the gate never rises")
+    _, fall = crossing(time, gate, level, index, False)
+    if fall is None:
+        raise InputError(f"{path}: the gate does not fall after its rise at {rise * 1e6:.3f} us")
+    empty_name = TIMING_BLOCK.format("empty")
+    _, empty = crossing(time, vectors[empty_name], level, index, True)
+    if empty is None:
+        raise InputError(f"{path}: {empty_name} does not rise after the gate's rise at {rise * 1e6:.3f} us")
+    if time[0] > rise - TIMING_BEFORE or time[-1] < rise + TIMING_AFTER:
+        raise InputError(f"{path}: the run does not cover {TIMING_BEFORE * 1e6:g} us before and "
+                         f"{TIMING_AFTER * 1e6:g} us after the gate's rise at {rise * 1e6:.3f} us")
+
+    window = (time >= rise - TIMING_BEFORE) & (time <= rise + TIMING_AFTER)
+    lanes = [(label, [(name, vectors[name][window]) for name in lane], analog) for label, lane, analog in TIMING_LANES]
+    return Timing((time[window] - rise) * 1e6, lanes, supply, (fall - rise) * 1e6, (empty - rise) * 1e6)
+
+
 # harvest run
 
 @dataclass
@@ -407,12 +416,12 @@ def harvest_series(run, path):
 
 # drawing
 
-def figure(rows=1, heights=None):
+def figure(rows=1, heights=None, size=SIZE):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    fig, axes = pyplot.subplots(rows, 1, figsize=SIZE, dpi=DPI, sharex=True,
+    fig, axes = pyplot.subplots(rows, 1, figsize=size, dpi=DPI, sharex=True,
                                 gridspec_kw={"height_ratios": heights} if heights else None)
     return pyplot, fig, axes
 
@@ -443,6 +452,38 @@ def draw_shot(shot, source, path, command):
     axes[0].annotate(f"trip {shot.trip_v:.1f} V, width {shot.width_us:.2f} us", xy=(0.99, 0.85),
                      xycoords="axes fraction", ha="right", fontsize=8)
     finish(pyplot, fig, "One shot of the transistor chain", source, path, command)
+
+
+def draw_timing(timing, source, path, command):
+    heights = [2 if analog else 1 for _, _, analog in timing.lanes]
+    pyplot, fig, axes = figure(len(timing.lanes), heights=heights, size=(7.0, 6.0))
+    styles = [("tab:blue", "-"), ("tab:orange", "--")]
+    for axis, (label, traces, analog) in zip(axes, timing.lanes):
+        for (_, trace), (color, style) in zip(traces, styles):
+            axis.plot(timing.time_us, trace, color=color, linestyle=style, linewidth=1.2)
+        for edge in (0.0, timing.width_us, timing.empty_us):
+            axis.axvline(edge, color="0.6", linestyle=":", linewidth=0.8)
+        axis.set_ylabel(label, rotation=0, ha="right", va="center", fontsize=8)
+        if analog:
+            axis.tick_params(axis="y", labelsize=7)
+            axis.grid(True, axis="y", linewidth=0.4)
+        else:
+            axis.set_ylim(-0.2 * timing.supply, 1.6 * timing.supply)
+            axis.set_yticks([])
+
+    lanes = [names for _, names, _ in TIMING_LANES]
+    pulse_axis = axes[lanes.index([TIMING_BLOCK.format("pulse"), "v(gate)"])]
+    empty_axis = axes[lanes.index([TIMING_BLOCK.format("empty")])]
+    for axis, end, text in [(pulse_axis, timing.width_us, f"width {timing.width_us:.2f} us"),
+                            (empty_axis, timing.empty_us, f"empty after {timing.empty_us:.2f} us")]:
+        height = 1.3 * timing.supply
+        axis.annotate("", xy=(end, height), xytext=(0.0, height),
+                      arrowprops={"arrowstyle": "<->", "color": "firebrick", "linewidth": 0.9})
+        axis.text(0.5 * end, height, text, ha="center", va="bottom", fontsize=7, color="firebrick")
+
+    axes[-1].set_xlabel("time from the gate's 50% rise (us)")
+    axes[-1].set_xlim(-TIMING_BEFORE * 1e6, TIMING_AFTER * 1e6)
+    finish(pyplot, fig, "Timing of one shot", source, path, command)
 
 
 def draw_trip(figures, source, path, command):
@@ -562,7 +603,9 @@ def main(argv=None):
     # every input is read before any plot is drawn
     try:
         figures = corner_figures(read_values(arguments.values))
-        shot = shot_trace(read_raw(arguments.shot), arguments.shot)
+        raw = read_raw(arguments.shot)
+        shot = shot_trace(raw, arguments.shot)
+        timing = timing_trace(raw, arguments.shot)
         harvest = read_harvest(arguments.harvest)
     except InputError as error:
         print(f"plots: {error}", file=sys.stderr)
@@ -593,6 +636,7 @@ def main(argv=None):
     os.makedirs(arguments.out, exist_ok=True)
     jobs = [
         ("shot.png", draw_shot, shot, f"{shot_source}, {arguments.shot}"),
+        ("timing.png", draw_timing, timing, f"{shot_source}, {arguments.shot}"),
         ("trip_corners.png", draw_trip, figures, values_source(["trip_voltage"])),
         ("width_corners.png", draw_width, figures, values_source(width_rows)),
         ("quiescent_corners.png", draw_quiescent, figures, values_source(["quiescent_every_corner"])),

@@ -250,17 +250,25 @@ On a fresh machine with the kit under `$PDK_ROOT`, ngspice 45, Magic, Netgen, KL
     make sim     # draws the cells, then simulates the whole circuit at the typical corner
     make test    # rule check of the cells, unit tests, the layout, signoff run on each configuration, pending list, ngspice time
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need and runs `make test`. It then runs the harvest, draws the plots
+and writes the results page from the sign-off run it has just made, all into `build/` (`build/harvest.md`,
+`build/plots/`, `build/results.md`), so a generator that cannot read its run fails CI while the
+committed pages and plots stay as they are.
 
 Further targets: `make layout` (the GDS into `build/layout/`), `make layout-png` (the picture
 above, from the top cell's built GDS), `make wirecap` (the wire capacitance of the high-impedance
 nets against their targets), `make interconnect` (the wires between the cells from the top cell's
 extraction, for `cells/blotrig_wired.spice`), `make ngspice-time` (the table above, from `build/signoff`), `make
 crossings` (about 6 minutes on 8 cores with `CROSSINGS_JOBS=8`), `make harvest` (the model with the
-doubler for 200 s of harvest, written to `doc/harvest.md`), and `make plots` (the datasheet's plots
-in `doc/plots/` from a sign-off run's `values.csv`, the model bench's transistor chain at tt and the
-harvest run). The plots need matplotlib, which the machine lacks (`python3 -m pip install
-matplotlib==3.9.2`); CI does not draw them.
+doubler for 200 s of harvest, written to `HARVEST_REPORT`, by default `doc/harvest.md`), `make plots`
+(the datasheet's plots in `PLOTS_OUT`, by default `doc/plots/`, from a sign-off run's `values.csv`, the
+model bench's transistor chain at tt and the harvest run), and `make results` (the page `OUT`, by
+default `doc/results.md`, from the sign-off run under `RUN`, by default `build/signoff`, with
+`RUN_COMMAND` and `RUN_REVISION` naming that run). The plots need matplotlib and numpy, which
+`.ci/run` installs from Debian (`python3-matplotlib`, `python3-numpy`) for `/usr/bin/python3`; pass
+`PYTHON=/usr/bin/python3` where the `python3` first on the path lacks them. The timing diagram
+(`timing.png`) needs the block nets `trip`, `pulse`, `empty` and `clear` in the chain's raw file, and
+the plots fail without them.
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
 last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
