@@ -128,6 +128,16 @@ class BudgetAbsentTest(unittest.TestCase):
             page = results_page.render(run, CONFIGURATIONS, "make signoff", "test", "make results")
         self.assertIn("The run of blotrig lacks the bench comparator_noise, so no trip budget is built from it.", page)
 
+    def test_noise_absent_at_one_corner(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = copied_run(folder)
+            shutil.rmtree(os.path.join(run, "blotrig", "spec", "comparator_noise", "fast_hot"))
+            page = results_page.render(run, CONFIGURATIONS, "make signoff", "test", "make results")
+        self.assertIn("| fast_hot | 3 | 3 ± 0.3 | 8.8 ± 0.6 | 4 ± 0.6 | not run |", page)
+        self.assertIn("| tt | 0.325 | 0.084 | 0.409 |", page)
+        self.assertNotIn("| fast_hot | 0.375 |", page)
+        self.assertIn("comparator_noise has no run at fast_hot, so the budget is not built there.", page)
+
     def test_rows_absent(self):
         with tempfile.TemporaryDirectory() as folder:
             run = copied_run(folder)

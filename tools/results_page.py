@@ -64,7 +64,7 @@ def listed(names):
 
 def table(heads, rows):
     lines = ["| " + " | ".join(heads) + " |", "|" + "---|" * len(heads)]
-    lines += ["| " + " | ".join(cell(field) for field in row) + " |" for row in rows]
+    lines += ["| " + " | ".join(cell(entry) for entry in row) + " |" for row in rows]
     return lines
 
 
@@ -553,9 +553,9 @@ def budget_section(runs):
                 raise InputError(f"row {row} has no 3-sigma ends at {corner}, where {rows[0]} has")
             sample_check(mismatch, corner, BUDGET[figure], table_of[corner], row)
 
-    inputs, budget = [], []
+    inputs, budget, unbuilt = [], [], []
     for corner in corners:
-        noise_mv = single_figure(noise_bench, corner, BUDGET["noise_figure"])
+        noise_mv = single_figure(noise_bench, corner, BUDGET["noise_figure"]) if corner in noise_bench.runs else None
         shares = []
         if reset:
             for place in sorted(reset.runs, key=place_order(run.corners)):
@@ -566,7 +566,10 @@ def budget_section(runs):
                        f"{number(rise[corner].centre)} ± {number(rise[corner].three_sigma)}",
                        f"{number(hysteresis[corner].centre)} ± {number(hysteresis[corner].three_sigma)}",
                        f"{number(delay[corner].centre)} ± {number(delay[corner].three_sigma)}",
-                       number(noise_mv), ", ".join(shares) or "not printed"])
+                       "not run" if noise_mv is None else number(noise_mv), ", ".join(shares) or "not printed"])
+        if noise_mv is None:
+            unbuilt.append(corner)
+            continue
 
         ramp_v_per_us = RAMP_V_PER_MS * 1e-3
         rise_v = rise[corner].centre * 1e-3 * DIVIDER_RATIO
@@ -595,6 +598,8 @@ def budget_section(runs):
              f"{BUDGET['trip_row']} row.", "",
              *table(["corner", "rise", "delay x ramp", "systematic", "rise 3 sigma", "delay 3 sigma", "3 x noise",
                      "random 3 sigma", "predicted trip", BUDGET["trip_row"], "centres apart"], budget)]
+    if unbuilt:
+        text += ["", f"{BUDGET['noise_bench']} has no run at {listed(unbuilt)}, so the budget is not built there."]
     return text
 
 
