@@ -9,18 +9,19 @@ module blotrig (
   output real  ivdd     // supply current, A
 );
 
-  // supply levels
-  localparam real v_good = 2.7;
+  // below this supply the chip draws nothing
   localparam real v_off = 1.0;
 
   // settings
-  string names [16] = '{"v_rise", "v_hyst", "t_cmp", "s_cmp", "v_empty", "t_empty_det", "t_set", "r_t",
-                        "c_t", "k", "t_os", "t_timeout", "t_holdoff", "t_ready", "i_idle", "i_pulse"};
-  real values [16];
-  bit given [16];
+  localparam int settings_count = 19;
+  string names [settings_count] = '{"v_rise", "v_hyst", "t_cmp", "s_cmp", "v_empty", "t_empty_det", "t_set",
+                           "ratio", "r_t", "c_t", "c_ramp", "t_os", "t_timeout", "t_holdoff", "t_ready",
+                           "v_good_rise", "v_good_fall", "i_idle", "i_pulse"};
+  real values [settings_count];
+  bit given [settings_count];
 
-  real v_rise, v_hyst, t_cmp, s_cmp, v_empty, t_empty_det, t_set, r_t;
-  real c_t, k, t_os, t_timeout, t_holdoff, t_ready, i_idle, i_pulse;
+  real v_rise, v_hyst, t_cmp, s_cmp, v_empty, t_empty_det, t_set, ratio, r_t, c_t, c_ramp, t_os;
+  real t_timeout, t_holdoff, t_ready, v_good_rise, v_good_fall, i_idle, i_pulse;
 
   // state
   bit loaded = 0;
@@ -64,7 +65,7 @@ module blotrig (
   endfunction
 
   function automatic int index_of(input string name);
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < settings_count; i++)
       if (names[i] == name) return i;
     return -1;
   endfunction
@@ -111,11 +112,13 @@ module blotrig (
     end
     $fclose(file);
 
-    for (int i = 0; i < 16; i++)
+    for (int i = 0; i < settings_count; i++)
       if (!given[i])
         $fatal(1, "blotrig: %s: %s is missing", path, names[i]);
     if (setting("s_cmp") == 0.0)
       $fatal(1, "blotrig: %s: s_cmp must be above zero", path);
+    if (setting("v_good_fall") >= setting("v_good_rise"))
+      $fatal(1, "blotrig: %s: v_good_fall must be below v_good_rise", path);
 
     v_rise = setting("v_rise");
     v_hyst = setting("v_hyst");
@@ -124,13 +127,16 @@ module blotrig (
     v_empty = setting("v_empty");
     t_empty_det = setting("t_empty_det");
     t_set = setting("t_set");
+    ratio = setting("ratio");
     r_t = setting("r_t");
     c_t = setting("c_t");
-    k = setting("k");
+    c_ramp = setting("c_ramp");
     t_os = setting("t_os");
     t_timeout = setting("t_timeout");
     t_holdoff = setting("t_holdoff");
     t_ready = setting("t_ready");
+    v_good_rise = setting("v_good_rise");
+    v_good_fall = setting("v_good_fall");
     i_idle = setting("i_idle");
     i_pulse = setting("i_pulse");
   endtask
@@ -196,13 +202,14 @@ module blotrig (
     update_current;
   endtask
 
+  // supply-good detector, with its hysteresis
   task automatic supply;
-    if (!powered && vdd >= v_good) begin
+    if (!powered && vdd >= v_good_rise) begin
       powered = 1;
       wake.start(t_ready);
       if (sense - vref - v_rise > 0.0)
         decision.start(decision_delay(1e3));
-    end else if (powered && vdd < v_good) begin
+    end else if (powered && vdd < v_good_fall) begin
       powered = 0;
       ready = 0;
       armed = 0;
@@ -241,16 +248,24 @@ module blotrig (
     holdoff.start(t_holdoff);
   end
 
-  always @(holdoff.fired)
-    armed = ready;
-
   // one-shot
-  always @(decision.fired) begin
-    trip = 1;
-    if (armed) begin
+  // A pulse starts whenever trip and armed are both high, as in the pulse latch, so a trip held
+  // through the hold-off fires again once it is over.
+  task automatic start_pulse;
+    if (trip && armed) begin
       armed = 0;
       rise.start(t_set);
     end
+  endtask
+
+  always @(holdoff.fired) begin
+    armed = ready;
+    start_pulse;
+  end
+
+  always @(decision.fired) begin
+    trip = 1;
+    start_pulse;
   end
 
   always @(rise.fired) begin
@@ -264,7 +279,7 @@ module blotrig (
     empty = 1;
     clear = 1;
     timeout.stop;
-    tail.start(k * r_t * c_t + t_os);
+    tail.start(ratio * r_t * (c_t + c_ramp) + t_os);
   end
 
   always @(tail.fired or timeout.fired) begin

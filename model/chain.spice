@@ -36,6 +36,6 @@ xcount gate count counter vdd={vdd}
 set num_threads=1
 * In batch mode a .tran line runs once more after this block, so the analysis is started here alone.
 tran 10n 4m 0 4u
-write chain.raw v(node1) v(sense) v(gate)
+write chain.raw v(node1) v(sense) v(gate) v(xdut.xblotrig.trip) v(xdut.xblotrig.empty) v(xdut.xblotrig.clear) v(xdut.xblotrig.pulse) v(xdut.xblotrig.ready)
 .endc
 .end

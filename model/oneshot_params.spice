@@ -40,7 +40,6 @@ xct ctop 0 sky130_fd_pr__cap_mim_m3_1 w={ct_w} l={ct_l}
 .tran 10n {tstop} 0 0.5u
 .save v(trip) v(empty) v(gate) v(ready) v(xoneshot.ramp) v(xoneshot.thresh) v(xoneshot.armed) i(vdd) i(vrt) i(vct) v(vdd)
 
-.meas tran t_vdd_good when v(vdd)=2.7 rise=1
 .meas tran t_ready_rise when v(ready)={vdd/2} rise=1
 .meas tran t_trip1 when v(trip)={vdd/2} rise=1
 .meas tran t_gate_rise1 when v(gate)={vdd/2} rise=1
@@ -62,7 +61,6 @@ xct ctop 0 sky130_fd_pr__cap_mim_m3_1 w={ct_w} l={ct_l}
 .meas tran t_tail param='t_gate_fall1-t_empty1'
 .meas tran t_holdoff param='t_armed2-t_gate_fall1'
 .meas tran t_timeout param='t_gate_fall2-t_gate_rise2'
-.meas tran t_ready param='t_ready_rise-t_vdd_good'
 .meas tran r_t param='-1/i_rt'
 .meas tran c_t param='-i_ct*1m'
 .meas tran i_idle_a param='-i_idle'

@@ -20,12 +20,15 @@ module tb_blotrig;
   localparam real t_empty_det = 0.27e-6;
   localparam real t_set = 0.45e-6;
   localparam real r_t = 1.5e6;
+  localparam real ratio = 0.93;
   localparam real c_t = 2.6e-12;
-  localparam real k = 0.9;
+  localparam real c_ramp = 0.34e-12;
   localparam real t_os = 1.3e-6;
   localparam real t_timeout = 29e-6;
   localparam real t_holdoff = 1.6e-3;
   localparam real t_ready = 0.21e-3;
+  localparam real v_good_rise = 2.65;
+  localparam real v_good_fall = 2.3;
   localparam real i_idle = 0.42e-6;
   localparam real i_pulse = 3.4e-6;
 
@@ -152,7 +155,7 @@ module tb_blotrig;
           $sformatf("%0d rises, delay %.4f us, expected %.4f us", rises - rises_before, delay * 1e6, expected * 1e6));
 
     width = fall_at - rise_at;
-    expected = empty_time + t_empty_det + k * r_t * c_t + t_os;
+    expected = empty_time + t_empty_det + ratio * r_t * (c_t + c_ramp) + t_os;
     check($sformatf("width with empty %0g us after the rise", empty_time * 1e6),
           rises == rises_before + 1 && near(width, expected, 1e-3),
           $sformatf("width %.4f us, expected %.4f us", width * 1e6, expected * 1e6));
@@ -168,7 +171,7 @@ module tb_blotrig;
     hold_until(fall_at + t_holdoff + 50e-6);
   endtask
 
-  real supply_good_at, armed_at, step_at, delay, width, ivdd_pulse, ivdd_after;
+  real supply_good_at, armed_at, step_at, delay, width, gap, ivdd_pulse, ivdd_after, first_rise, first_fall;
   int rises_before;
 
   initial begin
@@ -188,7 +191,7 @@ module tb_blotrig;
       if (step == 6)
         check("idle current just above 1 V", near(ivdd, i_idle, 1e-9), $sformatf("ivdd %g A at vdd %g V", ivdd, vdd));
       vdd = 0.55 + 0.1 * step;
-      if (vdd >= 2.7 && !supplied) begin
+      if (vdd >= v_good_rise && !supplied) begin
         supplied = 1;
         supply_good_at = now();
       end
@@ -197,29 +200,24 @@ module tb_blotrig;
     armed_at = supply_good_at + t_ready + t_holdoff;
     hold(10e-6);
     check("idle current", near(ivdd, i_idle, 1e-9), $sformatf("ivdd %g A, expected %g A", ivdd, i_idle));
+    check("supply good at v_good_rise", supply_good_at > 0.0 && dut.powered,
+          $sformatf("supply good at %.3f us", supply_good_at * 1e6));
 
-    // a crossing just ahead of the arming gives no pulse, one just after it gives one
-    hold_until(armed_at - 20e-6);
-    sense = v_low;
-    hold(10e-6);
-    sense = v_high;
-    hold_until(armed_at + 2e-6);
-    check("power-up: no pulse before t_ready + t_holdoff with sense above threshold from the start",
-          rises == 0, $sformatf("%0d rises, first at %.3f us", rises, rise_at * 1e6));
-    sense = v_low;
-    hold(8e-6);
-    sense = v_high;
-    step_at = now();
-
-    // step and time-out
-    hold(t_set + t_cmp + 2e-6);
+    hold_until(armed_at - 5e-6);
+    check("power-up with sense above threshold: no pulse before t_ready + t_holdoff", rises == 0,
+          $sformatf("%0d rises, first at %.3f us", rises, rise_at * 1e6));
+    hold_until(armed_at + t_set + 2e-6);
     ivdd_pulse = ivdd;
+    delay = rise_at - armed_at;
+    check("power-up with sense above threshold: one pulse, t_set after the hold-off ends",
+          rises == 1 && near(delay, t_set, 0.01),
+          $sformatf("%0d rises, %.4f us after arming, expected %.4f us", rises, delay * 1e6, t_set * 1e6));
+
+    // time-out, then the pulse repeats while sense stays above threshold, as with an open switch
     hold(t_timeout + 20e-6);
     ivdd_after = ivdd;
-    delay = rise_at - step_at - t_set;
-    check("power-up: a crossing after t_ready + t_holdoff fires, gate rises t_cmp*sqrt(s_cmp/1e3) + t_set after a step",
-          rises == 1 && near(delay, decision_delay(1e3), 0.01),
-          $sformatf("%0d rises, delay %.4f us, expected %.4f us", rises, delay * 1e6, decision_delay(1e3) * 1e6));
+    first_rise = rise_at;
+    first_fall = fall_at;
     width = fall_at - rise_at;
     check("width is t_timeout when empty never comes", rises == 1 && near(width, t_timeout, 1e-3) && clears == 0,
           $sformatf("width %.4f us, expected %.4f us, %0d clears", width * 1e6, t_timeout * 1e6, clears));
@@ -227,42 +225,51 @@ module tb_blotrig;
           near(ivdd_pulse, i_pulse, 1e-9) && near(ivdd_after, i_idle, 1e-9),
           $sformatf("ivdd %g A in the pulse, %g A after", ivdd_pulse, ivdd_after));
 
-    // held trip
-    hold_until(fall_at + 3.0 * t_holdoff);
-    check("one pulse per crossing, none while sense stays above threshold", rises == 1,
-          $sformatf("%0d rises", rises));
+    hold_until(first_fall + t_holdoff + t_set + 2e-6);
+    gap = rise_at - first_rise;
+    check("sense held above threshold: the next pulse starts a time-out, a hold-off and t_set after the last",
+          rises == 2 && near(gap, t_timeout + t_holdoff + t_set, 1e-3),
+          $sformatf("%0d rises, gap %.4f us, expected %.4f us", rises, gap * 1e6,
+                    (t_timeout + t_holdoff + t_set) * 1e6));
 
-    // falling threshold
-    rises_before = rises;
+    // falling threshold, read during the hold-off after the second pulse
+    hold(t_timeout);
+    hold_until(fall_at + 10e-6);
     sense = v_falling + 0.5e-3;
     hold(20e-6);
-    sense = v_high;
-    hold(100e-6);
-    check("a dip that stays above vref + v_rise - v_hyst gives no pulse", rises == rises_before,
-          $sformatf("%0d rises", rises - rises_before));
-
+    check("a dip that stays above vref + v_rise - v_hyst keeps trip high", dut.trip == 1,
+          $sformatf("trip %b", dut.trip));
     sense = v_falling - 0.5e-3;
     hold(20e-6);
-    sense = v_high;
-    hold(100e-6);
-    check("a dip below vref + v_rise - v_hyst gives a second pulse", rises == rises_before + 1,
-          $sformatf("%0d rises", rises - rises_before));
+    check("a dip below vref + v_rise - v_hyst clears trip", dut.trip == 0, $sformatf("trip %b", dut.trip));
 
-    // hold-off after a pulse
+    // a trip within the hold-off fires once the hold-off is over
     rises_before = rises;
-    hold(10e-6);
-    sense = v_low;
     hold_until(fall_at + t_holdoff - 10e-6);
     sense = v_high;
-    hold_until(fall_at + t_holdoff + 5e-6);
-    check("no pulse for a crossing within t_holdoff of the pulse's end", rises == rises_before,
+    armed_at = fall_at + t_holdoff;
+    hold_until(armed_at - 1e-6);
+    check("no pulse for a trip within t_holdoff of the pulse's end", rises == rises_before,
           $sformatf("%0d rises", rises - rises_before));
+    hold_until(armed_at + t_set + 1e-6);
+    delay = rise_at - armed_at;
+    check("a trip within t_holdoff fires t_set after the hold-off ends",
+          rises == rises_before + 1 && near(delay, t_set, 0.01),
+          $sformatf("%0d rises, %.4f us after arming, expected %.4f us", rises - rises_before, delay * 1e6,
+                    t_set * 1e6));
+
+    // a step, once armed
     sense = v_low;
-    hold(10e-6);
+    hold(t_timeout);
+    hold_until(fall_at + t_holdoff + 50e-6);
     sense = v_high;
-    hold(10e-6);
-    check("a crossing after t_holdoff fires", rises == rises_before + 1,
-          $sformatf("%0d rises", rises - rises_before));
+    step_at = now();
+    hold(t_set + t_cmp + 2e-6);
+    delay = rise_at - step_at - t_set;
+    check("a step fires, gate rises t_cmp*sqrt(s_cmp/1e3) + t_set after it",
+          rises == rises_before + 2 && near(delay, decision_delay(1e3), 0.01),
+          $sformatf("%0d rises, delay %.4f us, expected %.4f us", rises - rises_before, delay * 1e6,
+                    decision_delay(1e3) * 1e6));
 
     // delay law and width equation
     hold(t_timeout);
@@ -282,11 +289,43 @@ module tb_blotrig;
     hold(t_timeout + 20e-6);
     delay = rise_at - step_at - t_set;
     check("a 2 mV step after 5 ms steady is read as a step",
-          rises == 9 && near(delay, decision_delay(1e3), 0.01),
+          rises == 10 && near(delay, decision_delay(1e3), 0.01),
           $sformatf("%0d rises, delay %.4f us, expected %.4f us", rises, delay * 1e6, decision_delay(1e3) * 1e6));
+    sense = v_ground;
 
-    check("exactly one pulse for every crossing of the run", rises == 9 && clears == 5,
-          $sformatf("%0d rises and %0d clears, expected 9 and 5", rises, clears));
+    // supply between the two levels, below them, and back
+    hold_until(fall_at + t_holdoff + 50e-6);
+    vdd = 0.5 * (v_good_rise + v_good_fall);
+    hold(100e-6);
+    check("a supply between v_good_fall and v_good_rise keeps the chip armed", dut.armed && dut.ready,
+          $sformatf("armed %b, ready %b at %g V", dut.armed, dut.ready, vdd));
+    vdd = v_good_fall - 0.05;
+    hold(10e-6);
+    check("a supply below v_good_fall disarms the chip", !dut.armed && !dut.ready && ivdd == i_idle,
+          $sformatf("armed %b, ready %b, ivdd %g A at %g V", dut.armed, dut.ready, ivdd, vdd));
+    vdd = 0.5 * (v_good_rise + v_good_fall);
+    sense = v_high;
+    hold(100e-6);
+    check("the supply must pass v_good_rise again before the chip wakes", !dut.ready && rises == 10,
+          $sformatf("ready %b, %0d rises at %g V", dut.ready, rises, vdd));
+    vdd = 3.6;
+    supply_good_at = now();
+    armed_at = supply_good_at + t_ready + t_holdoff;
+    hold_until(armed_at + t_set + 1e-6);
+    delay = rise_at - armed_at;
+    check("after a dip, sense above threshold fires once t_ready + t_holdoff + t_set after the supply returns",
+          rises == 11 && near(delay, t_set, 0.01),
+          $sformatf("%0d rises, %.4f us after arming, expected %.4f us", rises, delay * 1e6, t_set * 1e6));
+
+    // a dip during a pulse ends it
+    hold(2e-6);
+    vdd = v_good_fall - 0.05;
+    hold(1e-6);
+    check("a supply below v_good_fall ends a pulse at once", gate === 1'b0 && fall_at > rise_at
+          && now() - fall_at < 1.1e-6, $sformatf("gate %b, fell %.3f us ago", gate, (now() - fall_at) * 1e6));
+
+    check("pulses of the run", rises == 11 && clears == 5,
+          $sformatf("%0d rises and %0d clears, expected 11 and 5", rises, clears));
 
     // supply off
     vdd = 0.5;

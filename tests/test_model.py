@@ -85,7 +85,52 @@ class ModelTest(unittest.TestCase):
 
     def test_third_word_stops(self):
         self.assert_stops(self.simulate("+blotrig_params=" + case("model_params_extra.txt")),
-                          "model_params_extra.txt line 22", "expected a name and a value")
+                          "model_params_extra.txt line 27", "expected a name and a value")
+
+
+    def test_crossed_supply_levels_stop(self):
+        self.assert_stops(self.simulate("+blotrig_params=" + case("model_params_levels.txt")),
+                          "model_params_levels.txt", "v_good_fall must be below v_good_rise")
+
+
+WIDTH_SOURCES = [os.path.join(ROOT, "model", name) for name in ("blotrig.sv", "board.sv", "tb_width.sv")]
+WIDTH = re.compile(r"^width_us = (\S+)$", re.MULTILINE)
+
+
+class WidthTest(unittest.TestCase):
+    """The tail is ratio * R_t * (C_t + C_ramp) + t_os, so a doubled C_t adds ratio * R_t * C_t."""
+
+    @classmethod
+    def setUpClass(cls):
+        cls.vvp = tool("vvp")
+        cls.folder = tempfile.mkdtemp(prefix="blotrig_width_")
+        cls.image = os.path.join(cls.folder, "tb_width.vvp")
+        result = subprocess.run(compile_command(cls.image, WIDTH_SOURCES), capture_output=True, text=True)
+        if result.returncode != 0:
+            shutil.rmtree(cls.folder)
+            raise AssertionError("iverilog could not build the testbench:\n" + result.stdout + result.stderr)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def width(self, path):
+        result = subprocess.run([self.vvp, "-n", self.image, "+blotrig_params=" + path, "+vdd=3.6"],
+                                capture_output=True, text=True)
+        found = WIDTH.search(result.stdout)
+        self.assertIsNotNone(found, result.stdout + result.stderr)
+        return float(found.group(1)) * 1e-6
+
+    def test_doubled_timing_capacitor_moves_the_width(self):
+        with open(case("model_params.txt")) as handle:
+            text = handle.read()
+        settings = dict(line.split()[:2] for line in text.splitlines() if line.strip() and not line.startswith("#"))
+        doubled = os.path.join(self.folder, "doubled.txt")
+        with open(doubled, "w") as handle:
+            handle.write(re.sub(r"^c_t\s+\S+", f"c_t {2 * float(settings['c_t']):g}", text, flags=re.MULTILINE))
+        expected = float(settings["ratio"]) * float(settings["r_t"]) * float(settings["c_t"])
+        moved = self.width(doubled) - self.width(case("model_params.txt"))
+        self.assertAlmostEqual(moved / expected, 1.0, places=3)
 
 
 class ToolTest(unittest.TestCase):

@@ -17,13 +17,17 @@ def case(name):
         return handle.read()
 
 
-# block figures with a known answer: a 0.4 V threshold on 4 MOhm is 100 nA, and a 1 pF ramp rising at
-# 0.08 V/us takes 80 nA, so k is 1.25 and the ramp takes 5 us of a 6 us tail
+# block figures with a known answer: R_t is 0.3 V over 75 nA, 4 MOhm; 0.4 V on it is 100 nA. The charge
+# copy gives 96 nA at 0.125 V, so 1.2 pF charges at 0.08 V/us, and 100, 80 and 100 nA at the quarter
+# points, a harmonic mean of 1200/13 nA: the ratio is 13/12 and the ramp takes 5.2 us.
+BIAS = {"sg_rise_v": 2.65, "sg_fall_v": 2.3}
 COMPARATOR = {"rise_mv": 3.0, "hysteresis_mv": 8.0, "delay_us": 3.5, "empty_mv": 45.0, "empty_delay_us": 0.3,
               "idle_na": 300.0, "awake_ua": 2.0}
 ONESHOT = {"t_set": 30e-9, "v_th": 0.4, "slope": 0.08e6, "t_tail": 6e-6, "t_holdoff": 1.5e-3,
-           "t_timeout": 28e-6, "t_ready": 0.5e-6, "r_t": 4e6, "c_t": 1e-12, "i_idle_a": 100e-9,
+           "t_timeout": 28e-6, "t_ready_rise": 80e-6, "r_t": 4e6, "c_t": 1e-12, "i_idle_a": 100e-9,
            "i_pulse_a": 70e-6}
+PARTS = {"armed_v": 3.6, "gate_v": 3.6, "i_c0": 96e-9, "i_c1": 100e-9, "i_c2": 80e-9, "i_c3": 100e-9,
+         "v_thresh": 0.4, "i_rt": -75e-9, "t_os": 0.9e-6}
 
 
 class FiguresTest(unittest.TestCase):
@@ -62,9 +66,16 @@ class NetlistTest(unittest.TestCase):
 
 class SettingsTest(unittest.TestCase):
     def test_known_answer(self):
-        values = model_bench.settings(COMPARATOR, ONESHOT)
-        self.assertAlmostEqual(values["k"], 1.25, places=9)
-        self.assertAlmostEqual(values["t_os"], 1e-6, places=15)
+        values = model_bench.settings(BIAS, COMPARATOR, ONESHOT, PARTS, 3.6)
+        self.assertAlmostEqual(values["r_t"], 4e6, places=3)
+        self.assertAlmostEqual(values["ratio"], 13 / 12, places=9)
+        self.assertAlmostEqual(values["c_ramp"], 0.2e-12, places=20)
+        self.assertAlmostEqual(values["ratio"] * values["r_t"] * (values["c_t"] + values["c_ramp"]), 5.2e-6,
+                               places=15)
+        self.assertAlmostEqual(values["t_os"], 0.9e-6, places=15)
+        self.assertAlmostEqual(values["t_ready"], 80e-6 - 100e-6 * 2.65 / 3.6, places=15)
+        self.assertAlmostEqual(values["v_good_rise"], 2.65)
+        self.assertAlmostEqual(values["v_good_fall"], 2.3)
         self.assertAlmostEqual(values["v_rise"], 3e-3, places=12)
         self.assertAlmostEqual(values["v_hyst"], 8e-3, places=12)
         self.assertAlmostEqual(values["t_cmp"], 3.5e-6, places=15)
@@ -74,19 +85,24 @@ class SettingsTest(unittest.TestCase):
         self.assertAlmostEqual(values["s_cmp"], 20e3 * 47 / 5877, places=6)
 
     def test_negative_setting_fails(self):
-        oneshot = dict(ONESHOT, t_tail=4e-6)
-        with self.assertRaisesRegex(model_bench.BenchError, "t_os came out negative"):
-            model_bench.settings(COMPARATOR, oneshot)
+        parts = dict(PARTS, i_c0=50e-9)
+        with self.assertRaisesRegex(model_bench.BenchError, "c_ramp came out negative"):
+            model_bench.settings(BIAS, COMPARATOR, ONESHOT, parts, 3.6)
+
+    def test_dead_charge_copy_fails(self):
+        parts = dict(PARTS, i_c2=0.0)
+        with self.assertRaisesRegex(model_bench.BenchError, "not all positive"):
+            model_bench.settings(BIAS, COMPARATOR, ONESHOT, parts, 3.6)
 
     def test_written_file_reads_back(self):
-        values = model_bench.settings(COMPARATOR, ONESHOT)
+        values = model_bench.settings(BIAS, COMPARATOR, ONESHOT, PARTS, 3.6)
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "settings.txt")
             model_bench.write_settings(values, path, "tt")
             with open(path) as handle:
                 lines = [line.split() for line in handle if not line.startswith("#")]
         self.assertEqual([name for name, _ in lines], model_bench.SETTINGS)
-        self.assertAlmostEqual(float(dict(lines)["k"]), 1.25)
+        self.assertAlmostEqual(float(dict(lines)["ratio"]), 13 / 12, places=5)
 
 
 class ErrorTest(unittest.TestCase):
