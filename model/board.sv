@@ -6,6 +6,12 @@ module blotrig_board #(
   parameter real c11 = 47e-12,
   parameter real c_sense = 5.828e-9,   // 5.827 nF and 1 pF of pin
 
+  // The sense pin's leakage drains the divider's tap, so it is taken from the sense island while the
+  // reset switch is open. It is a conductance through the measured point, i_sense_leak at
+  // v_sense_leak, and the closed switch supplies it at 0 V.
+  parameter real i_sense_leak = 0.0,
+  parameter real v_sense_leak = 1.19,
+
   // switch drive
   parameter real v_shift = 1.2,        // level-shift n-MOSFET threshold
   parameter real r_pull = 20e3,
@@ -41,10 +47,15 @@ module blotrig_board #(
   localparam real c_floating = c_divider / (c11 + c_sense);
   localparam real c_grounded = c12 + c11;
   localparam real v_floor = v_series - v_freewheel;
+  localparam real g_sense = i_sense_leak / v_sense_leak;
 
-  // island charges of node 1 and of the sense node
+  // decay rate of the sense island's charge through the leakage, node 1's charge held
+  localparam real sense_rate = g_sense * (c12 + c11) / c_divider;
+
+  // island charges of node 1 and of the sense node, and the reset switch as last published
   real q_node = 0.0;
   real q_sense = 0.0;
+  logic grounded = 0;
 
   // the current from the bench source, integrated exactly between events
   real i_held = 0.0;
@@ -57,11 +68,24 @@ module blotrig_board #(
   real i_inductor = 0.0;
 
   // energy ledger, J
+  real e_source = 0.0;
+  real e_added = 0.0;
   real e_battery = 0.0;
   real e_winding = 0.0;
   real e_diodes = 0.0;
   real e_switch = 0.0;
   real e_drive = 0.0;
+  real e_reset = 0.0;
+  real e_leak = 0.0;
+
+  // steps that ended in reverse inductor current
+  int reverse_steps = 0;
+
+  // charge ledger of node 1, C
+  real q_source = 0.0;
+  real q_added = 0.0;
+  real q_drive = 0.0;
+  real q_series = 0.0;
 
   initial begin
     node1 = 0.0;
@@ -71,19 +95,19 @@ module blotrig_board #(
 
   // node voltages
   function automatic real node_voltage(input real charge);
-    if (clear)
+    if (grounded)
       return charge / c_grounded;
     return ((c11 + c_sense) * charge + c11 * q_sense) / c_divider;
   endfunction
 
   function automatic real node_charge(input real voltage);
-    if (clear)
+    if (grounded)
       return voltage * c_grounded;
     return (c_divider * voltage - c11 * q_sense) / (c11 + c_sense);
   endfunction
 
   function automatic real sense_voltage();
-    if (clear)
+    if (grounded)
       return 0.0;
     return (c11 * q_node + (c12 + c11) * q_sense) / c_divider;
   endfunction
@@ -92,22 +116,75 @@ module blotrig_board #(
     return $realtime / 1s;
   endfunction
 
+  // ledgers
+  function automatic real stored_energy();
+    real v_node, v_sense;
+
+    v_node = node_voltage(q_node);
+    v_sense = sense_voltage();
+    return 0.5 * (c12 * v_node ** 2 + c11 * (v_node - v_sense) ** 2 + c_sense * v_sense ** 2
+                  + l_transfer * i_inductor ** 2);
+  endfunction
+
+  function automatic real dissipated();
+    return e_winding + e_diodes + e_switch + e_drive + e_reset + e_leak;
+  endfunction
+
+  // energy in less stored, dissipated and returned, zero when the ledger closes
+  function automatic real energy_unaccounted();
+    return e_source + e_added - stored_energy() - dissipated() - e_battery;
+  endfunction
+
+  function automatic real charge_unaccounted();
+    return q_source + q_added - q_node - q_drive - q_series;
+  endfunction
+
+  // Between events node 1 charges at i_held, and the sense island drains through the leakage, exactly
+  // for the ramp that node 1's charge makes. The leakage's energy is exact with node 1 held, and
+  // taken for a straight sense ramp while it charges, when the tracking steps are short.
   task automatic advance;
-    q_node += i_held * (now() - t_held);
+    real duration, v_start, s_start, v_end, s_end, drive, slope_part, offset, decay;
+
+    duration = now() - t_held;
     t_held = now();
+    v_start = node_voltage(q_node);
+    s_start = sense_voltage();
+    decay = $exp(-sense_rate * duration);
+    if (!grounded && sense_rate > 0.0) begin
+      drive = g_sense * c11 / c_divider;
+      slope_part = -drive * i_held / sense_rate;
+      offset = -(slope_part + drive * q_node) / sense_rate;
+      q_sense = offset + slope_part * duration + (q_sense - offset) * decay;
+    end
+    q_node += i_held * duration;
+    q_source += i_held * duration;
+    v_end = node_voltage(q_node);
+    s_end = sense_voltage();
+    e_source += i_held * duration * 0.5 * (v_start + v_end);
+    if (i_held == 0.0 && sense_rate > 0.0)
+      e_leak += 0.5 * g_sense / sense_rate * s_start * s_start * (1.0 - decay * decay);
+    else
+      e_leak += g_sense * duration * (s_start * s_start + s_start * s_end + s_end * s_end) / 3.0;
   endtask
 
   task automatic publish;
+    grounded = clear;
+
     // the reset switch takes whatever charge holds sense at 0 V
-    if (clear)
+    if (grounded)
       q_sense = -c11 * node_voltage(q_node);
     node1 = node_voltage(q_node);
     sense = sense_voltage();
   endtask
 
   task add_charge(input real dq);
+    real v_start;
+
     advance;
+    v_start = node_voltage(q_node);
     q_node += dq;
+    q_added += dq;
+    e_added += 0.5 * dq * (v_start + node_voltage(q_node));
     publish;
   endtask
 
@@ -119,8 +196,12 @@ module blotrig_board #(
 
   // grounding sense moves charge between C11 and C12, and releasing it freezes the sense node's charge
   always @(clear) begin
+    real stored;
+
     advance;
+    stored = stored_energy();
     publish;
+    e_reset += stored - stored_energy();
   end
 
   always begin
@@ -163,6 +244,7 @@ module blotrig_board #(
     end
 
     q_node -= dq;
+    q_drive += dq;
     e_drive += v_source * dq;
   endtask
 
@@ -190,7 +272,7 @@ module blotrig_board #(
   endtask
 
   task automatic conduct(input real h);
-    real q0, i0, v0, v_end, fraction, rest;
+    real q0, i0, v0, v_end, fraction, rest, charge;
 
     q0 = q_node;
     i0 = i_inductor;
@@ -213,20 +295,24 @@ module blotrig_board #(
         q_node = node_charge(v_floor);
       end
     end else begin
-      v0 = v_drain;
       i_inductor = i0 + h * slope(q0, i0, v_drain);
       q_node = q0 - 0.5 * (i0 + i_inductor) * h;
-      e_switch += (node_voltage(q0) - v_drain) * 0.5 * (i0 + i_inductor) * h;
     end
+    charge = q0 - q_node;
 
-    // the series diode blocks reverse current
+    // The series diode blocks reverse current, so the reverse part of the step's charge stays off
+    // node 1 and out of the battery.
     if (i_inductor < 0.0) begin
-      q_node -= 0.5 * i_inductor * h;
+      q_node += 0.5 * i_inductor * h;
+      charge -= 0.5 * i_inductor * h;
       i_inductor = 0.0;
+      reverse_steps++;
     end
 
-    account(0.5 * (i0 + i_inductor) * h, h / 3.0 * (i0 * i0 + i0 * i_inductor + i_inductor * i_inductor),
-            v_series);
+    q_series += charge;
+    if (mode != ON)
+      e_switch += (node_voltage(q0) - v_drain) * charge;
+    account(charge, h / 3.0 * (i0 * i0 + i0 * i_inductor + i_inductor * i_inductor), v_series);
     if (rest > 0.0)
       freewheel(rest);
   endtask

@@ -4,14 +4,19 @@
 // Electrostatic Vibrational Energy Harvesting Devices" (M. Domingues, COPPE/UFRJ, 2012), sections
 // 2.2.1 and 2.2.3. Node 1 holds c_node1 to ground, Ca joins node 1 to node 2 and Cb joins node 2 to
 // node 3. D1 conducts from node 3 to node 1, D2 from node 2 to ground and D3 from ground to node 3.
-// Phase 1 (copy) has Ca at c_min and Cb at c_max, phase 2 (doubling) the reverse.
+// Phase 1 (copy) has Ca at c_min and Cb at c_max, phase 2 (doubling) the reverse. Nodes 2 and 3 may
+// hold a capacitance to ground (the diodes' junctions), and node 1 a leakage resistance to ground.
 module bennet_doubler #(
   parameter real c_min = 10e-12,
   parameter real c_max = 100e-12,
   parameter real frequency = 20.0,
   parameter real v_diode = 0.6,
   parameter real v_seed = 3.0,       // across Cb at the start, node 2 and node 1 at 0 V
-  parameter real c_node1 = 5.6466e-9   // C12 and the divider in series
+  parameter real c_node1 = 5.6466e-9,  // C12 and the divider in series
+  parameter real c_node2 = 0.0,
+  parameter real c_node3 = 0.0,
+  parameter real r_leak = 1.0 / 0.0,   // node 1 to ground, none by default
+  parameter int swap_steps = 1
 ) (
   output int  phase,
   output real ca,
@@ -31,6 +36,20 @@ module bennet_doubler #(
   real through_d2 = 0.0;
   real through_d3 = 0.0;
 
+  // energy account, J
+  // The variable capacitors' work goes into the stored energy of Ca, Cb and the parasitic
+  // capacitors, into the diodes, and into node 1, whose share is what its own capacitor holds
+  // beyond the start plus what the leakage and an outside discharge took from it. A swap in one step
+  // lets the diodes conduct hard, so e_diodes then holds far more than the drop's share e_drop, and
+  // the work is that much more than a gradual swap to the same state takes.
+  real work = 0.0;
+  real e_diodes = 0.0;
+  real e_drop = 0.0;
+  real e_leak = 0.0;
+  real e_drawn = 0.0;
+  real own_at_start = 0.0;
+  real node1_at_start = 0.0;
+
   // scratch for the diode solution
   real forward [3];
   real response [9];
@@ -46,13 +65,69 @@ module bennet_doubler #(
     q2 = -q3;
     q1 = 0.0;
     publish;
+    open_account;
   end
 
-  // the chain has a single capacitor to ground, so each island's voltage follows from the charge beyond it
+  // node voltages, node 3 eliminated into node 2 and node 2 into node 1
   task automatic voltages(input real charge1, charge2, charge3, output real v1, v2, v3);
-    v1 = (charge1 + charge2 + charge3) / c_node1;
-    v2 = v1 + (charge2 + charge3) / ca;
-    v3 = v2 + charge3 / cb;
+    real c3_total, c2_total, carried;
+
+    c3_total = cb + c_node3;
+    c2_total = ca + cb + c_node2 - cb * cb / c3_total;
+    carried = charge2 + cb * charge3 / c3_total;
+    v1 = (charge1 + ca * carried / c2_total) / node1_capacitance();
+    v2 = (carried + ca * v1) / c2_total;
+    v3 = (charge3 + cb * v2) / c3_total;
+  endtask
+
+  // capacitance at node 1 with nodes 2 and 3 floating
+  function automatic real node1_capacitance();
+    real c3_total, c2_total;
+
+    c3_total = cb + c_node3;
+    c2_total = ca + cb + c_node2 - cb * cb / c3_total;
+    return c_node1 + ca - ca * ca / c2_total;
+  endfunction
+
+  // stored energy
+  function automatic real own_energy();
+    return 0.5 * (ca * (node1 - node2) ** 2 + cb * (node2 - node3) ** 2 + c_node2 * node2 ** 2
+                  + c_node3 * node3 ** 2);
+  endfunction
+
+  function automatic real node1_energy();
+    return 0.5 * c_node1 * node1 ** 2;
+  endfunction
+
+  function automatic real delivered();
+    return node1_energy() - node1_at_start + e_leak + e_drawn;
+  endfunction
+
+  // work less everything it went into, zero when the account closes
+  function automatic real unaccounted();
+    return work - (own_energy() - own_at_start) - e_diodes - delivered();
+  endfunction
+
+  task automatic open_account;
+    work = 0.0;
+    e_diodes = 0.0;
+    e_drop = 0.0;
+    e_leak = 0.0;
+    e_drawn = 0.0;
+    own_at_start = own_energy();
+    node1_at_start = node1_energy();
+  endtask
+
+  // state from node voltages in the given phase, for testbenches
+  task automatic load(input int new_phase, input real v1, v2, v3);
+    phase = new_phase;
+    ca = phase == 1 ? c_min : c_max;
+    cb = phase == 1 ? c_max : c_min;
+    q1 = c_node1 * v1 + ca * (v1 - v2);
+    q2 = ca * (v2 - v1) + cb * (v2 - v3) + c_node2 * v2;
+    q3 = cb * (v3 - v2) + c_node3 * v3;
+    publish;
+    open_account;
   endtask
 
   task automatic publish;
@@ -130,6 +205,11 @@ module bennet_doubler #(
       $fatal(1, "bennet_doubler: no diode state fits forward voltages %g, %g and %g V", forward[0], forward[1],
              forward[2]);
 
+    // the network is linear, so the energy released is each flow times the mean of its forward
+    // voltage before and after
+    e_diodes += 0.5 * ((forward[0] + f1) * flow[0] + (forward[1] + f2) * flow[1] + (forward[2] + f3) * flow[2]);
+    e_drop += v_diode * (flow[0] + flow[1] + flow[2]);
+
     q1 += flow[0];
     q2 -= flow[1];
     q3 += flow[2] - flow[0];
@@ -138,27 +218,65 @@ module bennet_doubler #(
     through_d3 += flow[2];
   endtask
 
-  // node 1 moved from outside, with nodes 2 and 3 floating along until a diode conducts; dq is the charge
-  // that the doubler then adds to node 1's capacitance
+  // node 1 moved from outside, with nodes 2 and 3 floating along
+  task automatic place(input real v_node1);
+    real dq1;
+
+    dq1 = node1_capacitance() * (v_node1 - node1);
+    e_drawn -= 0.5 * (node1 + v_node1) * dq1;
+    q1 += dq1;
+    publish;
+  endtask
+
+  // node 1 moved from outside, then the diodes conduct; dq is the charge that the doubler then adds to
+  // node 1's capacitance
   task follow(input real v_node1, output real dq);
-    q1 = c_node1 * v_node1 - q2 - q3;
+    place(v_node1);
     settle;
     publish;
-    dq = q1 + q2 + q3 - c_node1 * v_node1;
+    dq = c_node1 * (node1 - v_node1);
+  endtask
+
+  // Node 1 leaks for the given time with nodes 2 and 3 floating, and the diodes conduct at its end, as
+  // after a discharge from outside. Over a half cycle the leakage moves node 1 by little, so a diode
+  // that starts to conduct within the time changes the decay by a negligible amount.
+  task leak(input real duration);
+    real capacitance, v_start, decay;
+
+    capacitance = node1_capacitance();
+    v_start = node1;
+    decay = $exp(-duration / (r_leak * capacitance));
+    q1 += capacitance * v_start * (decay - 1.0);
+    e_leak += 0.5 * capacitance * v_start * v_start * (1.0 - decay * decay);
+    publish;
+    settle;
+    publish;
   endtask
 
   // one phase transition, with node 1 at v_node1 just before it
   task turn(input real v_node1, output real dq);
+    real stored, ca_from, cb_from, ca_to, cb_to;
+
     follow(v_node1, dq);
 
-    // capacitors swap, then the diodes conduct
+    // Ca and Cb move in equal steps at constant island charge, which takes the work, and the diodes
+    // conduct after each step
     phase = 3 - phase;
-    ca = phase == 1 ? c_min : c_max;
-    cb = phase == 1 ? c_max : c_min;
-    settle;
+    ca_from = ca;
+    cb_from = cb;
+    ca_to = phase == 1 ? c_min : c_max;
+    cb_to = phase == 1 ? c_max : c_min;
+    for (int k = 1; k <= swap_steps; k++) begin
+      stored = own_energy() + node1_energy();
+      ca = k == swap_steps ? ca_to : ca_from + (ca_to - ca_from) * k / swap_steps;
+      cb = k == swap_steps ? cb_to : cb_from + (cb_to - cb_from) * k / swap_steps;
+      publish;
+      work += own_energy() + node1_energy() - stored;
+      settle;
+      publish;
+    end
 
-    publish;
-    dq = q1 + q2 + q3 - c_node1 * v_node1;
+    dq = c_node1 * (node1 - v_node1);
   endtask
 
 endmodule

@@ -6,11 +6,15 @@ module doubler_bench #(
   parameter real c_min = 10e-12,
   parameter real c_max = 100e-12,
   parameter real v_diode = 0.6,
-  parameter real v_seed = 3.0
+  parameter real v_seed = 3.0,
+  parameter real c_node2 = 0.0,
+  parameter real c_node3 = 0.0,
+  parameter real r_leak = 1.0 / 0.0,
+  parameter int swap_steps = 1
 ) ();
 
-  bennet_doubler #(.c_min(c_min), .c_max(c_max), .v_diode(v_diode), .v_seed(v_seed), .c_node1(c_node1))
-    doubler ();
+  bennet_doubler #(.c_min(c_min), .c_max(c_max), .v_diode(v_diode), .v_seed(v_seed), .c_node1(c_node1),
+                   .c_node2(c_node2), .c_node3(c_node3), .r_leak(r_leak), .swap_steps(swap_steps)) doubler ();
 
   real node1 = 0.0;
   real doubling = 0.0;      // node 1 after the last turn into phase 2
@@ -24,16 +28,23 @@ module doubler_bench #(
 
   task automatic islands(output real charge1, charge2, charge3);
     charge1 = c_node1 * doubler.node1 + doubler.ca * (doubler.node1 - doubler.node2);
-    charge2 = doubler.ca * (doubler.node2 - doubler.node1) + doubler.cb * (doubler.node2 - doubler.node3);
-    charge3 = doubler.cb * (doubler.node3 - doubler.node2);
+    charge2 = doubler.ca * (doubler.node2 - doubler.node1) + doubler.cb * (doubler.node2 - doubler.node3)
+              + c_node2 * doubler.node2;
+    charge3 = doubler.cb * (doubler.node3 - doubler.node2) + c_node3 * doubler.node3;
   endtask
+
+  // work of the variable capacitors that the energy account does not place, J
+  function automatic real unaccounted();
+    return magnitude(doubler.unaccounted());
+  endfunction
 
   task automatic turn;
     real dq, charge1, charge2, charge3, after1, after2, after3, d1, d2, d3, error;
 
-    // bring the doubler's node 1 to this one before counting its islands
-    doubler.q1 = c_node1 * node1 - doubler.q2 - doubler.q3;
-    doubler.publish;
+    // bring the doubler's node 1 to this one, let it leak for the half cycle, then count its islands
+    doubler.place(node1);
+    doubler.leak(doubler.half_period);
+    node1 = doubler.node1;
     islands(charge1, charge2, charge3);
     d1 = doubler.through_d1;
     d2 = doubler.through_d2;
@@ -121,7 +132,11 @@ module tb_doubler;
   doubler_bench #(.c_node1(c_board)) emptied ();
   doubler_bench #(.c_node1(c_board)) at_once ();
   doubler_bench #(.c_node1(c_board)) stepwise ();
-
+  doubler_bench #(.c_node1(c_board), .c_node2(10e-12), .c_node3(10e-12)) loaded ();
+  doubler_bench #(.c_node1(c_board), .c_node2(10e-12), .c_node3(22e-12)) uneven ();
+  doubler_bench #(.c_node1(c_board), .c_node2(10e-12), .c_node3(10e-12), .r_leak(1e11)) leaky ();
+  doubler_bench #(.c_node1(c_board), .c_node2(10e-12), .c_node3(22e-12)) sudden ();
+  doubler_bench #(.c_node1(c_board), .c_node2(10e-12), .c_node3(22e-12), .swap_steps(100)) gradual ();
 
   `include "checks.svh"
 
@@ -136,8 +151,14 @@ module tb_doubler;
            / ((c1 + ca2 + cb2) * (c1 * (ca1 + cb1) + ca1 * cb1));
   endfunction
 
+  // the account closes to 1e-9 of the work done
+  task automatic check_account(input string name, input real work, input real error);
+    check($sformatf("energy account of the %s doubler closes", name), work > 0.0 && error <= 1e-9 * work,
+          $sformatf("%g J of %g J of work unaccounted", error, work));
+  endtask
+
   real expected, ratio, ideal_ratio, peak;
-  int first, second;
+  int first, second, loaded_count, uneven_count, leaky_count;
 
   initial begin
     // ideal diodes against equation 4
@@ -219,6 +240,58 @@ module tb_doubler;
           $sformatf("from %.2f V: node 1 %g and %g V, node 2 %g and %g V, node 3 %g and %g V", peak, at_once.node1,
                     stepwise.node1, at_once.doubler.node2, stepwise.doubler.node2, at_once.doubler.node3,
                     stepwise.doubler.node3));
+
+    // parasitic capacitance and leakage
+    loaded.climb(150.0, 2000, loaded_count);
+    uneven.climb(150.0, 2000, uneven_count);
+    leaky.climb(150.0, 2000, leaky_count);
+    check("10 pF from nodes 2 and 3 to ground slows the climb to 150 V",
+          first > 0 && loaded_count > first && uneven_count > loaded_count,
+          $sformatf("%0d cycles without, %0d with 10 pF on both, %0d with 22 pF on node 3", first, loaded_count,
+                    uneven_count));
+    check("100 GOhm from node 1 to ground slows it further", leaky_count > loaded_count,
+          $sformatf("%0d cycles with 10 pF on both nodes, %0d with the leakage as well", loaded_count, leaky_count));
+    check("charge is conserved on every island with parasitic capacitance", loaded.conservation < 1e-18
+          && uneven.conservation < 1e-18 && leaky.conservation < 1e-18,
+          $sformatf("worst island errors %g, %g and %g C", loaded.conservation, uneven.conservation,
+                    leaky.conservation));
+    check("no diode is left beyond its drop with parasitic capacitance",
+          loaded.reverse < 1e-6 && uneven.reverse < 1e-6 && leaky.reverse < 1e-6,
+          $sformatf("worst %g, %g and %g V beyond 0.6 V", loaded.reverse, uneven.reverse, leaky.reverse));
+    $display("tb_doubler: cycles to 150 V: %0d ideal, %0d with 10 pF on nodes 2 and 3, %0d with 22 pF on node 3,",
+             first, loaded_count, uneven_count);
+    $display("tb_doubler: %0d with 10 pF on both and 100 GOhm at node 1", leaky_count);
+
+    // energy accounts
+    check_account("47 pF", dissertation.doubler.work, dissertation.unaccounted());
+    check_account("ideal", ideal.doubler.work, ideal.unaccounted());
+    check_account("0.6 V diode", diodes.doubler.work, diodes.unaccounted());
+    check_account("twice emptied", emptied.doubler.work, emptied.unaccounted());
+    check_account("at once emptied", at_once.doubler.work, at_once.unaccounted());
+    check_account("loaded", loaded.doubler.work, loaded.unaccounted());
+    check_account("uneven", uneven.doubler.work, uneven.unaccounted());
+    check_account("leaky", leaky.doubler.work, leaky.unaccounted());
+    check("the leakage takes energy and the ideal doubler's diodes take some too",
+          leaky.doubler.e_leak > 0.0 && ideal.doubler.e_diodes > 0.0 && loaded.doubler.e_leak == 0.0,
+          $sformatf("%g J into the leakage, %g J into ideal diodes", leaky.doubler.e_leak, ideal.doubler.e_diodes));
+
+    // a swap in 100 steps reaches the sudden swap's state, with the diodes' loss down to their drop
+    sudden.cycles(60);
+    gradual.cycles(60);
+    check_account("gradually swapped", gradual.doubler.work, gradual.unaccounted());
+    check("a swap in 100 steps ends where a sudden one does", same(gradual.doubler.node1, sudden.doubler.node1)
+          && same(gradual.doubler.node2, sudden.doubler.node2) && same(gradual.doubler.node3, sudden.doubler.node3),
+          $sformatf("node 1 %g and %g V, node 2 %g and %g V, node 3 %g and %g V", gradual.doubler.node1,
+                    sudden.doubler.node1, gradual.doubler.node2, sudden.doubler.node2, gradual.doubler.node3,
+                    sudden.doubler.node3));
+    check("a swap in 100 steps loses little more than the diodes' drop",
+          gradual.doubler.e_diodes < 1.1 * gradual.doubler.e_drop && near(gradual.doubler.e_drop, sudden.doubler.e_drop, 1e-6)
+          && near(gradual.doubler.work, sudden.doubler.work - sudden.doubler.e_diodes + sudden.doubler.e_drop, 0.05),
+          $sformatf("work %g J, diodes %g J with %g J at their drop; sudden work %g J, diodes %g J", gradual.doubler.work,
+                    gradual.doubler.e_diodes, gradual.doubler.e_drop, sudden.doubler.work, sudden.doubler.e_diodes));
+    $display("tb_doubler: the 0.6 V doubler's work %g J: %g J stored, %g J in the diodes, %g J to node 1",
+             diodes.doubler.work, diodes.doubler.own_energy() - diodes.doubler.own_at_start, diodes.doubler.e_diodes,
+             diodes.doubler.delivered());
 
     $display("tb_doubler: %0d passed, %0d failed", passed, failed);
     if (failed > 0)

@@ -2,6 +2,12 @@
 
 module tb_harvest;
 
+  // parasitics, none by default
+  parameter real c_node2 = 0.0;
+  parameter real c_node3 = 0.0;
+  parameter real i_sense_leak = 0.0;
+  parameter real v_sense_leak = 1.19;
+
   // board and doubler
   localparam real c12 = 5.6e-9;
   localparam real c11 = 47e-12;
@@ -31,13 +37,13 @@ module tb_harvest;
 
   blotrig controller (.vdd(vdd), .vref(vref), .sense(sense), .gate(gate), .clear(clear), .ivdd(ivdd));
 
-  blotrig_board #(.c12(c12), .c11(c11), .c_sense(c_sense)) board (
+  blotrig_board #(.c12(c12), .c11(c11), .c_sense(c_sense), .i_sense_leak(i_sense_leak), .v_sense_leak(v_sense_leak)) board (
     .gate(gate), .clear(clear), .vbat(vbat), .i_charge(i_charge),
     .node1(node1), .sense(sense), .q_battery(q_battery)
   );
 
   bennet_doubler #(.c_min(c_min), .c_max(c_max), .frequency(frequency), .v_diode(v_diode), .v_seed(v_seed),
-                   .c_node1(c_node1)) doubler ();
+                   .c_node1(c_node1), .c_node2(c_node2), .c_node3(c_node3)) doubler ();
 
   function automatic real now;
     return $realtime / 1s;
@@ -80,6 +86,30 @@ module tb_harvest;
     low = node1;
   endtask
 
+  // ledgers, checked after every cycle
+  localparam real board_tolerance = 1e-5;
+  localparam real doubler_tolerance = 1e-9;
+
+  function automatic real magnitude(input real value);
+    return value < 0.0 ? -value : value;
+  endfunction
+
+  task automatic check_ledgers(input int cycle);
+    real energy_in, energy_error, charge_error, doubler_error;
+
+    energy_in = board.e_source + board.e_added;
+    energy_error = magnitude(board.energy_unaccounted());
+    charge_error = magnitude(board.charge_unaccounted());
+    doubler_error = magnitude(doubler.unaccounted());
+    if (energy_error > board_tolerance * energy_in)
+      $fatal(1, "tb_harvest: cycle %0d: %g J of the board's %g J unaccounted", cycle, energy_error, energy_in);
+    if (charge_error > 1e-9 * (board.q_source + board.q_added))
+      $fatal(1, "tb_harvest: cycle %0d: %g C of node 1's charge unaccounted", cycle, charge_error);
+    if (doubler_error > doubler_tolerance * doubler.work)
+      $fatal(1, "tb_harvest: cycle %0d: %g J of the doubler's %g J of work unaccounted", cycle, doubler_error,
+             doubler.work);
+  endtask
+
   // run
   string params, path;
   real seconds;
@@ -106,6 +136,8 @@ module tb_harvest;
     $fwrite(file, "# frequency %g\n# c_min %g\n# c_max %g\n# v_diode %g\n# v_seed %g\n",
             frequency, c_min, c_max, v_diode, v_seed);
     $fwrite(file, "# c12 %g\n# c11 %g\n# c_sense %g\n", c12, c11, c_sense);
+    $fwrite(file, "# c_node2 %g\n# c_node3 %g\n# i_sense_leak %g\n# v_sense_leak %g\n", c_node2, c_node3,
+            i_sense_leak, v_sense_leak);
     $fwrite(file, "cycle,time_s,node1_peak_v,node1_low_v,battery_charge_c,shots,controller_charge_c\n");
 
     vdd = v_supply;
@@ -124,8 +156,16 @@ module tb_harvest;
 
       close_cycle(highest, lowest, battery, controller);
       $fwrite(file, "%0d,%.6f,%.6e,%.6e,%.6e,%0d,%.6e\n", cycle, now(), highest, lowest, battery, shots, controller);
+      check_ledgers(cycle);
     end
 
+    $fwrite(file, "# board_in_j %.6e\n# board_battery_j %.6e\n# board_dissipated_j %.6e\n", board.e_source + board.e_added,
+            board.e_battery, board.dissipated());
+    $fwrite(file, "# board_stored_j %.6e\n# board_unaccounted_j %.6e\n", board.stored_energy(), board.energy_unaccounted());
+    $fwrite(file, "# doubler_work_j %.6e\n# doubler_diodes_j %.6e\n# doubler_drop_j %.6e\n", doubler.work,
+            doubler.e_diodes, doubler.e_drop);
+    $fwrite(file, "# doubler_stored_j %.6e\n# doubler_node1_j %.6e\n# doubler_unaccounted_j %.6e\n",
+            doubler.own_energy() - doubler.own_at_start, doubler.delivered(), doubler.unaccounted());
     $fwrite(file, "# end\n");
     $fclose(file);
     $display("tb_harvest: %0d cycles, %0d shots, %g C into the battery", cycles, shots, q_battery);
