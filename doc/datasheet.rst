@@ -146,8 +146,8 @@ fast_hot   0.60 pA    28.1% / 37.4%      +0.82 V      +4.57 V      151.26 V     
 
 The settled error uses the smaller f of the two supplies. The trip row therefore holds at 70 C for
 intervals between shots of up to about 100 s (fast_hot; 138 s with f at fast_hot's own 4.5 V
-supply), and the harvest run below shot every 3.4 s. At 0 and 27 C the leakage is far lower and was
-not measured.
+supply), and the harvest runs below shot every 3.4 s (ideal) and 4.0 s (with the parasitics). At
+0 and 27 C the leakage is far lower and was not measured.
 
 Pulse-width budget
 ------------------
@@ -207,11 +207,23 @@ Harvest
 
 ``make harvest`` runs the controller model with the doubler for 200 s (4000 doubler cycles, Ca and
 Cb from 10 to 100 pF at 20 Hz, 0.6 V diodes) with the parameters of the extracted core at tt, and
-writes ``doc/harvest.md``. The run below used the parameters of the model bench at tt on the drawn
-cells with the halved currents (``model/params_tt.txt``). Each of the 55 shots delivered 11.2 uC to
-the 3.6 V battery, 154 nC per doubler cycle on average. The controller drew 35.8 uC in the same
-time, mostly its idle current of 0.179 uA, which is 5.81% of the harvested power (M), against
-13.6% with the first floorplan's 0.417 uA.
+writes ``doc/harvest.md``. It runs twice. In the first run nodes 2 and 3 of the doubler hold 10 pF
+each to ground (the diodes' junctions), and the sense pin's leakage at fast_hot (0.60 pA at 1.19 V)
+drains the divider's tap. The second run has the ideal doubler and board. Both used the parameters
+of the model bench at tt on the drawn cells with the halved currents (``model/params_tt.txt``).
+
+========================================  ================  ==============
+figure (M)                                with parasitics   ideal
+========================================  ================  ==============
+cycles until node 1 reaches 150 V         506               377
+shots in 200 s                            45                55
+charge per shot into the 3.6 V battery    11.1 uC           11.2 uC
+charge per doubler cycle, mean            125 nC            154 nC
+controller share of harvested power       7.16%             5.81%
+========================================  ================  ==============
+
+The controller drew 35.8 uC in either run, mostly its idle current of 0.179 uA. With the first
+floorplan's 0.417 uA its share of the ideal run was 13.6%.
 
 Plots
 -----
@@ -234,7 +246,7 @@ Supply current while armed over the corners (E).
 
 .. image:: plots/harvest.png
 
-The 200 s harvest run (M).
+The 200 s harvest run with the ideal doubler and board (M).
 
 .. image:: core_layout.png
 

@@ -804,6 +804,50 @@ Harvest share
 The clean-clone run of 3ef7aa6 put the one-shot bench's silicon time-out at 20.10 us at fast_hot
 and 40.30 us at slow_cold, so only the upper end is missed there; the pending row carries it.
 
+Board and doubler models
+------------------------
+
+The runs named here are Icarus runs of ``model/tb_board.sv`` and ``model/tb_doubler.sv`` (``python3
+-m unittest discover -s tests``) and ``make harvest``.
+
+Reverse inductor current put charge back on node 1
+   Where a step of the board's transfer ended with the inductor current below zero, the clamp
+   undid the step's reverse part with the wrong sign, so node 1 got back twice that charge instead
+   of none of it. No run reached the path, because the controller fires at 150 V, far above twice
+   vbat plus the series drop. The clamp now takes the reverse part off node 1 and out of the
+   battery's charge. ``model/tb_board.sv`` fires from 5.0 to 6.5 V with vbat at 3.0 V, where the
+   current reverses once in each shot, and node 1's charge then closes to 1e-15 of the charge in.
+   With the old sign it leaves 5e-8 to 2.3e-7 unaccounted and all four shots fail
+   (``tests/test_board.py`` runs that copy).
+
+Board ledger not closed
+   The energy ledger was written but never checked, and the step through the closed switch took its
+   charge from a trapezoid while node 1 followed the Runge-Kutta step. The step now books the
+   charge that node 1 lost. The ledger also counts the bench source, the reset switch's loss when
+   it grounds a charged ``sense`` and the sense leakage. A first charge ledger counted the
+   battery's charge and failed by the freewheel diode's share, which comes from ground, so it now
+   counts the charge through the series diode. A shot from 150 V leaves 4.4e-7 of the energy in
+   unaccounted, and the reverse-current shots about 1e-6. The testbenches hold it to 1e-5.
+
+Doubler without parasitics
+   The doubler had no capacitance from nodes 2 and 3 to ground and no leakage at node 1, so the
+   harvest figures were an upper bound. With 10 pF on each node the climb from the seed to 150 V
+   takes 506 cycles instead of 377 (``tb_doubler``, 0.6 V diodes, the board's node 1), and 669
+   with 22 pF on node 3. In ``make harvest`` the 200 s run gives 45 shots instead of 55 and 125 nC
+   a cycle instead of 154 nC, with the sense leakage at fast_hot as well, and the controller's share
+   rises from 5.81% to 7.16%. The sense leakage is a conductance from the divider's tap to ground
+   through the measured 0.60 pA at 1.19 V while the reset switch is open. The doubler delivers
+   0.12% more energy to node 1 than the board takes in, because node 1's charge also reaches the
+   parasitic capacitors through Ca, which the board model does not hold.
+
+Diode loss of a sudden swap
+   The doubler swaps Ca and Cb in one step and lets the diodes conduct afterwards, as the
+   dissertation's equations do. Its energy account then puts 87% (with parasitics) to 95% (ideal)
+   of the variable capacitors' work into the diodes, against 0.1 to 0.2% at their drop. A swap in 100
+   steps (``swap_steps``) reaches the same states to 1e-9 and loses within 10% of the drop's share,
+   so the sudden swap's work is an upper figure. ``doc/harvest.md`` gives the work of a gradual swap
+   beside it.
+
 Simulation time
 ---------------
 

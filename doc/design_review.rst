@@ -322,8 +322,13 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - low
      - ``model/board.sv`` undoes reverse inductor current with the wrong sign, its energy ledger is
        not asserted, and the doubler lacks parasitic capacitance and leakage.
-     - Open. The predicting model covers it.
-     - None yet.
+     - The sign is fixed and the board's charge and energy ledgers are asserted. The doubler has
+       capacitance from nodes 2 and 3 to ground, leakage at node 1 and an energy account, and
+       ``make harvest`` records a run with 10 pF on nodes 2 and 3 and the sense leakage beside the
+       ideal one.
+     - ``model/tb_board.sv`` with a copy of the old sign that fails it (``tests/test_board.py``),
+       ``model/tb_doubler.sv``, the half-cycle answers of ``tests/test_doubler.py``, and the
+       ledger checks of ``model/tb_harvest.sv``.
    * - C13
      - low
      - Datasheet figures with no file behind them.

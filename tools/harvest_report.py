@@ -227,6 +227,9 @@ def parasitics(settings):
 
 
 def energy(value):
+    micro = value * 1e6
+    if math.isfinite(micro) and abs(micro) >= 1000.0:
+        return f"{micro:.0f} uJ"
     return scaled(value, "uJ", 1e6)
 
 

@@ -65,8 +65,9 @@ every row's least and greatest figure.
 
 The quiescent current is half what it was with the first floorplan (0.414 uA), because the bias
 core runs at 25 nA a branch and the comparator's latch branch was cut to one unit copy; the
-supply-good detector adds about 1 nA. In the model's 200 s harvest run the controller takes 5.81%
-of the harvested power, against 13.55% before (`doc/harvest.md`).
+supply-good detector adds about 1 nA. In the model's 200 s harvest run with the ideal doubler the
+controller takes 5.81% of the harvested power, against 13.55% before, and 7.16% with 10 pF on the
+doubler's diode nodes and the sense pin's leakage at fast_hot (`doc/harvest.md`).
 
 The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples at
 every corner, the width over those samples, the width at fast and hot with a 3.0 V supply, the
@@ -257,9 +258,9 @@ above, from the top cell's built GDS), `make wirecap` (the wire capacitance of t
 nets against their targets), `make interconnect` (the wires between the cells from the top cell's
 extraction, for `cells/blotrig_wired.spice`), `make ngspice-time` (the table above, from `build/signoff`), `make
 crossings` (about 6 minutes on 8 cores with `CROSSINGS_JOBS=8`), `make harvest` (the model with the
-doubler for 200 s of harvest, written to `doc/harvest.md`), and `make plots` (the datasheet's plots
-in `doc/plots/` from a sign-off run's `values.csv`, the model bench's transistor chain at tt and the
-harvest run). The plots need matplotlib, which the machine lacks (`python3 -m pip install
+doubler for 200 s of harvest, once with its parasitics and once ideal, written to `doc/harvest.md`),
+and `make plots` (the datasheet's plots in `doc/plots/` from a sign-off run's `values.csv`, the
+model bench's transistor chain at tt and the ideal harvest run). The plots need matplotlib, which the machine lacks (`python3 -m pip install
 matplotlib==3.9.2`); CI does not draw them.
 
 `signoff` is the project's sign-off command, a tool the project needs and does not contain. Its
