@@ -17,11 +17,12 @@ module board_bench #(
     .node1(node1), .sense(sense), .q_battery(q_battery)
   );
 
-  real peak = 0.0;      // node 1 before the last shot, V
-  int reversals = 0;    // steps of the last shot that ended in reverse inductor current
+  int reverse_at_start = 0;
 
-  always @(board.reverse_steps)
-    reversals++;
+  // steps of the last shot that ended in reverse inductor current
+  function automatic int reversals();
+    return board.reverse_steps - reverse_at_start;
+  endfunction
 
   function automatic real magnitude(input real value);
     return value < 0.0 ? -value : value;
@@ -34,8 +35,7 @@ module board_bench #(
 
   // gate high for width, then wait for the inductor to empty
   task automatic shot(input real width);
-    peak = node1;
-    reversals = 0;
+    reverse_at_start = board.reverse_steps;
     gate = 1;
     #(width * 1s);
     gate = 0;
@@ -95,16 +95,16 @@ module tb_board;
     // reverse inductor current
     low_5v0.charge_to(5.0);
     low_5v0.shot(30e-6);
-    check_low(5.0, low_5v0.reversals, low_5v0.node1, low_5v0.charge_error(), low_5v0.energy_error());
+    check_low(5.0, low_5v0.reversals(), low_5v0.node1, low_5v0.charge_error(), low_5v0.energy_error());
     low_5v5.charge_to(5.5);
     low_5v5.shot(30e-6);
-    check_low(5.5, low_5v5.reversals, low_5v5.node1, low_5v5.charge_error(), low_5v5.energy_error());
+    check_low(5.5, low_5v5.reversals(), low_5v5.node1, low_5v5.charge_error(), low_5v5.energy_error());
     low_6v0.charge_to(6.0);
     low_6v0.shot(30e-6);
-    check_low(6.0, low_6v0.reversals, low_6v0.node1, low_6v0.charge_error(), low_6v0.energy_error());
+    check_low(6.0, low_6v0.reversals(), low_6v0.node1, low_6v0.charge_error(), low_6v0.energy_error());
     low_6v5.charge_to(6.5);
     low_6v5.shot(30e-6);
-    check_low(6.5, low_6v5.reversals, low_6v5.node1, low_6v5.charge_error(), low_6v5.energy_error());
+    check_low(6.5, low_6v5.reversals(), low_6v5.node1, low_6v5.charge_error(), low_6v5.energy_error());
 
     // a shot at the trip level, with sense grounded from the end of the pulse
     full.charge_to(150.0);
@@ -116,8 +116,8 @@ module tb_board;
     #(1us);
     full.clear = 0;
     share = full.board.e_battery / full.board.e_added;
-    check("a shot from 150 V empties node 1 without reverse current", full.node1 < 0.01 && full.reversals == 0,
-          $sformatf("node 1 at %g V, %0d reverse steps", full.node1, full.reversals));
+    check("a shot from 150 V empties node 1 without reverse current", full.node1 < 0.01 && full.reversals() == 0,
+          $sformatf("node 1 at %g V, %0d reverse steps", full.node1, full.reversals()));
     check("the battery takes 60 to 65% of node 1's energy", share > 0.60 && share < 0.65,
           $sformatf("%.2f%%", 100.0 * share));
     check("node 1's charge ledger closes after a shot from 150 V", full.charge_error() <= charge_tolerance,

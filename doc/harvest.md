@@ -36,7 +36,7 @@ The board's energy in is what the doubler's charge brought to node 1, and the te
 | C12, C11, divider bottom | 5.6 nF, 47 pF, 5.828 nF |
 | nodes 2 and 3 to ground | 10 pF, 10 pF |
 | sense leakage | 0.60 pA at 1.19 V |
-| simulation wall time | 4.6 s |
+| simulation wall time | 4.5 s |
 
 ### Results
 
@@ -149,7 +149,7 @@ Every check passed.
 | C12, C11, divider bottom | 5.6 nF, 47 pF, 5.828 nF |
 | nodes 2 and 3 to ground | 0 pF, 0 pF |
 | sense leakage | 0.00 pA at 1.19 V |
-| simulation wall time | 4.8 s |
+| simulation wall time | 5.1 s |
 
 ### Results
 
