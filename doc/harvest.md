@@ -54,7 +54,7 @@ The board's energy in is what the doubler's charge brought to node 1, and the te
 | node 1 after a shot, highest | 0.000 V (shot 1) |
 | battery energy over node 1's stored energy, lowest | 62.23% (shot 2) |
 | controller charge from vdd | 35.79 uC |
-| controller charge per cycle | 8.948 nC |
+| controller charge per cycle | 8.949 nC |
 | controller share of the harvested power | 7.16% |
 
 The controller's share is its charge times vdd over the battery's charge times vbat. The stored energy of a shot is half of node 1's capacitance times the square of its peak. The cycles to 150 V count up to the first cycle whose node-1 peak reaches it.
