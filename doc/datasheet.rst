@@ -24,9 +24,16 @@ threshold the pulse ends. While the tail runs, the chip's reset switch grounds `
 removes charge that the divider has gathered since the last shot. The one-shot then holds off
 again, so node 1 can be recharged, and re-arms.
 
-The pulse width is therefore the transfer time plus k·R_t·C_t plus the threshold comparator's
-delay, where k is the ratio of the threshold current to the charge current. The transfer is a
+The pulse width is therefore the transfer time, the empty detection, the ramp time
+(I_t/I_c)·R_t·(C_t + C_ramp) and the threshold comparator's delay, where I_t and I_c are the
+threshold and charge currents and C_ramp is the ramp node's own capacitance. The transfer is a
 quarter period of the inductor with C12 and takes about 6.4 us on the board of the benches.
+
+.. image:: plots/timing.png
+
+One shot of the transistor chain at tt (E): node 1 crosses the threshold, ``trip`` rises, the gate
+pulse starts, ``empty`` rises once node 1 is down, ``clear`` grounds ``sense`` through the tail, and
+the pulse ends when the ramp passes its threshold.
 
 Pins
 ----
@@ -40,6 +47,22 @@ pin         type       function
 ``vref``    input      1.20 V reference, source impedance up to 10 kOhm
 ``gate``    output     0 to vdd pulse into the discharge switch's drive (C13 and the level shift)
 ==========  =========  ===========================================================================
+
+Absolute maximum ratings
+------------------------
+
+Every device of the macro is one of the kit's 5 V devices (nfet_g5v0d10v5 and pfet_g5v0d10v5),
+whose models the kit's device documentation (5.0 V/10.5 V FET, operating voltages) gives as valid
+up to 5.5 V gate to source and 11 V drain to source. Every pin reaches a gate, so the gate limit
+sets the supply's. The macro holds no ESD structure, so its pins rely on the pad ring.
+
+=================================  ==================  ==============================================
+rating                             value               source
+=================================  ==================  ==============================================
+``vdd`` to ``vss``                 -0.3 to 5.5 V       5 V devices' gate-to-source limit
+``sense``, ``vref``, ``gate``      -0.3 to vdd + 0.3 V junctions of the inputs' and driver's devices
+temperature, simulated             0 to 70 C           the corners of the specification
+=================================  ==================  ==============================================
 
 Operating conditions
 --------------------
@@ -152,9 +175,9 @@ supply), and the harvest runs below shot every 3.4 s (ideal) and 4.0 s (with the
 Pulse-width budget
 ------------------
 
-The parts below come from the model bench's block runs and the trip bench in the clean-clone run
-named in ``doc/results.md``, except the trip-to-gate time, which is from the sign-off run of commit
-f06478a on the former drawing.
+The width is the sum of the parts below, each read on its own part at the corner by the model
+bench, which is how the model predicts it (``signoff sim signoff/blotrig.toml model --samples 0`` on
+the drawn cells, design notes, controller model).
 
 ==========================================  ==================  ===  ====================================================
 part                                        figure              tag  how
@@ -162,10 +185,9 @@ part                                        figure              tag  how
 transfer, gate rise to node 1 below 5 V     6.35 to 6.39 us     E    model bench's chain at every corner; the model's own
                                                                      transfer equations give 6.54 to 6.58 us
 empty detection                             0.27 to 0.39 us     E    comparator alone, ``sense`` falling through ~40 mV
-ramp to threshold, k·R_t·C_t                3.03 to 5.43 us     E    one-shot alone: k = 1.046 to 1.088, R_t = 3.20 to
-                                                                     4.33 MOhm, C_t = 0.91 to 1.15 pF
-threshold comparator and driver fall        0.91 to 1.19 us     E    one-shot alone, t_os = tail less the ramp
-trip to gate rise                           23 to 29 ns         E    one-shot and driver alone (f06478a)
+ramp, (I_t/I_c)·R_t·(C_t + C_ramp)          3.21 to 5.50 us     E    I_t/I_c = 0.989 to 1.019, R_t and C_t from their
+                                                                     own voltage and current, C_ramp = 81 to 124 fF
+threshold comparator and driver fall        0.70 to 1.23 us     E    ramp driven through a held threshold
 mismatch                                    ±0.13 to ±0.30 us   E    3 sigma of 30 samples, fast_hot to slow_cold
 silicon estimate                            10.37 to 13.69 us   E    see below
 ==========================================  ==================  ===  ====================================================
@@ -186,21 +208,27 @@ Model
 ``model/board.sv`` models the switch drive and the transfer through the inductor with its own
 equations, so the transfer time comes out of the model. ``model/doubler.sv`` is the Bennet
 doubler on the two-phase charge-conservation equations. The sign-off run's ``model`` bench
-simulates the blocks at each corner, writes the model's parameters, runs the model with them, and
-compares its width with a transistor chain at the same corner:
+simulates the bias block, the comparator, the one-shot and the one-shot's parts at each corner,
+writes the model's settings (the supply-good levels, the hold-off, the time-out and the currents
+among them), runs the model with them, and compares its width with a transistor chain at the same
+corner. The tail is predicted from the parts, and the one-shot bench's whole tail is printed
+beside it as a check.
 
-==========  ===========  ================  ============  ============  ===========
-corner      model width  transistor width  width error   model k       model tail
-==========  ===========  ================  ============  ============  ===========
-tt          12.06 us     11.87 us          1.61%         1.068         5.17 us
-slow_cold   13.57 us     13.40 us          1.27%         1.088         6.62 us
-slow_hot    13.39 us     13.22 us          1.22%         1.085         6.55 us
-fast_hot    10.77 us     10.58 us          1.79%         1.046         3.94 us
-==========  ===========  ================  ============  ============  ===========
+==========  ===========  ================  ============  ==========  ==========
+corner      model width  transistor width  width error   model tail  bench tail
+==========  ===========  ================  ============  ==========  ==========
+tt          12.17 us     11.87 us          2.51%         5.28 us     5.17 us
+slow_cold   13.67 us     13.40 us          2.07%         6.73 us     6.62 us
+slow_hot    13.40 us     13.22 us          1.36%         6.57 us     6.55 us
+fast_hot    10.75 us     10.58 us          1.57%         3.92 us     3.94 us
+==========  ===========  ================  ============  ==========  ==========
 
-The model's transfer is about 0.19 us longer than the transistor chain's at every corner (6.54 to
-6.58 us against 6.35 to 6.39 us), which is most of its error (the clean-clone run named in
-``doc/results.md``).
+A pulse starts while ``trip`` and ``armed`` are both high, as in the one-shot. With node 1 at
+155 V at power-up the model and the transistors both fire one pulse, and with the switch open both
+fire 7 (tt) or 8 (slow_hot, fast_hot) pulses in 20 ms, 1.80, 1.66 and 1.63 ms apart, the model
+within 0.09% of the transistors (rows ``model_powerup_pulses``, ``model_open_switch_pulses`` and
+``model_open_switch_gap``). The model's transfer is about 0.19 us longer than the transistor
+chain's at every corner, which is most of its width error.
 
 Harvest
 -------
@@ -315,6 +343,22 @@ ends by its time-out, 20.8 to 38.7 us after its start, and the one-shot holds of
 node 1 still above the threshold it fires again, 1.63 to 1.81 ms after the first pulse (E, open
 switch bench). The gate's duty cycle in this state is 1 to 2.5%, and the controller keeps trying
 until the switch works or node 1 falls.
+
+Application notes
+-----------------
+
+The divider sets the trip as much as the comparator does. The trip at node 1 is the threshold at
+``sense`` times the divider's ratio (C11 + C_sense)/C11, so a 1% error in that ratio is 1.5 V at
+node 1, a quarter of the ±6 V that the specification allows. Capacitors of 1% or better (C0G), and
+the pin's own capacitance counted into C_sense, keep the divider's share within the budget above.
+The ratio must also hold over the harvester's temperature and bias, which C0G parts do.
+
+The doubler raises node 1 in steps, not as a ramp. Near 150 V one doubler cycle adds about 2.1 V
+to node 1 (the ideal harvest run, 20 Hz) and 1.6 V with 10 pF of diode junction on nodes 2 and 3.
+The comparator decides within a few microseconds of the step that crosses its threshold, so a shot
+lands up to one step past the threshold: 150 to about 152 V at node 1 in use, on top of the trip
+error. The transfer is a quarter period of the inductor with C12, so its time, and the pulse width,
+do not depend on where in that step the shot lands, while the battery's charge per shot does.
 
 Limits of the models
 --------------------

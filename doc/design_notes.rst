@@ -848,6 +848,67 @@ Diode loss of a sudden swap
    so the sudden swap's work is an upper figure. ``doc/harvest.md`` gives the work of a gradual swap
    beside it.
 
+Controller model
+----------------
+
+The model's pulse tail is now predicted from the one-shot's parts, each read on its own in
+``model/oneshot_parts.spice`` at the corner: the charge copy's current into the ramp held at four
+levels, the threshold copy's current from its voltage on R_t, R_t from its own voltage and current,
+the ramp's capacitance from I_c and the one-shot bench's slope, and the threshold comparator's
+delay with the ramp driven through a held threshold. The one-shot bench's whole tail is printed
+beside the prediction and is not an input. The figures below are from ``signoff sim
+signoff/blotrig.toml model --samples 0`` on the drawn cells at every corner.
+
+=========  ===========  =========  =========  ========  =========  ==========  ===========
+corner     ratio        C_ramp     ramp       t_os      tail       bench tail  width error
+=========  ===========  =========  =========  ========  =========  ==========  ===========
+tt         1.000        124 fF     4.33 us    0.95 us   5.28 us    5.17 us     2.51%
+slow_cold  1.014        100 fF     5.50 us    1.23 us   6.73 us    6.62 us     2.07%
+slow_hot   1.019        81 fF      5.44 us    1.13 us   6.57 us    6.55 us     1.36%
+fast_hot   0.989        110 fF     3.21 us    0.70 us   3.92 us    3.94 us     1.57%
+=========  ===========  =========  =========  ========  =========  ==========  ===========
+
+The rest of the width error is the model's transfer, 0.18 to 0.19 us longer than the chain's at
+every corner (6.54 to 6.58 us against 6.35 to 6.39 us). With the one-shot's mirror fault applied to
+a copy (one I_t device widened), the model bench at slow_cold gave a ratio of 1.228 and a model
+width of 14.60 us against the chain's 14.45 us, where the unfaulted cells give 1.014, 13.67 us and
+13.40 us, so the model's width follows the mirror.
+
+Charge copy's current falls through the tail
+   With the ramp held at half the threshold, the copies gave a ramp time 0.3 us shorter than the
+   one-shot bench's. The mirror gate is kicked about 0.2 V down when the ramp's clamp lets go and
+   settles over several microseconds, so every copy's current falls by about a tenth while the ramp
+   runs (119 nA to 107 nA at tt). The ramp is therefore held at 0.125 V, the middle of the bench's
+   slope window, for the capacitance, then at its quarter points at about the times the free ramp
+   passes them, and I_c is the harmonic mean of those three. The threshold is read while the ramp
+   is held at three quarters, near the time of the crossing.
+
+Threshold comparator's delay from a step
+   A 50 mV step through the held threshold gave 0.70 us at tt, against about 0.88 us from the
+   ramp's crossing to the gate's fall in the one-shot bench. The first stage integrates its
+   overdrive, so the delay depends on how fast the overdrive grows. The parts deck drives the ramp
+   through the threshold at the one-shot bench's slope instead.
+
+Model started a pulse only on a fresh crossing
+   The model armed and then waited for the comparator's next decision, so with node 1 already at
+   155 V at power-up it fired nothing, and with an open switch it fired once in 20 ms where the
+   transistors fire every 1.6 to 1.8 ms. A pulse now starts whenever trip and armed are both high,
+   as in the pulse latch. The model bench runs the ``powerup_high`` and ``open_switch`` stimuli
+   through the model (``model/tb_stimuli.sv``) and through the transistors at tt, slow_hot and
+   fast_hot: one pulse each at power-up, 7, 8 and 8 pulses with the switch open, and start-to-start
+   gaps within 0.09% (1.804, 1.659 and 1.631 ms).
+
+Model's settings count shadowed
+   The model's count of settings and a local count of words in its reader had the same name, so the
+   check for a missing setting read the wrong bound, and a file without ``t_os`` ran with zero. The
+   unit test for a missing setting caught it, and the count has its own name.
+
+Schematic cell after the extracted netlist
+   The model bench's block decks include ``cells/bias.spice`` after the extracted netlist, as the
+   sign-off benches do, but the bench writes its decks itself, and signoff drops such includes only
+   from its own benches. ngspice kept the first definition, so the comparator's figures at tt were
+   the same to six digits before and after the bench dropped those includes.
+
 Simulation time
 ---------------
 
