@@ -1040,3 +1040,157 @@ The planted faults still fail their rows with the new decks. In ``signoff run
 signoff/blotrig.toml --only faults -j 2``, stopped during its clean rerun of every row after both
 fault runs had ended, the mirror-ratio fault took the width to 14.85 us at slow_cold, and with the
 start-up fault none of the eight start-up runs gave a figure.
+
+Budgets from measured parts
+---------------------------
+
+Four benches measure the parts of the trip budget on the extracted comparator and bias cells,
+each with the comparator's own loads as in the comparator block bench.
+
+``comparator_mismatch`` finds the static thresholds and the delay in one transient, in which the
+control block steps and ramps node 1 and stops at each trip. Node 1 first ramps at 20 V/ms from
+147.5 V, 30 mV under vref at ``sense``, and that ramp gives the delay. It then falls at 20 V/ms
+until ``trip`` falls, and each threshold is found again at 5 V/ms and at last at 0.5 V/ms, the
+rate of the comparator block bench's static ramps, starting 0.9 mV under the rising trip and 1 mV
+over the falling trip of the ramp before. The delay is measured from the crossing of the static
+rising threshold on the first ramp. A run simulates about 1.05 ms.
+
+At the nominal sample the bench agrees with the comparator block bench, which takes about 90 s a
+corner (``signoff sim signoff/blotrig.toml comparator_block comparator_mismatch --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2``, extracted cells):
+
+==========  ==============  ==============  ==============
+corner      rise (mV)       hysteresis      delay (us)
+==========  ==============  ==============  ==============
+tt          2.649 (2.643)   9.752 (9.736)   4.836 (4.826)
+slow_cold   2.528 (2.522)   9.440 (9.424)   6.422 (6.437)
+slow_hot    3.478 (3.454)   11.667 (11.63)  5.607 (5.723)
+fast_hot    2.976 (2.962)   10.237 (10.21)  3.462 (3.521)
+==========  ==============  ==============  ==============
+
+The block bench's figures are in parentheses. The thresholds agree within 0.04 mV. The delay is
+taken from the static rising threshold on a ramp of 0.16 mV/us, so a threshold 0.02 mV off moves
+it by 0.12 us, which covers the differences. With the 0.5 us step limit halved the short bench
+moved by 0.02 mV and 0.07 us at tt and slow_cold; with 1 us the delay at slow_cold fell by
+0.44 us, so the limit stays at 0.5 us, as in the block bench.
+
+Over 30 mismatch samples at each corner (``signoff sim signoff/blotrig.toml comparator_mismatch
+--corner tt,slow_cold,slow_hot,fast_hot --samples 30 -j 2``) the figures are:
+
+==========  ============  ============  ============  ============  ============  ============
+corner      rise mean     rise sigma    hyst. mean    hyst. sigma   delay mean    delay sigma
+==========  ============  ============  ============  ============  ============  ============
+tt          2.13 mV       3.23 mV       9.82 mV       0.46 mV       4.83 us       0.26 us
+slow_cold   1.97 mV       3.23 mV       9.51 mV       0.49 mV       6.46 us       0.45 us
+slow_hot    2.94 mV       3.29 mV       11.72 mV      0.47 mV       5.70 us       0.38 us
+fast_hot    2.49 mV       3.22 mV       10.29 mV      0.41 mV       3.50 us       0.17 us
+==========  ============  ============  ============  ============  ============  ============
+
+The rising threshold spans -7.7 to 12.8 mV at 3 sigma over the corners, 1.6 V at node 1, against
+the 16 mV that the plan's budget assumed for the offset. The hysteresis stays within 8.1 to
+13.1 mV. The delay reaches 7.82 us at slow_cold, 3 sigma over its mean, close to its 8 us limit.
+A run took 5.9 to 6.9 s of ngspice time, 759 s for the 120 runs.
+
+``comparator_noise`` runs ``.noise`` of the comparator with ``sense`` 2 mV under the trip of a
+0.16 mV/us ramp, 1.1 to 1.5 mV under the static threshold, from ``sense`` to ``out1`` less
+``diode1``, the first stage's output as the second stage sees it. The input-referred noise is
+integrated from 1 mHz to the first stage's -3 dB frequency. The latch regenerates from that output
+through the second stage, so the first stage's bandwidth bounds what it sees, and it is wider than
+1/(2 pi delay), 25 to 46 kHz. Below 1 mHz the flicker part adds about 5 uV in quadrature a
+decade. The figures are an estimate, since ngspice has no noise in transient and the decision
+is a large-signal event.
+
+==========  ==========  ==========  ================  ================
+corner      band        at sense    density at 1 Hz   at node 1
+==========  ==========  ==========  ================  ================
+tt          97 kHz      92 uV       3.5 uV/rtHz       11.5 mV
+slow_cold   76 kHz      81 uV       3.4 uV/rtHz       10.2 mV
+slow_hot    68 kHz      90 uV       3.8 uV/rtHz       11.3 mV
+fast_hot    124 kHz     104 uV      3.6 uV/rtHz       13.0 mV
+==========  ==========  ==========  ================  ================
+
+Three times the largest, 39 mV at node 1, is under 1% of the trip row's 6 V. The white part, about
+0.30 uV/rtHz, sets the figure. A run took 1.8 to 2.8 s.
+
+``bias_loop`` gives the return ratio T of the bias core, a positive-feedback loop, broken at
+``pbias`` by forcing it from a closed copy. T = 1 - Y_break/Y_open, where Y_break is the admittance
+that the forcing source sees with ``nbias`` free and Y_open that with ``nbias`` also forced. The
+core is stable while T stays under one, which no phase margin describes, so the row holds the gain
+margin, T's distance under 0 dB at every frequency from 10 mHz to 1 GHz.
+
+==========  ============  ============  ================  ==========================
+corner      T at dc       T, largest    gain margin       vres closed and broken
+==========  ============  ============  ================  ==========================
+tt          0.271         -11.33 dB     11.33 dB          109.0 mV, shift 2e-10
+slow_cold   0.270         -11.37 dB     11.37 dB          99.7 mV, shift 5e-11
+slow_hot    0.277         -11.14 dB     11.14 dB          121.1 mV, shift 2e-11
+fast_hot    0.273         -11.28 dB     11.28 dB          123.9 mV, shift 2e-10
+==========  ============  ============  ================  ==========================
+
+T is largest at dc and flat to 1 kHz, and at tt it is -31 dB at 100 kHz and -40 dB at 10 MHz. The breaks leave the core
+current as it is, to a part in 1e9. A run took 3.9 to 5.2 s.
+
+``sense_pin`` gives the pin's capacitance from an ac run at 10 kHz in three states and the reset
+switch's on-resistance with ``clear`` high and 1 uA into ``sense``. The specification sets no
+limit on either, so they are printed for the datasheet and hold no row.
+
+==========  ===============  ===============  ================  ==============
+corner      armed, 1.19 V    idle, 0 V        awake, 40 mV      reset switch
+==========  ===============  ===============  ================  ==============
+tt          280 fF           267 fF           1306 fF           1.20 kohm
+slow_cold   284 fF           269 fF           828 fF            1.29 kohm
+slow_hot    276 fF           269 fF           1412 fF           1.81 kohm
+fast_hot    278 fF           266 fF           1392 fF           1.19 kohm
+==========  ===============  ===============  ================  ==============
+
+The divider sees the armed figure when node 1 crosses the threshold, 0.005% of its 5.88 nF. While
+``wake`` is high the empty detector's input device, 40 um2 in inversion, raises the pin to 1.4 pF,
+over the 1 pF that the plan's budget assumed, but only with ``sense`` near 0 V, where it moves no
+threshold. A run took 1.9 to 3.2 s.
+
+Runs: ``signoff sim signoff/blotrig.toml comparator_noise bias_loop sense_pin --corner
+tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2``, extracted cells.
+
+DC sweeps of the comparator too slow to use
+   A ``.dc`` sweep of node 1 took 0.2 s a point, since every point fell back on gmin stepping, and
+   the divider's 2.1e13 and 1.7e11 ohm resistors against the kit's junction gmin held ``sense`` at
+   0.91 V for 152 V at node 1. The thresholds are taken from the transient instead, with the ramp
+   adapted to each sample by the control block.
+
+A step of ``sense`` tripped the comparator under its threshold
+   A step to 0.6 mV under the rising threshold, made just after the comparator had fallen, tripped
+   it at once at slow_cold, and a step to 0.4 mV under it did so at tt. The latch had not settled
+   and the stages overshoot after a step. Each trip is now followed by 20 us at a steady level, and
+   each step by 20 us before the ramp starts.
+
+A slow ramp following a fast one tripped early
+   Reaching the slow ramp's start at 20 V/ms, 0.5 mV under the threshold, made the comparator trip
+   after only 0.07 mV of the slow ramp, 0.25 mV under its static threshold, because the stages
+   still carried the fast ramp's state. The slow ramps start after a step and a pause instead, at
+   0.9 mV under and 1 mV over, and a run whose slow ramp covers less than 0.1 mV before its trip
+   prints no thresholds and fails.
+
+Overflow in one sample's operating point
+   Sample 29 at slow_cold stopped on a power of 2e163 in the initial operating point, with the
+   ramp capacitor's shunt at 1e12 ohm, which leaves node 1 almost floating. A 1e9 ohm shunt fixed
+   it and droops node 1 by a millionth a millisecond.
+
+Measure at the stop point outside the data
+   Sample 19 at slow_hot found no ``sense`` at the first trip time, which lies at or next to the
+   last point of the data, and the measure reported that time out of its interval. The divider's
+   ratio is now read from that last point itself.
+
+Noise operating point in the tripped state
+   With no help the operating point settled with the latch tripped. A loop that held ``out1``
+   level with ``diode1`` settled 1.5 mV above the rising threshold, where only a 10 Mohm resistor
+   on the latch node kept the idle state, with 15 nA in it. ``sense`` is now held 2 mV under the
+   trip of a ramp in the same deck. At fast_hot, 4.5 V, 10 Mohm still left the latch node 0.66 V
+   down and ``trip`` high, so the resistor is 1 Mohm, which holds the latch node within 17 mV of
+   vdd. The first stage's band fell from 137 to 97 kHz at tt with it, since the held latch node
+   takes the hysteresis loop out of the stage's response, while the noise density stayed within
+   0.01%.
+
+No elapsed time in runs driven from a control block
+   ngspice prints ``Total elapsed time`` only after a deck's own analyses, so these runs gave
+   ``make ngspice-time`` nothing to read. Each deck ends on ``rusage everything``, which prints it
+   once.
