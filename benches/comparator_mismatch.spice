@@ -211,7 +211,7 @@ meas tran t_cross when v(sense)=$&vrise rise=1 from=$&tstart_a
 let approach_rise_mv = 1000*(vrise - start_e)
 let approach_fall_mv = 1000*(start_f - vfall)
 print approach_rise_mv approach_fall_mv
-if approach_rise_mv > 0.1 & approach_fall_mv > 0.1
+if (approach_rise_mv gt 0.1) and (approach_fall_mv gt 0.1)
   let rise_mv = 1000*(vrise - vref_e)
   let hysteresis_mv = 1000*(vrise - vfall)
   let delay_us = 1e6*(t_a - t_cross)
