@@ -106,6 +106,13 @@ characteristic                                         min      typ      max    
 trip voltage at node 1, 3 sigma of mismatch            149.40   150.34   151.44   V      E    20 V/ms from 0 V, all corners
 static rising threshold at ``sense``, above ``vref``   2.52     2.64     3.45     mV     E    comparator alone, all corners
 hysteresis at ``sense``                                9.42     9.74     11.63    mV     E    comparator alone, all corners
+static falling threshold at node 1                     148.98   149.11   149.14   V      E    (1.2 V + rise - hysteresis) x 125
+rising threshold, 3 sigma of mismatch                  -7.7              12.8     mV     E    comparator alone, 30 samples, all corners
+comparator noise at node 1, rms (estimate)             10.2     11.5     13.0     mV     E    .noise at the trip point, all corners
+``sense`` capacitance, armed                           276      280      284      fF     E    .ac at 10 kHz, 1.19 V, all corners
+``sense`` capacitance, empty detector awake            828               1412     fF     E    40 mV, from the pulse's start to its end
+reset switch on-resistance                             1.19     1.20     1.81     kOhm   E    ``clear`` high, 1 uA into ``sense``
+bias loop gain margin                                  11.14    11.33    11.37    dB     E    return ratio under one at every frequency
 delay, node 1 at its static level to ``gate``          4.55     6.03     7.61     us     E    20 V/ms, all corners (row: slow_cold)
 pulse width                                            10.59    11.88    13.40    us     E    all corners
 pulse width, 3 sigma of mismatch                       10.47             13.75    us     E    all corners and fast_hot at 3.0 V
@@ -134,25 +141,29 @@ threshold and the hysteresis are the comparator's block bench, which feeds the m
 Trip-error budget
 -----------------
 
-The specification allows 150 V ± 6 V at node 1. The contributions below are referred to node 1
-through the 125:1 divider and come from the clean-clone sign-off run named in ``doc/results.md``.
+The specification allows 150 V ± 6 V at node 1. The budget below is built per corner from the
+comparator's own figures over 30 mismatch samples (``comparator_mismatch``) and its noise
+(``comparator_noise``), referred to node 1 through the 125:1 divider, and set beside the trip
+bench's 3 sigma spread at the same corner. The systematic part is the mean rising threshold plus
+the mean delay on the 20 V/ms ramp. The random part is the root sum of squares of 3 sigma of the
+rising threshold, 3 sigma of the delay's share and three times the noise. The reference and the
+divider are ideal in every bench, so their own errors add to this (application notes).
 
-==========================================================  ====================  ===  ==========================================
-contribution                                                at node 1             tag  how
-==========================================================  ====================  ===  ==========================================
-comparator offset, 3 sigma of mismatch                      ±0.90 to ±0.96 V      E    half the 3 sigma spread of trip_v at each
-                                                                                       corner (worst slow_hot, 149.52 to 151.44 V)
-built-in rising threshold (the upper side of the            +0.32 to +0.43 V      E    2.52 to 3.45 mV at ``sense`` x 125, the
-hysteresis window)                                                                     model bench's comparator at each corner
-delay at 20 V/ms                                            +0.09 to +0.15 V      E    4.55 to 7.61 us x 20 V/ms (delay bench)
-leakage between shots, settled over the resets              0 to +d/f             E    table below
-measured total, 3 sigma                                     149.40 to 151.44 V    E    trip_voltage row, every corner
-==========================================================  ====================  ===  ==========================================
+=========  ==========  ==========  ==========  =================  ==================
+corner     systematic  random      noise, rms  budget             trip bench, 3 sigma
+=========  ==========  ==========  ==========  =================  ==================
+tt         +0.36 V     ±1.21 V     11.5 mV     149.15 to 151.58   TRIP_TT
+slow_cold  +0.38 V     ±1.21 V     10.2 mV     149.16 to 151.59   TRIP_SC
+slow_hot   +0.48 V     ±1.24 V     11.3 mV     149.25 to 151.72   TRIP_SH
+fast_hot   +0.38 V     ±1.21 V     13.0 mV     149.17 to 151.59   TRIP_FH
+=========  ==========  ==========  ==========  =================  ==================
 
-The offset term is still taken from the measured spread, so it explains the total rather than
-predicting it. The hysteresis matters to the trip only through the rising threshold. The falling
-threshold (9.4 to 11.6 mV lower) decides when the comparator releases, which happens while the
-switch empties node 1.
+The rising threshold's mismatch (3.2 mV sigma at ``sense``, 0.40 V at node 1) is nearly the whole
+random part. The delay adds 0.07 to 0.13 V and its spread under 0.03 V, and the noise estimate
+under 0.04 V at three times its rms. The hysteresis matters to the trip only through the rising
+threshold. The falling threshold, 8.1 to 13.1 mV lower over the samples, decides when the
+comparator releases, which happens while the switch empties node 1. The results page computes the
+same table from the run's own figures.
 
 The pin's leakage flows into ``sense`` (0.25 pA at slow_hot, 0.60 pA at fast_hot, 1.19 V, reset
 switch off), lowers it against node 1 and so delays the trip. Between two shots it shifts the trip
@@ -369,8 +380,9 @@ Limits of the models
   width's R·C part, on the time-out and on the bias current, and nowhere else. The time-out's
   estimate is 19.63 us with an open switch at fast_hot, under its 20 us limit, and 40.30 us in the
   one-shot's own bench at slow_cold, over its 40 us limit; both rows are open.
-- Noise is not simulated in transient. The comparator's input-referred noise is not part of the
-  trip budget.
+- Noise is not simulated in transient. The comparator's input-referred noise is an estimate from a
+  .noise run at the trip point, integrated up to the first stage's -3 dB frequency, which is wider
+  than the band that the latch sees.
 - The supply-good detector runs on about 1 nA, so ``ready`` falls some tens of microseconds after
   the supply drops. A shorter dip is not caught, and a transfer that has started completes with the
   gate at the lower supply.

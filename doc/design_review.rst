@@ -261,14 +261,26 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - high
      - The model's tail is the transistor one-shot's tail under another name, so R_t and C_t
        cancel and a wrong C_t would not move the model's width.
-     - Open. The predicting model covers it.
-     - None yet.
+     - The tail is (I_t/I_c)·R_t·(C_t + C_ramp) + t_os, each part read on its own in
+       ``model/oneshot_parts.spice`` (the charge copy at four held ramp levels, the threshold copy
+       through R_t, R_t from its voltage and current, C_ramp from I_c and the one-shot bench's
+       slope, t_os with the ramp driven through a held threshold). The one-shot bench's tail is
+       printed beside the prediction only.
+     - ``model_width`` (1.36 to 2.51% over the corners); the unit test that doubles C_t and moves
+       the model's width by ratio·R_t·C_t; the mirror fault on a copy at slow_cold moves the
+       model's ratio from 1.014 to 1.228 and its width from 13.67 us to 14.60 us (design notes,
+       controller model).
    * - C5
      - high
      - The model starts a pulse only on a fresh crossing, so it fires nothing at power-up with node
        1 at 155 V and fires too seldom with an open switch.
-     - Open. The predicting model covers it.
-     - None yet.
+     - A pulse starts while trip and armed are both high. The model takes the supply-good levels
+       from the bias block, and the hold-off, time-out and pulse current from the one-shot at the
+       corner. ``model/tb_blotrig.sv`` tests power-up with sense high, the repeat with sense held
+       high, and the supply levels.
+     - Rows ``model_powerup_pulses``, ``model_open_switch_pulses`` and ``model_open_switch_gap`` at
+       tt, slow_hot and fast_hot: the model bench runs both stimuli through the model and the
+       transistors (equal counts, gaps within 0.09%).
    * - C6
      - medium
      - Nothing watches the supply. ``ready`` rises at 1.22 to 1.47 V, so a pulse can fire with the
@@ -294,8 +306,12 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - medium
      - The trip-error budget is circular: its offset term is half the measured spread of
        ``trip_v``.
-     - Open. The budgets built from measured parts cover it.
-     - None yet.
+     - ``comparator_mismatch`` measures the comparator alone over 30 samples at every corner
+       (rising threshold, hysteresis, delay), and the results page builds the trip budget per
+       corner from those parts and the noise estimate (random parts as RSS, systematic added) beside
+       ``trip_voltage`` at that corner.
+     - Rows ``comparator_rise_samples``, ``comparator_hysteresis_samples`` and
+       ``comparator_delay_samples``; the results page's trip budget.
    * - C9
      - medium
      - ``bias_block`` and ``quiescent`` passed a dead bias core, and the block benches set their
@@ -316,8 +332,12 @@ budgets claim beyond the rows. Findings that later work will cover say so.
    * - C11
      - low
      - No noise estimate and no loop stability of the bias core.
-     - Open.
-     - None yet.
+     - ``comparator_noise`` integrates the comparator's input-referred noise at its trip point up
+       to the first stage's -3 dB frequency and refers it to node 1. ``bias_loop`` takes the core's
+       return ratio with the loop broken at pbias; the core is a positive-feedback loop, so the
+       criterion is a return ratio under one at every frequency, given as a gain margin.
+     - Rows ``comparator_noise_node1`` (at most 100 mV rms, 10 to 13 mV) and
+       ``bias_loop_gain_margin`` (at least 3 dB, 11.1 to 11.4 dB) at every corner.
    * - C12
      - low
      - ``model/board.sv`` undoes reverse inductor current with the wrong sign, its energy ledger is
@@ -332,5 +352,9 @@ budgets claim beyond the rows. Findings that later work will cover say so.
    * - C13
      - low
      - Datasheet figures with no file behind them.
-     - Open. One generated results page covers it.
-     - None yet.
+     - ``tools/results_page.py`` writes ``doc/results.md`` from a sign-off run: every row, every
+       figure of every bench at every corner, the model's settings per corner and the trip budget.
+       The plots, the crossings table and the page read ``values.csv`` through ``tools/values.py``.
+       CI runs the plots and the page into ``build/`` on every landing.
+     - ``tests/test_results_page.py`` (a known table, a missing section, a garbled line) and
+       ``tests/test_values.py``; ``make results`` and ``make plots`` in ``.ci/run``.

@@ -15,7 +15,7 @@ xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
 .option klu
-.save v(node1) v(sense) v(gate) i(vdd) v(count)
+.save v(node1) v(sense) v(gate) i(vdd) v(count) v(xdut.xblotrig.trip) v(xdut.xblotrig.empty) v(xdut.xblotrig.clear) v(xdut.xblotrig.pulse) v(xdut.xblotrig.ready)
 .meas tran t145 when v(node1)=145 rise=1
 .meas tran t148 when v(node1)=148 rise=1
 .meas tran ramp_v_ms param='3/(t148-t145)*1e-3'

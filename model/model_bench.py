@@ -273,6 +273,9 @@ def main():
     chain = run("chain", os.path.join(MODEL, "chain.spice"), CHAIN, "transistor chain")
     if chain["pulses"] != 1:
         raise BenchError(f"transistor chain gave {chain['pulses']:g} pulses")
+    # ngspice reports a failed write in its log and exits with 0
+    if not os.path.isfile(os.path.join(folder, "chain.raw")):
+        raise BenchError("transistor chain: chain.raw was not written (see chain.log)")
 
     ramp = values["ratio"] * values["r_t"] * (values["c_t"] + values["c_ramp"])
     tail = ramp + values["t_os"]
