@@ -136,7 +136,33 @@ share of a ``sense`` shift removed by one reset        28.1     40.2     63.2   
 =====================================================  =======  =======  =======  =====  ===  ====================================
 
 The supply current while pulsing is from the model bench's transistor chain (E). The rising
-threshold and the hysteresis are the comparator's block bench, which feeds the model.
+threshold and the hysteresis are the comparator's block bench, which feeds the model. The
+``sense`` capacitance and the reset switch's resistance are from ``signoff sim signoff/blotrig.toml
+sense_pin --samples 0`` at every corner, because no row judges that bench and the sign-off run
+leaves it out. The pin's capacitance while the empty detector is awake exceeds 1 pF, but ``sense``
+is then near 0 V, so no threshold moves with it.
+
+Figures per corner
+------------------
+
+The electrical table above gives each figure's least, typical (tt) and greatest value. Per corner,
+from the same sign-off run (E):
+
+=============================================  ===============  ===============  ===============  ===============
+figure                                         tt               slow_cold        slow_hot         fast_hot
+=============================================  ===============  ===============  ===============  ===============
+trip voltage, 3 sigma of 30 samples (V)        149.40 / 151.28  149.42 / 151.29  149.52 / 151.44  149.45 / 151.26
+pulse width (us)                               11.88            13.41            13.23            10.59
+pulse width, silicon estimate (us)             11.86            13.69            12.79            10.37
+delay at 20 V/ms (us)                          6.03             7.61             6.98             4.55
+gate rise / fall (ns)                          48.5 / 34.6      60.2 / 36.7      71.4 / 45.2      43.2 / 36.2
+supply current, armed (uA)                     0.175            0.143            0.167            0.238
+start-up at 3.0 / 4.5 V (ms)                   0.098 / 0.069    0.100 / 0.071    0.096 / 0.068    0.094 / 0.066
+hold-off (ms)                                  1.75             1.84             1.60             1.56
+time-out, one-shot alone (us)                  29.1             38.7             39.1             21.3
+supply-good rising / falling (V)               2.66 / 2.34      2.88 / 2.58      2.48 / 2.13      2.35 / 2.00
+model width error (%)                          2.51             2.07             1.36             1.57
+=============================================  ===============  ===============  ===============  ===============
 
 Trip-error budget
 -----------------
@@ -152,10 +178,10 @@ divider are ideal in every bench, so their own errors add to this (application n
 =========  ==========  ==========  ==========  =================  ==================
 corner     systematic  random      noise, rms  budget             trip bench, 3 sigma
 =========  ==========  ==========  ==========  =================  ==================
-tt         +0.36 V     ±1.21 V     11.5 mV     149.15 to 151.58   TRIP_TT
-slow_cold  +0.38 V     ±1.21 V     10.2 mV     149.16 to 151.59   TRIP_SC
-slow_hot   +0.48 V     ±1.24 V     11.3 mV     149.25 to 151.72   TRIP_SH
-fast_hot   +0.38 V     ±1.21 V     13.0 mV     149.17 to 151.59   TRIP_FH
+tt         +0.36 V     ±1.21 V     11.5 mV     149.15 to 151.57   149.40 to 151.28
+slow_cold  +0.38 V     ±1.21 V     10.2 mV     149.16 to 151.59   149.42 to 151.29
+slow_hot   +0.48 V     ±1.23 V     11.3 mV     149.25 to 151.71   149.52 to 151.44
+fast_hot   +0.38 V     ±1.21 V     13.0 mV     149.18 to 151.59   149.45 to 151.26
 =========  ==========  ==========  ==========  =================  ==================
 
 The rising threshold's mismatch (3.2 mV sigma at ``sense``, 0.40 V at node 1) is nearly the whole
@@ -163,7 +189,10 @@ random part. The delay adds 0.07 to 0.13 V and its spread under 0.03 V, and the 
 under 0.04 V at three times its rms. The hysteresis matters to the trip only through the rising
 threshold. The falling threshold, 8.1 to 13.1 mV lower over the samples, decides when the
 comparator releases, which happens while the switch empties node 1. The results page computes the
-same table from the run's own figures.
+same table from the run's own figures. The budget's centre lies within 0.03 V of the trip bench's
+at every corner. Its random part, ±1.21 to ±1.23 V, is a fifth wider than the trip bench's ±0.94
+to ±0.96 V: the two benches draw their 30 samples from different circuits, and a 3 sigma figure
+from 30 samples is itself uncertain by about a sixth.
 
 The pin's leakage flows into ``sense`` (0.25 pA at slow_hot, 0.60 pA at fast_hot, 1.19 V, reset
 switch off), lowers it against node 1 and so delays the trip. Between two shots it shifts the trip

@@ -1138,6 +1138,12 @@ Clean-clone run with the supply supervision
    and 672 s in the supply benches; ``.ci/run`` took 1,891 s. The limit stays missed, with these
    five attempts in the pending list.
 
+Clean-clone run with the model's parts and the budget benches
+   The run of commit 61afb08 spent 13,482 s: 5,611 s in ``trip``, 1,320 s in the model bench
+   (722 s before its parts deck and the two stimuli through the transistors at three corners), and
+   767 s in ``comparator_mismatch``, ``comparator_noise`` and ``bias_loop``; ``.ci/run`` took
+   1,864 s. No new attempt at the limit was made in this change.
+
 Looser reltol or chgtol (not tried)
    The configuration's values are where the pulse width stops moving (simulator settings above).
 

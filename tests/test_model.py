@@ -23,13 +23,18 @@ def case(name):
     return os.path.join(CASES, name)
 
 
-class ModelTest(unittest.TestCase):
+class IcarusCase(unittest.TestCase):
+    """Builds one testbench image for the class in a folder of its own."""
+
+    sources = SOURCES
+    image_name = "tb_blotrig.vvp"
+
     @classmethod
     def setUpClass(cls):
         cls.vvp = tool("vvp")
         cls.folder = tempfile.mkdtemp(prefix="blotrig_model_")
-        cls.image = os.path.join(cls.folder, "tb_blotrig.vvp")
-        result = subprocess.run(compile_command(cls.image, SOURCES), capture_output=True, text=True)
+        cls.image = os.path.join(cls.folder, cls.image_name)
+        result = subprocess.run(compile_command(cls.image, cls.sources), capture_output=True, text=True)
         if result.returncode != 0:
             shutil.rmtree(cls.folder)
             raise AssertionError("iverilog could not build the testbench:\n" + result.stdout + result.stderr)
@@ -37,6 +42,9 @@ class ModelTest(unittest.TestCase):
     @classmethod
     def tearDownClass(cls):
         shutil.rmtree(cls.folder)
+
+
+class ModelTest(IcarusCase):
 
     def simulate(self, *plusargs):
         return subprocess.run([self.vvp, "-n", self.image] + list(plusargs), capture_output=True, text=True)
@@ -97,22 +105,11 @@ WIDTH_SOURCES = [os.path.join(ROOT, "model", name) for name in ("blotrig.sv", "b
 WIDTH = re.compile(r"^width_us = (\S+)$", re.MULTILINE)
 
 
-class WidthTest(unittest.TestCase):
+class WidthTest(IcarusCase):
     """The tail is ratio * R_t * (C_t + C_ramp) + t_os, so a doubled C_t adds ratio * R_t * C_t."""
 
-    @classmethod
-    def setUpClass(cls):
-        cls.vvp = tool("vvp")
-        cls.folder = tempfile.mkdtemp(prefix="blotrig_width_")
-        cls.image = os.path.join(cls.folder, "tb_width.vvp")
-        result = subprocess.run(compile_command(cls.image, WIDTH_SOURCES), capture_output=True, text=True)
-        if result.returncode != 0:
-            shutil.rmtree(cls.folder)
-            raise AssertionError("iverilog could not build the testbench:\n" + result.stdout + result.stderr)
-
-    @classmethod
-    def tearDownClass(cls):
-        shutil.rmtree(cls.folder)
+    sources = WIDTH_SOURCES
+    image_name = "tb_width.vvp"
 
     def width(self, path):
         result = subprocess.run([self.vvp, "-n", self.image, "+blotrig_params=" + path, "+vdd=3.6"],

@@ -40,7 +40,7 @@ The datasheet, with the trip-error and pulse-width budgets and the main curves, 
 
 ## Results
 
-Figures are from one whole `.ci/run` on a clean clone of commit f1cca0c (`signoff run
+Figures are from one whole `.ci/run` on a clean clone of commit 61afb08 (`signoff run
 signoff/blotrig.toml` and `signoff run signoff/core.toml`). All four blocks are drawn
 (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with the
 wires between the cells from the drawn top cell's extraction (`cells/blotrig_wired.spice`). Each
@@ -59,7 +59,7 @@ every row's least and greatest figure.
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | extracted |
-| model_width | at most 5% | 1.79% (1.22% at its best corner) | fast_hot | yes | model against extracted |
+| model_width | at most 5% | 2.51% (1.36% at its best corner) | tt | yes | model against extracted |
 | quiescent_stretch (stretch) | at most 0.6 uA | 0.175 uA | tt | yes | extracted |
 | width_supply_stretch (stretch) | at most 3% | 0.88% | tt | yes | extracted |
 
@@ -80,7 +80,13 @@ supply-good levels at every corner and over 30 mismatch samples at slow_cold (ri
 2.92 V at 3 sigma; falling 2.00 to 2.58 V; at least 0.28 V between them), a 10 ms supply ramp to
 3.0 V and to 4.5 V with node 1 high, and a 1 ms dip to 1.6 V while armed and while pulsing, each
 counting pulses at every corner. `reset_drift` prints the share of a `sense` shift that one reset
-removes (28 to 63%), which the datasheet's trip budget uses. The silicon estimates take
+removes (28 to 63%), which the datasheet's trip budget uses. The model bench predicts the pulse's tail from the
+one-shot's parts measured on their own, and runs the `powerup_high` and `open_switch` stimuli
+through the model and the transistors at tt and the hot corners (rows `model_powerup_pulses`,
+`model_open_switch_pulses` and `model_open_switch_gap`). The comparator alone is measured over 30
+mismatch samples at every corner (`comparator_mismatch`), its noise is estimated at its trip point
+(`comparator_noise`), and the bias core's return ratio stays 11.1 dB or more under one
+(`bias_loop`); the results page builds the trip budget per corner from those parts. The silicon estimates take
 res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Three rows are
 missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out of
 reach), `open_switch_timeout_silicon` (19.64 us at fast_hot against at least 20 us) and
@@ -208,40 +214,44 @@ should keep the gate wire away from the north edge.
 ## Simulation time
 
 A CI run must fit 8,000 s of ngspice time, summed over every run's elapsed time, so that it fits a
-2-core machine. The clean-clone run of f1cca0c spent 13,180 s (`make ngspice-time`, printed by `make
-test`), with eight simulations at once on 8 cores, and the whole `.ci/run` took 1,891 s. The miss stands in
-`signoff/pending` with its five attempts, recorded in the design notes (simulation time). The
-supply-supervision benches were added in the same change.
+2-core machine. The clean-clone run of 61afb08 spent 13,482 s (`make ngspice-time`, printed by `make
+test`), with eight simulations at once on 8 cores, and the whole `.ci/run` took 1,864 s. The miss stands in
+`signoff/pending` with its five attempts, recorded in the design notes (simulation time). The model
+bench's parts and stimulus runs and the comparator's mismatch, noise and loop benches were added
+in the latest change.
 
 | configuration | bench | runs | ngspice time |
 |---|---|---|---|
-| blotrig | trip | 155 | 6,161 s |
-| blotrig | oneshot_start | 30 | 960 s |
-| blotrig | model | 4 | 722 s |
-| blotrig | reset_drift | 8 | 673 s |
-| blotrig | delay | 4 | 443 s |
-| blotrig | supply | 4 | 418 s |
-| blotrig | oneshot_block | 4 | 414 s |
-| blotrig | open_switch | 3 | 407 s |
-| blotrig | comparator_block | 4 | 366 s |
-| blotrig | supply_ramp | 8 | 298 s |
-| blotrig | reset_resume | 4 | 268 s |
-| blotrig | trip, mirror fault | 4 | 209 s |
-| blotrig | dip_armed | 4 | 188 s |
-| blotrig | dip_pulse | 3 | 186 s |
-| blotrig | bias_block | 34 | 174 s |
-| blotrig | startup, start-up fault | 8 | 152 s |
-| blotrig | whole | 4 | 145 s |
-| blotrig | startup | 8 | 131 s |
-| blotrig | powerup_high | 3 | 122 s |
-| blotrig | quiescent | 4 | 57 s |
+| blotrig | trip | 155 | 5,611 s |
+| blotrig | model | 4 | 1,320 s |
+| blotrig | oneshot_start | 30 | 902 s |
+| blotrig | comparator_mismatch | 120 | 740 s |
+| blotrig | reset_drift | 8 | 634 s |
+| blotrig | delay | 4 | 407 s |
+| blotrig | oneshot_block | 4 | 402 s |
+| blotrig | open_switch | 3 | 392 s |
+| blotrig | comparator_block | 4 | 351 s |
+| blotrig | supply | 4 | 332 s |
+| blotrig | supply_ramp | 8 | 279 s |
+| blotrig | reset_resume | 4 | 243 s |
+| blotrig | dip_pulse | 3 | 183 s |
+| blotrig | dip_armed | 4 | 180 s |
+| blotrig | bias_block | 34 | 170 s |
+| blotrig | trip, mirror fault | 4 | 164 s |
+| blotrig | whole | 4 | 139 s |
+| blotrig | startup | 8 | 118 s |
+| blotrig | powerup_high | 3 | 111 s |
+| blotrig | startup, start-up fault | 8 | 106 s |
+| blotrig | quiescent | 4 | 54 s |
+| blotrig | bias_loop | 4 | 18 s |
 | blotrig | leakage | 2 | 15 s |
+| blotrig | comparator_noise | 4 | 9 s |
 | blotrig | edges | 4 | 4 s |
-| core | oneshot_block | 3 | 339 s |
-| core | comparator_block | 3 | 306 s |
-| core | bias_block | 3 | 18 s |
+| core | oneshot_block | 3 | 305 s |
+| core | comparator_block | 3 | 273 s |
+| core | bias_block | 3 | 15 s |
 | core | edges | 3 | 4 s |
-| | total | 318 | 13,180 s |
+| | total | 446 | 13,482 s |
 
 ## Commands
 
