@@ -113,9 +113,9 @@ Xsu2 nbias up kick vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1
 Xcup up vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds up low against su gate coupling during the ramp
 
 * supply-good detector
-* Two p diodes and the n gate under them must all conduct before sgsense falls, so good rises near
-* 2 Vsg + Vgs with no resistor on vdd. While good the stack's sink drops to its held part, so the
-* diodes need less voltage and good falls 0.26 to 0.30 V lower.
+* Two p diodes and the n gate under them must all conduct before sgsense falls, so sgsense falls
+* near 2 Vsg + Vgs with no resistor on vdd. While good the stack's sink drops to its held part, so
+* the diodes need less voltage and the level falls 0.26 to 0.30 V lower.
 Xsgp1 sgtop sgtop vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long and narrow, Vsg spreads less over the corners
 Xsgp2 sgstack sgstack sgtop vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches sgp1
 Xsglo1 sgstack nbias sglo1 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ held sink, four long units for about 0.35 na
@@ -130,10 +130,20 @@ Xsgload1 sgload1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 Xsgload2 sgload2 pbias sgload1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
 Xsgload3 sgload3 pbias sgload2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
 Xsgload4 sgsense pbias sgload3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ load
-Xsgi1p good sgsense vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow sgsense
-Xsgi1n good sgsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow sgsense
-Xsgi2p goodb good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xsgi2n goodb good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+
+* supply-good output
+* good is a node that only a running bias can pull up, and only while sgsense is low. With the
+* bias off every node of the detector floats, and an outage of a millisecond leaves them holding
+* up to 0.5 V, so the safe state must be the low one.
+Xsgout good sgsense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gate near vdd below the level, so it wins by far
+Xsgpull1 sgpull1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, same four long units as the load
+Xsgpull2 sgpull2 pbias sgpull1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
+Xsgpull3 sgpull3 pbias sgpull2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
+Xsgpull4 good pbias sgpull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
+Xcgood good vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ good rises 5 times slower than sgsense as the bias starts, and stays low against vdd coupling
+Xsgi1p goodb good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow good
+Xsgi1n goodb good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than the p, so a held good of 0.5 V reads low
+Xcgoodb goodb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ goodb follows a supply ramp while good is held near 0.5 V, so ready stays low
 
 * ready buffer
 Xi1p upb up vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow up

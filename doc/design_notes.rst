@@ -114,31 +114,37 @@ Supply supervision
 
 ``ready`` is high only while the bias core passes half current and the supply is above a
 supply-good level. Two long p diodes (w = 0.42 um, l = 20 um) from vdd feed ``sgstack``, which an
-nbias copy sinks, and ``sgstack`` drives a wide n device against a four-unit pbias load. The output
+nbias copy sinks, and ``sgstack`` drives a wide n device against a four-unit pbias load. Its output
 ``sgsense`` falls once vdd exceeds two diode drops and one gate-source voltage. While the supply is
 bad a second sink, about seven times the held one, is switched in, so the diodes need more voltage
-to rise than to stay on, which gives the hysteresis. ``ready`` is the NOR of the half-current
-detector's inverted output and ``goodb``. No resistor hangs on vdd, and the detector draws 1.1 nA at
-tt (``aux_na`` 3.08 nA against 1.97 nA before it, ``bias_block``).
+to rise than to stay on, which gives the hysteresis. ``sgsense`` then drives an n device that holds
+``good`` at ground against a second four-unit pbias pull-up, and ``good`` carries a 5 x 5 um MIM to
+vss. ``good`` can therefore only rise while the bias runs and ``sgsense`` is low, and its low state is
+the one that an unbiased detector keeps. ``goodb``, the inverse of ``good``, carries a 5 x 5 um MIM to
+vdd, so it follows a supply ramp even while ``good`` holds charge. ``ready`` is the NOR of the
+half-current detector's inverted output and ``goodb``. No resistor hangs on vdd, and the detector
+draws about 1.1 nA at tt, since the pull-up on ``good`` draws nothing once the supply is good.
 
 The levels below are from ``signoff sim signoff/blotrig.toml bias_block --corner
-tt,slow_cold,slow_hot,fast_hot --samples 0 -j 2`` on the extracted cell. They are read where
-``ready`` crosses half the present supply, with the supply moving at 0.2 V/ms. At slow_cold a run
-at 0.05 V/ms gave 2.630 V and 2.871 V, so the bench's lag is about 20 mV on each level and it
-reads the hysteresis about 35 mV wide.
+tt,slow_cold,slow_hot,fast_hot --samples 0 -j 5`` on the extracted cell. They are read where
+``ready`` crosses half the present supply, with the supply moving at 0.2 V/ms. The rising level
+includes the time that ``good`` takes to charge its MIM once ``sgsense`` has fallen (``ready_us``,
+210 to 251 us after a 100 us ramp), so the bench reads it some 40 to 50 mV late.
 
 ==========  ============  =============  ==========
 corner      rising (V)    falling (V)    hysteresis
 ==========  ============  =============  ==========
-tt          2.657         2.336          0.321
-slow_cold   2.880         2.580          0.299
-slow_hot    2.479         2.132          0.347
-fast_hot    2.346         1.996          0.350
+tt          2.688         2.350          0.338
+slow_cold   2.917         2.594          0.323
+slow_hot    2.515         2.148          0.366
+fast_hot    2.373         2.012          0.361
 ==========  ============  =============  ==========
 
-Over 30 mismatch samples at slow_cold (``--samples 30``) the rising level has a mean of 2.879 V and
-a sigma of 12.6 mV (2.918 V at 3 sigma), the falling level 2.578 V and 9.6 mV, and the hysteresis
-0.301 V and 7.3 mV (0.278 V at 3 sigma).
+Over 30 mismatch samples at slow_cold (``--samples 30``) the rising level spans 2.877 to 2.941 V
+with a sigma of 15.8 mV (2.963 V at 3 sigma, under the 3.0 V of the ``supply_good_rise_mismatch``
+row), and the hysteresis 0.298 to 0.333 V with a sigma of 8.9 mV (0.293 V at 3 sigma). The time
+from the end of the ramp to ``ready`` spans 238 to 383 us over those samples, since the pull-up on
+``good`` is a weak-inversion copy.
 
 The falling level must stay above the lowest supply at which the rest of the chain works at slow
 and 0 C. It was found with the ``trip`` bench on the circuit before the detector (commit 0825890), ``signoff sim
@@ -194,6 +200,42 @@ Dip in a pulse at fast_hot (open)
    dip (clean-clone run of 2668cce). Before that change the same corner gave a cut pulse of
    112.8 us. The bench's rows now run at tt, slow_cold and slow_hot, and fast_hot stands in the
    pending list until the switch model or the dip's edge lets the simulator through.
+
+Spurious pulse on a return from 0 V
+   With the supply pulled to 0 V in 50 us and held there 1 ms, the internal nodes kept up to 0.5 V
+   (``up`` 0.41 V, ``nbias`` 0.40 V, the hold-off MIM 0.50 V, ``armed`` 0.35 V at tt), since a node
+   that was high follows the falling supply down through its p drain's junction. On the return
+   ``ready`` followed the supply from about 1 V: the old detector's output, ``sgsense``, sat at 0 V
+   because its pbias load was not yet conducting, and 0 V was its supply-good state. The one-shot's
+   end request was released at a supply of about 0.75 V, and the pulse latch, whose keepers run on
+   bias copies, drifted up and set with ``trip`` and ``armed`` low. ``outage`` (``signoff sim
+   signoff/blotrig.toml outage --corner tt --samples 0 --at vdd=3.0,4.5``, extracted, the circuit of
+   commit f5b4f6f) counted one pulse after the 1 ms outage at both supplies, and ``ready`` passed
+   1.0 V at a supply of 1.00 to 1.04 V on every return and at 2.22 V on the first 100 us ramp, under
+   the rising level of 2.66 V. With node 1 charged to 155 V during the outage, ``outage_high`` on the same circuit fired
+   63 us into the return, with ``ready`` at 1.0 V at a supply of 1.00 V (tt). Every earlier power-up
+   bench starts with every node at 0 V, and the dip benches go down to 1.6 V only, where the bias
+   keeps running.
+
+   The fix makes low the safe state of the detector's output. ``sgsense`` now pulls ``good`` down
+   against a pbias pull-up, so ``good`` rises only while the bias runs and the stack says the supply
+   is good, and an unbiased detector leaves it low. A first version of that stage, with a MIM on
+   ``good`` alone, still let ``ready`` pass 1.0 V at a supply of 1.13 to 1.39 V on five of the eight
+   returns (every corner, 3.0 and 4.5 V) and counted one pulse at tt, 4.5 V after the 3 ms outage.
+   ``good`` then held about 0.4 V, and at a supply near 1.1 V the inverter after it could not tell
+   that from a high level. A MIM from ``goodb`` to vdd now makes ``goodb`` follow the ramp, so the
+   NOR holds ``ready`` low until ``good`` has been pulled up by a running bias. In ``outage`` every
+   corner at 3.0 and 4.5 V counts no pulse after either outage, and ``ready`` passes 1.0 V only once
+   the supply has reached its final 3.0 or 4.5 V. In ``outage_high`` the one pulse after the return
+   starts 1.78 to 1.95 ms after it, as ``armed`` rises (tt, slow_hot and fast_hot). The quiescent
+   current at tt stays 0.175 uA.
+
+Pulse latch set within one 10 us step at arming
+   ``outage`` at slow_cold, 4.5 V, with 10 us steps, counted a pulse at the arming that follows the
+   1 ms outage: ``armed`` rose from 0 to 3.7 V within one step and ``fire`` came out at 2.6 V with
+   ``trip`` at 0.16 V. The same deck with 1 us steps kept ``fire`` low through that arming, and with
+   2 us and 1 us steps over the whole run both counted no pulse and gave the same ``ready_us`` and
+   ``holdoff_ms`` to 0.003 us. The outage benches therefore step at most 2 us.
 
 Board and benches
 -----------------

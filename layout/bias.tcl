@@ -1,6 +1,6 @@
 # bias: the two 4 x 4 mirror arrays as common-centroid blocks across their channels, the half-current
-# detector's long pairs, the core resistor beside the start-up branch and the ready buffer, then the
-# supply-good detector
+# detector's long pairs, the core resistor beside the start-up branch, the ready buffer and the
+# supply-good output's pull-up, then the supply-good detector
 
 set groups(bias) {
     pmirror {A {xp1_1_1 xp1_1_2 xp1_1_3 xp1_1_4 xp1_2_1 xp1_2_2 xp1_2_3 xp1_2_4 xp1_3_1 xp1_3_2 xp1_3_3 xp1_3_4 xp1_4_1 xp1_4_2 xp1_4_3 xp1_4_4}
@@ -24,7 +24,7 @@ set floorplan(bias) {
     {top {{detn {D B B A B B D}}}
      bottom {{detn {D B B A B B D}}}}
     {top {{rcore {D R R D R R D R R D R R D R R D R R D R R D R R D}} {detp {D A B B A D}}}
-     bottom {xsu1 xsu2 xcup xi1p xi1n xcupb xi2p1 xi2p2 xi2n1 xi2n2}}
-    {top {{sgp {D B A B B A B D}} xsgi1p xsgi2p}
-     bottom {{sgn {D A B A A B A D}} xsghi xsgdet xsgi1n xsgi2n}}
+     bottom {xsu1 xsu2 xcup xi1p xi1n xcupb xi2p1 xi2p2 xi2n1 xi2n2 xsgpull1 xsgpull2 xsgpull3 xsgpull4}}
+    {top {{sgp {D B A B B A B D}} xsgi1p}
+     bottom {{sgn {D A B A A B A D}} xsghi xsgdet xsgout xcgood xsgi1n xcgoodb}}
 }
