@@ -16,7 +16,11 @@ rdead dead_node1 0 1meg
 xdut vdd 0 sense vref gate blotrig_wired
 xcount gate count counter vdd={vdd}
 
-* 10 us steps moved timeout_us by 0.1 us at fast_hot, as much as the choice of matrix solver does
+* 10 us steps moved timeout_us by 0.1 us at fast_hot, as much as the choice of matrix solver does.
+* With the configuration's charge tolerance the solver flipped the end and pulse latches within one
+* 0.2 us step just before an arming at tt, a 0.1 us runt that 1 us steps, a reltol of 1e-4 or the
+* charge tolerance below all removed.
+.option chgtol=1e-17
 .tran 10n 20m 0 10u
 .meas tran first_s when v(gate)={vdd/2} rise=1
 .meas tran second_s when v(gate)={vdd/2} rise=2

@@ -17,6 +17,12 @@ xcount gate count counter vdd={vdd}
 
 .option klu
 
+* With KLU the first Newton solve from the all-zero start overflowed a res_xhigh_po body in one
+* mismatch sample (tt, sample 3), and ngspice reported an error before gmin stepping found the zero
+* state. Gmin stepping, which many runs needed anyway, now starts at once; two samples at tt gave
+* the same figures with and without it.
+.option noopiter
+
 * runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
 .tran 10n 11m 0 10u
 .meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1

@@ -140,9 +140,9 @@ Xsgpull1 sgpull1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.121
 Xsgpull2 sgpull2 pbias sgpull1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
 Xsgpull3 sgpull3 pbias sgpull2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
 Xsgpull4 good pbias sgpull3 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up
-Xcgood good vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ good rises 5 times slower than sgsense as the bias starts, and stays low against vdd coupling
+Xcgood good vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ keeps good slower than sgsense as the bias starts, and low against vdd coupling
 Xsgi1p goodb good vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar on a slow good
-Xsgi1n goodb good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than the p, so a held good of 0.5 V reads low
+Xsgi1n goodb good vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ longer than the p, raises the switching level
 Xcgoodb goodb vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ goodb follows a supply ramp while good is held near 0.5 V, so ready stays low
 
 * ready buffer

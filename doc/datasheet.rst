@@ -125,9 +125,9 @@ gate fall, 90 to 10%                                   34.6              45.2   
 supply current, armed                                  0.143    0.175    0.238    uA     E    divider excluded, all corners
 supply current while pulsing                           56       75       109      uA     E    mostly the gate drive into C13
 start-up, reference within 90%                         0.066             0.100    ms     E    100 us supply ramp, both supplies
-supply-good level, rising                              2.35     2.66     2.88     V      E    all corners; 2.92 V at 3 sigma
-supply-good level, falling                             2.00     2.34     2.58     V      E    all corners
-supply-good hysteresis                                 0.30     0.32     0.35     V      E    all corners; 0.28 V at 3 sigma
+supply-good level, rising                              2.37     2.69     2.92     V      E    all corners; 2.96 V at 3 sigma
+supply-good level, falling                             2.01     2.35     2.59     V      E    all corners
+supply-good hysteresis                                 0.32     0.34     0.37     V      E    all corners; 0.29 V at 3 sigma
 hold-off, ready to armed                               1.56     1.75     1.84     ms     E    one-shot alone, all corners
 time-out, pulse with node 1 never emptied              20.76             38.65    us     E    open switch, tt and hot corners
 time-out, silicon estimate                             19.64             36.05    us     E    open switch, coefficient restored
@@ -160,7 +160,7 @@ supply current, armed (uA)                     0.175            0.143           
 start-up at 3.0 / 4.5 V (ms)                   0.098 / 0.069    0.100 / 0.071    0.096 / 0.068    0.094 / 0.066
 hold-off (ms)                                  1.75             1.84             1.60             1.56
 time-out, one-shot alone (us)                  29.1             38.7             39.1             21.3
-supply-good rising / falling (V)               2.66 / 2.34      2.88 / 2.58      2.48 / 2.13      2.35 / 2.00
+supply-good rising / falling (V)               2.69 / 2.35      2.92 / 2.59      2.52 / 2.15      2.37 / 2.01
 model width error (%)                          2.51             2.07             1.36             1.57
 =============================================  ===============  ===============  ===============  ===============
 
@@ -318,8 +318,8 @@ The 200 s harvest run with the ideal doubler and board (M).
 
 .. image:: core_layout.png
 
-The macro ``blotrig`` (404.1 x 314.9 um, 127,272 um², ``make layout``): the comparator
-(23,247 um²) and the bias block with its supply-good detector (30,065 um²) above the channel, the
+The macro ``blotrig`` (405.0 x 315.3 um, 127,707 um², ``make layout``): the comparator
+(23,247 um²) and the bias block with its supply-good detector (30,493 um²) above the channel, the
 one-shot (44,866 um²) turned half a turn below it and the driver (1,118 um²) at its right. Each
 cell is a floorplan of bands, each band a row of devices above a channel of metal3 tracks and a
 row below it; matched groups sit in their own guard rings. The channel between the cells carries
@@ -330,8 +330,9 @@ Start-up
 
 The bias block is a beta multiplier on res_xhigh_po with an active start-up injector, at 25 nA a
 branch at tt. With a 100 us supply ramp its current is within 90% of its final value after 0.066 to
-0.100 ms at every corner and both supplies (E), and no pulse fires during the ramp or the hold-off.
-``ready`` also waits for the supply-good level (below).
+0.100 ms at every corner and both supplies (E), and no pulse fires during the ramp or the hold-off,
+also when the supply returns after an outage of 1 or 3 ms. ``ready`` also waits for the
+supply-good level (below).
 
 The beta multiplier's current is n·Ut·ln(K)/R, and ngspice keeps its core resistor at the 25 C
 value. The bias block's bench therefore divides the simulated unit current by the resistor's
@@ -346,34 +347,47 @@ already at 155 V when the supply comes up, the controller fires exactly one puls
 Supply supervision
 ------------------
 
-``ready`` is high only while the bias core runs above half its current and the supply is above a
+``ready`` rises only while the bias core runs above half its current and the supply is above a
 supply-good level, which has hysteresis. The detector in the bias block compares two long p diodes
 and a gate-source voltage, fed by bias copies, with the supply; no resistor hangs on vdd, and it
-draws about 1 nA. A supply that falls below the falling level drops ``ready``, which disarms the
-one-shot, ends a pulse that is running and holds the reset of ``sense`` off. Once the supply is
-back above the rising level the hold-off runs again before the one-shot arms.
+draws about 1 nA. Its output stage can only be pulled high by a running bias, so a detector left
+without bias, or with the charge that a short outage leaves on its nodes, reads the supply as bad.
+A supply that falls below the falling level drops ``ready``, which disarms the one-shot, ends a
+pulse that is running and holds the reset of ``sense`` off. Once the supply is back above the
+rising level the hold-off runs again before the one-shot arms.
 
 =========  ============  =============  ==========  ===
 corner     rising        falling        hysteresis  tag
 =========  ============  =============  ==========  ===
-tt         2.657 V       2.336 V        0.321 V     E
-slow_cold  2.880 V       2.580 V        0.299 V     E
-slow_hot   2.479 V       2.132 V        0.347 V     E
-fast_hot   2.346 V       1.996 V        0.350 V     E
+tt         2.688 V       2.350 V        0.338 V     E
+slow_cold  2.917 V       2.594 V        0.323 V     E
+slow_hot   2.515 V       2.148 V        0.366 V     E
+fast_hot   2.373 V       2.012 V        0.361 V     E
 =========  ============  =============  ==========  ===
 
-The levels are read by the bias block's bench with the supply moving at 0.2 V/ms, which reads each
-about 20 mV late. Over 30 mismatch samples at slow_cold the rising level reaches 2.918 V at 3 sigma,
-under the 3.0 V of the lowest supply, and the hysteresis is at least 0.278 V. The falling level
-stays above 1.8 V, the lowest supply at which the chain still fired once at 150 V at slow_cold.
+The levels are read by the bias block's bench with the supply moving at 0.2 V/ms. ``ready`` follows
+the detector about 0.2 to 0.25 ms later (the time its output stage takes to charge), so the bench
+reads the rising level some 40 to 50 mV late. Over 30 mismatch samples at slow_cold the rising level
+reaches 2.963 V at 3 sigma, under the 3.0 V of the lowest supply, and the hysteresis is at least
+0.293 V. The falling level stays above 1.8 V, the lowest supply at which the chain still fired once
+at 150 V at slow_cold.
+
+On a 100 us ramp from 0 V, and on a return over 100 us after the supply has been pulled to 0 V and
+held there 1 ms or 3 ms while armed, ``ready`` passes 1.0 V only once the supply has reached its
+final 3.0 V or 4.5 V, and no pulse fires (E, every corner, both supplies). When node 1 is charged
+through the threshold during a 1 ms outage, the one pulse after the return fires as the one-shot
+arms, 1.78 to 1.95 ms after the supply returns (E, tt, slow_hot and fast_hot).
 
 With node 1 already charged, a supply ramped over 10 ms to 3.0 V or 4.5 V fires exactly one pulse,
-once armed, with the supply at 2.59 V or more (E, every corner). A dip to 1.6 V for 1 ms while
+once armed, with the supply at 2.64 V or more (E, every corner). A dip to 1.6 V for 1 ms while
 armed and node 1 rises through the threshold fires nothing in the dip and exactly one pulse after
 the hold-off that follows the recovery (E, every corner). A dip 2 us into a pulse ends the pulse
 some tens of microseconds into the dip, when ``ready`` falls (E, tt, slow_cold and slow_hot; at
-fast_hot the bench's switch model stops the simulator in the dip). The detector runs on about 1 nA, so it does not catch a dip much
-shorter than that, and a transfer that has started completes with the gate at the lower supply.
+fast_hot the bench's switch model stops the simulator in the dip). The detector runs on about 1 nA,
+so ``ready`` lags a falling supply by some tens of microseconds. A dip much shorter than that is not
+caught, a transfer that has started completes with the gate at the lower supply, and a supply that
+collapses to 0 V in 50 us takes ``ready`` down with it (``ready`` passes 1.0 V with the supply at
+1.0 V).
 
 After a failed transfer
 -----------------------
@@ -414,7 +428,8 @@ Limits of the models
   than the band that the latch sees.
 - The supply-good detector runs on about 1 nA, so ``ready`` falls some tens of microseconds after
   the supply drops. A shorter dip is not caught, and a transfer that has started completes with the
-  gate at the lower supply.
+  gate at the lower supply. The outages simulated are 1 ms and 3 ms at 0 V with 50 us edges; the
+  charge that a node keeps depends on the outage, and longer ones leave less.
 - The model's comparator delay follows one slope law fitted at 20 V/ms, and its supply current is
   two levels, idle and pulsing.
 - The reset of ``sense`` removes less than half of a 2.5 V shift at fast_hot with a 3.0 V supply

@@ -237,6 +237,26 @@ Pulse latch set within one 10 us step at arming
    2 us and 1 us steps over the whole run both counted no pulse and gave the same ``ready_us`` and
    ``holdoff_ms`` to 0.003 us. The outage benches therefore step at most 2 us.
 
+Runt at arming with the switch open
+   In the clean-clone run of 824ca82 the model bench's transistor chain with the switch open
+   counted 8 pulses at tt against the model's 7. A copy of its deck measuring every edge showed a
+   0.1 us runt 197 us before the third pulse: within one 0.2 us step just before ``armed`` rose,
+   the end latch fell from 3.6 to 1.07 V and the pulse latch rose to 2.55 V with ``startb`` still
+   high. With 2 us steps the runt moved to the fourth arming, and with 5 us steps it was gone. Steps
+   of 1 us, a reltol of 1e-4, a charge tolerance of 1e-17 or 1e-18, and 1e-17 with a reltol of
+   1e-4 all gave 7 pulses with the first at 8.022 ms, as did the circuit of f5b4f6f at 1, 2, 5 and
+   10 us steps. ``open_switch`` now sets a charge tolerance of 1e-17 of its own (7, 8 and 8 pulses
+   at tt, slow_hot and fast_hot, ``signoff sim signoff/blotrig.toml open_switch --corner
+   tt,slow_hot,fast_hot --samples 0``), which the model bench's chain takes with the deck.
+
+Overflow in one trip sample's first Newton solve
+   In the same run ``trip`` at tt, sample 3, printed "1.42207e+212, 2 out of range for ^" in a
+   res_xhigh_po body during the first Newton solve of the operating point with KLU, which voided the
+   run although gmin stepping then found the all-zero state and every figure came out. The bench
+   now starts with gmin stepping (``.option noopiter``), which 63 of the run's 155 trip runs had
+   needed anyway. Samples 1 and 3 at tt gave the same trip voltage and width as before (150.457 V
+   and 11.856 us, 150.251 V and 11.964 us), and sample 3 without the error.
+
 Board and benches
 -----------------
 
@@ -1243,6 +1263,17 @@ The rising threshold spans -7.7 to 12.8 mV at 3 sigma over the corners, 1.6 V at
 the 16 mV that the plan's budget assumed for the offset. The hysteresis stays within 8.1 to
 13.1 mV. The delay reaches 7.82 us at slow_cold, 3 sigma over its mean, close to its 8 us limit.
 A run took 5.9 to 6.9 s of ngspice time, 759 s for the 120 runs.
+
+Delay over mismatch at slow_cold (open)
+   The bias cell's supply-good output stage added seven devices ahead of the comparator in every
+   netlist, so each sample of ``comparator_mismatch`` now draws other values. In the clean-clone
+   run of 824ca82 the delay's sigma was 0.35, 0.64, 0.48 and 0.23 us at tt, slow_cold, slow_hot and
+   fast_hot (means 4.88, 6.53, 5.81 and 3.47 us), and the rising threshold's sigma 2.78 to 2.87 mV.
+   At slow_cold that puts the delay at 8.44 us at 3 sigma, over the 8 us of the
+   ``comparator_delay_samples`` row, with samples from 5.23 to 7.84 us. The comparator and its
+   nominal delay did not change (``comparator_block`` 6.44 us at slow_cold in both runs), so the
+   row's margin was within what 30 samples can tell. The row stands in the pending list until the
+   comparator is made faster at slow_cold.
 
 ``comparator_noise`` runs ``.noise`` of the comparator with ``sense`` 2 mV under the trip of a
 0.16 mV/us ramp, 1.1 to 1.5 mV under the static threshold, from ``sense`` to ``out1`` less

@@ -358,3 +358,21 @@ budgets claim beyond the rows. Findings that later work will cover say so.
        CI runs the plots and the page into ``build/`` on every landing.
      - ``tests/test_results_page.py`` (a known table, a missing section, a garbled line) and
        ``tests/test_values.py``; ``make results`` and ``make plots`` in ``.ci/run``.
+
+Later finding
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - high
+     - A supply outage of 1 or 3 ms fired a pulse on the return: held charge raised ``ready`` at 1 V.
+     - Supply-good output raised only by a running bias; ``goodb`` coupled to vdd.
+     - ``outage`` and ``outage_high`` rows.

@@ -76,10 +76,13 @@ slow_cold and 10.28 us at fast and hot with 3.0 V, the two closest to a limit), 
 charging resumed at once after the transfer, power-up with node 1 at 155 V, an open switch, the
 `sense` pin's leakage (0.60 pA at fast_hot), a bias core that must be running in the bias and
 quiescent benches, and one row for each block alone. The supply supervision has its own rows: the
-supply-good levels at every corner and over 30 mismatch samples at slow_cold (rising 2.35 to 2.88 V,
-2.92 V at 3 sigma; falling 2.00 to 2.58 V; at least 0.28 V between them), a 10 ms supply ramp to
-3.0 V and to 4.5 V with node 1 high, and a 1 ms dip to 1.6 V while armed and while pulsing, each
-counting pulses at every corner. `reset_drift` prints the share of a `sense` shift that one reset
+supply-good levels at every corner and over 30 mismatch samples at slow_cold (rising 2.37 to 2.92 V,
+2.96 V at 3 sigma; falling 2.01 to 2.59 V; at least 0.29 V between them), a 10 ms supply ramp to
+3.0 V and to 4.5 V with node 1 high, a 1 ms dip to 1.6 V while armed and while pulsing, and outages
+to 0 V of 1 ms and 3 ms while armed, each counting pulses at every corner. The outages (`outage`,
+both supplies) also hold the supply at which `ready` rises on each return to 2.3 V or more, and a
+third (`outage_high`) charges node 1 through the threshold while the supply is off, after which
+the one pulse must wait for a new hold-off. `reset_drift` prints the share of a `sense` shift that one reset
 removes (28 to 63%), which the datasheet's trip budget uses. The model bench predicts the pulse's tail from the
 one-shot's parts measured on their own, and runs the `powerup_high` and `open_switch` stimuli
 through the model and the transistors at tt and the hot corners (rows `model_powerup_pulses`,
@@ -126,23 +129,23 @@ between the cells on the top cell's own nets.
 
 | cell | size | area |
 |---|---|---|
-| blotrig | 404.1 x 314.9 um | 127,272 um² |
+| blotrig | 405.0 x 315.3 um | 127,707 um² |
 
 The wire capacitors of `cells/blotrig_wired.spice` are measured by `make interconnect`: each net's
 capacitance in the top cell's flat extraction (`signoff extract`) less what the cells' own
 extractions give their ports, so that only the wiring drawn between the cells is counted
-(`WRITE=1` writes them into that file). Couplings count as load. The figures are of commit 3ef7aa6.
+(`WRITE=1` writes them into that file). Couplings count as load. The figures are of commit 824ca82.
 
 | wire | to | extracted | estimate before |
 |---|---|---|---|
-| `pbias` | vdd | 31.4 fF | 46 fF |
+| `pbias` | vdd | 31.3 fF | 46 fF |
 | `nbias` | vss | 41.3 fF | 53 fF |
 | `ready` | vss | 12.5 fF | 28 fF |
-| `trip` | vss | 28.4 fF | 31 fF |
+| `trip` | vss | 28.5 fF | 31 fF |
 | `empty` | vss | 28.2 fF | 17 fF |
 | `wake` | vss | 33.4 fF | 6 fF |
 | `clear` | vss | 37.3 fF | 28 fF |
-| `pulse` | vss | 22.7 fF | 26 fF |
+| `pulse` | vss | 22.3 fF | 26 fF |
 
 The estimates were port-to-port distances at 0.1 fF/um with the cells side by side. The gaps and
 the channel's length add most to `clear` and `wake`, which run from the comparator's outer side to
@@ -152,7 +155,7 @@ the far half of the one-shot.
 |---|---|---|---|
 | comparator | 166.8 x 139.2 um | 23,247 um² | 23,445 um² (annealed placement) |
 | one-shot | 296.4 x 151.4 um | 44,866 um² | 51,305 um² |
-| bias, with the supply-good detector | 217.4 x 138.3 um | 30,065 um² | 19,995 um² without it, at 50 nA a branch |
+| bias, with the supply-good detector | 218.3 x 139.7 um | 30,493 um² | 19,995 um² without it, at 50 nA a branch |
 | driver | 31.3 x 35.8 um | 1,118 um² | not drawn |
 
 The comparator and the one-shot together take 68,113 um², against a target of 45,000 um² (74,750
@@ -189,12 +192,12 @@ step and what it gained.
 ## Placing the macro
 
 `make layout` writes the macro to `build/layout/blotrig.gds` and its abstract to
-`build/layout/blotrig.lef` (CLASS BLOCK, 404.14 x 314.92 um). Every pin is on metal5, which no drawn
+`build/layout/blotrig.lef` (CLASS BLOCK, 405.02 x 315.31 um). Every pin is on metal5, which no drawn
 cell uses: the cells keep their tracks on metal3, their straps on metal2 and metal4, and the MIM
 capacitors on metal3, capm and metal4. The supply pins are the two rails that cross the macro over
 the channel, reachable at the west and east edges. The abstract obstructs metal1 to metal5 over the
 rest of the area. Positions are from the macro's lower left corner, with the cells of commit
-3ef7aa6; the script prints the keep-out on every build.
+824ca82; the script prints the keep-out on every build.
 
 | pin | layer | edge | position | size |
 |---|---|---|---|---|
@@ -206,7 +209,7 @@ rest of the area. Positions are from the macro's lower left corner, with the cel
 
 `sense` drops about 25 um from its pin onto the comparator's input pair, and the comparator carries
 it on to its hysteresis and empty detector bands. No wire of the chip may cross the keep-out over
-the comparator and the two input pins, x 8.90 to 175.74 um and y 171.07 to 314.92 um, on any layer;
+the comparator and the two input pins, x 8.90 to 175.74 um and y 171.07 to 315.31 um, on any layer;
 the `sense` wire should arrive from the north. `gate` leaves at the east edge, 177 um below and 311
 um to the right of `sense`, with the channel's vss tracks and both rails between them, and the chip
 should keep the gate wire away from the north edge.
