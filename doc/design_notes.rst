@@ -252,10 +252,13 @@ Runt at arming with the switch open
 Overflow in one trip sample's first Newton solve
    In the same run ``trip`` at tt, sample 3, printed "1.42207e+212, 2 out of range for ^" in a
    res_xhigh_po body during the first Newton solve of the operating point with KLU, which voided the
-   run although gmin stepping then found the all-zero state and every figure came out. The bench
-   now starts with gmin stepping (``.option noopiter``), which 63 of the run's 155 trip runs had
-   needed anyway. Samples 1 and 3 at tt gave the same trip voltage and width as before (150.457 V
-   and 11.856 us, 150.251 V and 11.964 us), and sample 3 without the error.
+   run although gmin stepping then found the all-zero state and every figure came out. Starting
+   with gmin stepping (``.option noopiter``), which 63 of that run's 155 trip runs had needed
+   anyway, removed the error, but in the clean-clone run of 10a72d0 it gave fast_hot, sample 23, a
+   0.09 us runt at arming with node 1 at 25 V and a second pulse later. That is the latch jump of
+   the open-switch bench above. With a charge tolerance of 1e-17 as well, sample 3 at tt fired once
+   at 150.24 V and sample 23 at fast_hot at 150.68 V (150.68 V in the run of 824ca82), and a reltol
+   of 1e-4 in place of the tighter charge tolerance gave the same. The trip bench now sets both.
 
 Board and benches
 -----------------
