@@ -17,13 +17,6 @@ xcount gate count counter vdd={vdd}
 
 .option klu
 
-* With KLU the first Newton solve from the all-zero start overflowed a res_xhigh_po body in one
-* mismatch sample (tt, sample 3), and ngspice reported an error before gmin stepping found the zero
-* state, so gmin stepping now starts at once. At the configuration's charge tolerance that start
-* gave one sample at fast_hot a runt at arming with node 1 at 25 V; at 1e-17 both samples fire once,
-* at 150.24 V and 150.68 V, as a reltol of 1e-4 gave too.
-.option noopiter chgtol=1e-17
-
 * runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
 .tran 10n 11m 0 10u
 .meas tran trip_v find v(node1) when v(gate)={vdd/2} rise=1

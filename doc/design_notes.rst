@@ -249,16 +249,19 @@ Runt at arming with the switch open
    at tt, slow_hot and fast_hot, ``signoff sim signoff/blotrig.toml open_switch --corner
    tt,slow_hot,fast_hot --samples 0``), which the model bench's chain takes with the deck.
 
-Overflow in one trip sample's first Newton solve
-   In the same run ``trip`` at tt, sample 3, printed "1.42207e+212, 2 out of range for ^" in a
-   res_xhigh_po body during the first Newton solve of the operating point with KLU, which voided the
-   run although gmin stepping then found the all-zero state and every figure came out. Starting
-   with gmin stepping (``.option noopiter``), which 63 of that run's 155 trip runs had needed
-   anyway, removed the error, but in the clean-clone run of 10a72d0 it gave fast_hot, sample 23, a
-   0.09 us runt at arming with node 1 at 25 V and a second pulse later. That is the latch jump of
-   the open-switch bench above. With a charge tolerance of 1e-17 as well, sample 3 at tt fired once
-   at 150.24 V and sample 23 at fast_hot at 150.68 V (150.68 V in the run of 824ca82), and a reltol
-   of 1e-4 in place of the tighter charge tolerance gave the same. The trip bench now sets both.
+Overflow in one trip sample's first Newton solve (open)
+   In the clean-clone run of 824ca82 ``trip`` at tt, sample 3, printed "1.42207e+212, 2 out of
+   range for ^" in a res_xhigh_po body of the bias cell during the first Newton solve of the
+   operating point with KLU. Gmin stepping then found the all-zero state and the run fired once at
+   150.25 V with an 11.96 us pulse, but the error voids the run, so the four rows drawn from the
+   trip bench's mismatch samples fail. Two attempts did not hold. Starting with gmin stepping
+   (``.option noopiter``), which 63 of the 155 trip runs had needed anyway, removed the error, but in
+   the clean-clone run of 10a72d0 it gave fast_hot, sample 23, a 0.09 us runt at arming with node 1
+   at 25 V and a second pulse later, the latch jump of the open-switch bench above. Adding a charge
+   tolerance of 1e-17 fixed those two samples in single runs, but in the clean-clone run of edf172a
+   it gave fast_hot, sample 2, a second pulse and stopped tt, sample 26, on "timestep too small" in
+   the board's level-shift switch at the shot. The trip bench is back to its settings of f5b4f6f,
+   and the four rows stand in the pending list.
 
 Board and benches
 -----------------
