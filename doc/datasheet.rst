@@ -97,6 +97,14 @@ tt (3.6 V, 27 C), slow_cold (ss, 3.0 V, 0 C, high resistors), slow_hot (ss, 3.0 
 resistors) and fast_hot (ff, 4.5 V, 70 C, low resistors). Mismatch figures are 3 sigma about the
 mean of 30 fixed-seed samples.
 
+That run is of the circuit before the supply-good output stage (61afb08). The supply-good levels,
+the outage figures and the macro's size below are of the present circuit, from the runs that
+name them. In the clean-clone run of the present circuit the blocks other than the bias cell are
+unchanged, but the bias cell's new devices give every later device other mismatch draws. There
+one of the trip bench's 120 mismatch runs (tt, sample 3) is voided by an ngspice error in its
+operating point, so the trip voltage over mismatch has no figure from that run, and the
+comparator's delay over mismatch reaches 8.44 us at slow_cold against 7.82 us before.
+
 Electrical characteristics
 --------------------------
 

@@ -40,28 +40,29 @@ The datasheet, with the trip-error and pulse-width budgets and the main curves, 
 
 ## Results
 
-Figures are from one whole `.ci/run` on a clean clone of commit 61afb08 (`signoff run
-signoff/blotrig.toml` and `signoff run signoff/core.toml`). All four blocks are drawn
+Figures are from one whole `.ci/run` on a clean clone of commit 824ca82 (`signoff run
+signoff/blotrig.toml` and `signoff run signoff/core.toml`); the model rows are from that of
+edf172a, whose open-switch bench is the present one. All four blocks are drawn
 (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with the
 wires between the cells from the drawn top cell's extraction (`cells/blotrig_wired.spice`). Each
-row gives its worst corner of those it is run at. `doc/results.md` is that run's own table, with
-every row's least and greatest figure.
+row gives its worst corner of those it is run at. `doc/results.md` is the table of the run of
+61afb08, before the supply-good output stage, and has not been generated again.
 
 | row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | 151.44 V (3 sigma of 30 samples; 149.40 V at the low end) | slow_hot | yes | extracted |
-| pulse_width | 9.6 to 14.4 us | 13.40 us (10.59 us at fast_hot) | slow_cold | yes | extracted |
-| delay | at most 10 us | 7.61 us | slow_cold | yes | extracted |
+| trip_voltage | 144 to 156 V | no figure: one of the 120 mismatch runs (tt, sample 3) is voided by an ngspice error in its operating point, and the row stands in `signoff/pending` | | no | extracted |
+| pulse_width | 9.6 to 14.4 us | 13.41 us (10.59 us at fast_hot) | slow_cold | yes | extracted |
+| delay | at most 10 us | 7.56 us | slow_cold | yes | extracted |
 | gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | extracted |
 | gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | extracted |
 | quiescent | at most 1.2 uA | 0.175 uA | tt | yes | extracted |
-| startup_time | at most 2 ms | 0.100 ms | slow_cold, 3.0 V | yes | extracted |
+| startup_time | at most 2 ms | 0.107 ms | slow_cold, 3.0 V | yes | extracted |
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | extracted |
-| model_width | at most 5% | 2.51% (1.36% at its best corner) | tt | yes | model against extracted |
+| model_width | at most 5% | 2.16% (1.22% at its best corner) | tt | yes | model against extracted |
 | quiescent_stretch (stretch) | at most 0.6 uA | 0.175 uA | tt | yes | extracted |
-| width_supply_stretch (stretch) | at most 3% | 0.88% | tt | yes | extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.87% | tt | yes | extracted |
 
 The quiescent current is half what it was with the first floorplan (0.414 uA), because the bias
 core runs at 25 nA a branch and the comparator's latch branch was cut to one unit copy; the
@@ -90,10 +91,13 @@ through the model and the transistors at tt and the hot corners (rows `model_pow
 mismatch samples at every corner (`comparator_mismatch`), its noise is estimated at its trip point
 (`comparator_noise`), and the bias core's return ratio stays 11.1 dB or more under one
 (`bias_loop`); the results page builds the trip budget per corner from those parts. The silicon estimates take
-res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Three rows are
+res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Eight rows are
 missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out of
-reach), `open_switch_timeout_silicon` (19.64 us at fast_hot against at least 20 us) and
-`oneshot_timeout_silicon` (40.30 us at slow_cold against at most 40 us). `make crossings` runs each
+reach), `open_switch_timeout_silicon` (19.68 us at fast_hot against at least 20 us),
+`oneshot_timeout_silicon` (40.34 us at slow_cold against at most 40 us),
+`comparator_delay_samples` (8.44 us at slow_cold, 3 sigma of 30 samples, against at most 8 us), and
+`trip_voltage`, `width_mismatch`, `fire_once_samples` and `width_margin_silicon_mismatch`, which
+take no figure while one mismatch run of the trip bench is voided by an ngspice error. `make crossings` runs each
 block's shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, whose
 figures are from an earlier drawing; it was not run for this one.
 
