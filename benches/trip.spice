@@ -16,6 +16,9 @@ xswitch gate node1 battery switch
 xcount gate count counter vdd={vdd}
 
 .option klu
+* The operating point starts at gmin stepping: from the all-zero guess, KLU's first Newton solve can
+* drive a res_xhigh_po body of the bias ladder far enough to overflow its voltage coefficient.
+.option noopiter
 
 * runs past re-arming, about 2 ms after the pulse, so that a second pulse would be counted
 .tran 10n 11m 0 10u

@@ -6,12 +6,12 @@ xblotrig vdd vss sense vref gate blotrig
 * wires between the drawn cells
 * Each net's capacitance in the top cell's extraction less the cells' own on their ports, from
 * signoff extract signoff/core.toml (make interconnect, tools/interconnect.py).
-cwpbias xblotrig.pbias vdd 31.3f
-cwnbias xblotrig.nbias vss 41.3f
+cwpbias xblotrig.pbias vdd 31.2f
+cwnbias xblotrig.nbias vss 41.2f
 cwready xblotrig.ready vss 12.5f
-cwtrip xblotrig.trip vss 28.5f
+cwtrip xblotrig.trip vss 28.8f
 cwempty xblotrig.empty vss 28.2f
 cwwake xblotrig.wake vss 33.4f
 cwclear xblotrig.clear vss 37.3f
-cwpulse xblotrig.pulse vss 22.3f
+cwpulse xblotrig.pulse vss 22.8f
 .ends blotrig_wired

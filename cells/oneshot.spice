@@ -179,12 +179,14 @@ xendreqn3 endreq_2 readyi vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29
 
 * end latch
 * The keepers run from unit bias copies, so the w=2 set and clear devices write the latch
-* without a ratio fight. ended holds the end request until armed is set again.
+* without a ratio fight. ended holds the end request until armed is set again. Only armed clears
+* it, so the latch is set while ready is low and stop holds the pulse latch cleared from power-up,
+* and from each pulse's end, until the hold-off has armed the one-shot.
 xendreqbp endreqb endreq vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendreqbn endreqb endreq vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 xendsetp1 ended_1 endreqb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong set
-xendsetp2 ended emptyclri ended_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear dominates
-xendclr ended emptyclri vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong clear
+xendsetp2 ended armed ended_1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clear dominates
+xendclr ended armed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong clear
 xendkeepp1 ended_k1 pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit copy limits the keeper
 xendkeepp2 ended endedb ended_k1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper
 xendkeepn1 ended endedb ended_k2 vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ keeper

@@ -249,19 +249,37 @@ Runt at arming with the switch open
    at tt, slow_hot and fast_hot, ``signoff sim signoff/blotrig.toml open_switch --corner
    tt,slow_hot,fast_hot --samples 0``), which the model bench's chain takes with the deck.
 
-Overflow in one trip sample's first Newton solve (open)
+Overflow in one trip sample's first Newton solve
    In the clean-clone run of 824ca82 ``trip`` at tt, sample 3, printed "1.42207e+212, 2 out of
    range for ^" in a res_xhigh_po body of the bias cell during the first Newton solve of the
    operating point with KLU. Gmin stepping then found the all-zero state and the run fired once at
    150.25 V with an 11.96 us pulse, but the error voids the run, so the four rows drawn from the
-   trip bench's mismatch samples fail. Two attempts did not hold. Starting with gmin stepping
-   (``.option noopiter``), which 63 of the 155 trip runs had needed anyway, removed the error, but in
-   the clean-clone run of 10a72d0 it gave fast_hot, sample 23, a 0.09 us runt at arming with node 1
-   at 25 V and a second pulse later, the latch jump of the open-switch bench above. Adding a charge
-   tolerance of 1e-17 fixed those two samples in single runs, but in the clean-clone run of edf172a
-   it gave fast_hot, sample 2, a second pulse and stopped tt, sample 26, on "timestep too small" in
-   the board's level-shift switch at the shot. The trip bench is back to its settings of f5b4f6f,
-   and the four rows stand in the pending list.
+   trip bench's mismatch samples failed. Starting with gmin stepping (``.option noopiter``), which
+   63 of the 155 trip runs had needed anyway, removes the error. The first two attempts did not
+   hold: noopiter alone gave fast_hot, sample 23, a 0.09 us runt before arming with node 1 at 25 V
+   (clean-clone run of 10a72d0), and noopiter with a charge tolerance of 1e-17 gave fast_hot,
+   sample 2, a second pulse and stopped tt, sample 26, on "timestep too small" in the board's
+   level-shift switch (clean-clone run of edf172a). The third attempt, noopiter with 2 us steps on
+   the circuit of 76e97b1, gave fast_hot, sample 14, a 0.07 us runt at 1.797 ms, just before
+   ``armed`` rose. Each runt was the pulse latch, released before arming, landing on its set state
+   in one time step; the entry below gives the cause and the fix, after which noopiter with the
+   bench's 10 us steps met every trip row (``signoff sim signoff/blotrig.toml trip``, the run of the
+   fix below).
+
+Pulse latch released before arming
+   ``ready`` rising cleared the end request while the end latch was clear, since the end latch was
+   cleared by ``armed`` or by ``ready`` low. ``stop`` therefore fell as soon as ``ready`` rose and
+   the pulse latch waited for arming with only its 25 nA keepers. Within the one time step in which
+   the armed detector's Schmitt trigger switched, the solver could land the latch on its set state,
+   a runt with ``trip`` and ``armed`` low: fast_hot, samples 23 and 14 of the trip bench (above),
+   the open-switch bench at tt, and the outage bench at 10 us steps. The end latch is now cleared by
+   ``armed`` alone, so it is set while ``ready`` is low and ``stop`` holds the pulse latch cleared
+   from power-up, and from each pulse's end, until the hold-off has armed the one-shot. Copies of the
+   two failing trip runs with the extracted netlist edited the same way fired once, at 150.4 and
+   150.7 V, with both 2 us and 10 us steps, and the redrawn circuit met every trip row with 10 us
+   steps. The open-switch bench keeps its charge tolerance of 1e-17: without it the redrawn circuit
+   counted a zero-width runt at tt 6 us before the seventh arming, in a step in which ``stop`` itself
+   came out at 0.03 V, and with it gave 7, 8 and 8 pulses at tt, slow_hot and fast_hot as before.
 
 Board and benches
 -----------------
