@@ -17,9 +17,9 @@ xdut vdd 0 sense vref gate blotrig_wired
 xcount gate count counter vdd={vdd}
 
 * 10 us steps moved timeout_us by 0.1 us at fast_hot, as much as the choice of matrix solver does.
-* With the configuration's charge tolerance the solver flipped the end and pulse latches within one
-* 0.2 us step just before an arming at tt, a 0.1 us runt that 1 us steps, a reltol of 1e-4 or the
-* charge tolerance below all removed.
+* With the configuration's charge tolerance the solver came out of one short step at tt, 6 us before
+* the seventh arming, with stop at 0.03 V and the pulse latch at 2.4 V, a zero-width runt that the
+* counter counts; the charge tolerance below removes it.
 .option chgtol=1e-17
 .tran 10n 20m 0 10u
 .meas tran first_s when v(gate)={vdd/2} rise=1

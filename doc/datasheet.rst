@@ -13,8 +13,9 @@ Operation
 ---------
 
 After power-up the bias block's reference current settles, and once the supply is above the
-supply-good level the bias block raises ``ready``. The one-shot then holds off for about 1.75 ms
-and arms. While armed, the comparator follows ``sense``. When ``sense``
+supply-good level the bias block raises ``ready``. The one-shot then holds off for about 1.77 ms
+and arms. Until it is armed, from power-up and again from each pulse's end, the one-shot holds its
+pulse latch cleared, so no pulse can start. While armed, the comparator follows ``sense``. When ``sense``
 passes ``vref`` plus the comparator's built-in offset (about 3 mV, 0.37 V at node 1), the
 comparator trips, and the one-shot raises ``gate`` within 30 ns. The switch closes, node 1
 discharges through the inductor, and the comparator's empty detector flags ``empty`` once ``sense``
@@ -97,13 +98,9 @@ tt (3.6 V, 27 C), slow_cold (ss, 3.0 V, 0 C, high resistors), slow_hot (ss, 3.0 
 resistors) and fast_hot (ff, 4.5 V, 70 C, low resistors). Mismatch figures are 3 sigma about the
 mean of 30 fixed-seed samples.
 
-That run is of the circuit before the supply-good output stage (61afb08). The supply-good levels,
-the outage figures and the macro's size below are of the present circuit, from the runs that
-name them. In the clean-clone run of the present circuit the blocks other than the bias cell are
-unchanged, but the bias cell's new devices give every later device other mismatch draws. There
-one of the trip bench's 120 mismatch runs (tt, sample 3) is voided by an ngspice error in its
-operating point, so the trip voltage over mismatch has no figure from that run, and the
-comparator's delay over mismatch reaches 8.44 us at slow_cold against 7.82 us before.
+That run is the clean-clone ``.ci/run`` of e8170be, the present circuit. The comparator's delay
+over 30 mismatch samples reaches 8.44 us at slow_cold there, 3 sigma, against the 8 us that the
+project's own row allows it (the row is open; the whole chain's delay is 7.64 us at slow_cold).
 
 Electrical characteristics
 --------------------------
@@ -111,34 +108,34 @@ Electrical characteristics
 =====================================================  =======  =======  =======  =====  ===  ====================================
 characteristic                                         min      typ      max      unit   tag  conditions
 =====================================================  =======  =======  =======  =====  ===  ====================================
-trip voltage at node 1, 3 sigma of mismatch            149.40   150.34   151.44   V      E    20 V/ms from 0 V, all corners
+trip voltage at node 1, 3 sigma of mismatch            149.12   150.48   151.91   V      E    20 V/ms from 0 V, all corners
 static rising threshold at ``sense``, above ``vref``   2.52     2.64     3.45     mV     E    comparator alone, all corners
 hysteresis at ``sense``                                9.42     9.74     11.63    mV     E    comparator alone, all corners
 static falling threshold at node 1                     148.98   149.11   149.14   V      E    (1.2 V + rise - hysteresis) x 125
-rising threshold, 3 sigma of mismatch                  -7.7              12.8     mV     E    comparator alone, 30 samples, all corners
+rising threshold, 3 sigma of mismatch                  -5.6              12.3     mV     E    comparator alone, 30 samples, all corners
 comparator noise at node 1, rms (estimate)             10.2     11.5     13.0     mV     E    .noise at the trip point, all corners
 ``sense`` capacitance, armed                           276      280      284      fF     E    .ac at 10 kHz, 1.19 V, all corners
 ``sense`` capacitance, empty detector awake            828               1412     fF     E    40 mV, from the pulse's start to its end
 reset switch on-resistance                             1.19     1.20     1.81     kOhm   E    ``clear`` high, 1 uA into ``sense``
 bias loop gain margin                                  11.14    11.33    11.37    dB     E    return ratio under one at every frequency
-delay, node 1 at its static level to ``gate``          4.55     6.03     7.61     us     E    20 V/ms, all corners (row: slow_cold)
-pulse width                                            10.59    11.88    13.40    us     E    all corners
-pulse width, 3 sigma of mismatch                       10.47             13.75    us     E    all corners and fast_hot at 3.0 V
+delay, node 1 at its static level to ``gate``          4.55     6.15     7.64     us     E    20 V/ms, all corners (row: slow_cold)
+pulse width                                            10.58    11.88    13.41    us     E    all corners
+pulse width, 3 sigma of mismatch                       10.44             13.71    us     E    all corners and fast_hot at 3.0 V
 pulse width, silicon estimate                          10.37             13.69    us     E    coefficient restored, all corners
-pulse width, silicon estimate and 3 sigma              10.26             14.04    us     E    all corners and fast_hot at 3.0 V
-pulse width change, 3.0 V to 4.5 V                              0.88              %      E    tt
-pulse width, model against transistors                 1.22     1.61     1.79     %      M/E  all corners
+pulse width, silicon estimate and 3 sigma              10.23             14.00    us     E    all corners and fast_hot at 3.0 V
+pulse width change, 3.0 V to 4.5 V                              0.96              %      E    tt
+pulse width, model against transistors                 1.26     2.20     2.20     %      M/E  all corners
 gate rise, 10 to 90%                                   43.2              71.4     ns     E    into the switch model
 gate fall, 90 to 10%                                   34.6              45.2     ns     E    into the switch model
 supply current, armed                                  0.143    0.175    0.238    uA     E    divider excluded, all corners
 supply current while pulsing                           56       75       109      uA     E    mostly the gate drive into C13
-start-up, reference within 90%                         0.066             0.100    ms     E    100 us supply ramp, both supplies
+start-up, reference within 90%                         0.069             0.107    ms     E    100 us supply ramp, both supplies
 supply-good level, rising                              2.37     2.69     2.92     V      E    all corners; 2.96 V at 3 sigma
 supply-good level, falling                             2.01     2.35     2.59     V      E    all corners
 supply-good hysteresis                                 0.32     0.34     0.37     V      E    all corners; 0.29 V at 3 sigma
-hold-off, ready to armed                               1.56     1.75     1.84     ms     E    one-shot alone, all corners
-time-out, pulse with node 1 never emptied              20.76             38.65    us     E    open switch, tt and hot corners
-time-out, silicon estimate                             19.64             36.05    us     E    open switch, coefficient restored
+hold-off, ready to armed                               1.61     1.77     1.86     ms     E    one-shot alone, all corners
+time-out, pulse with node 1 never emptied              20.80             38.69    us     E    open switch, tt and hot corners
+time-out, silicon estimate                             19.68             36.08    us     E    open switch, coefficient restored
 ``sense`` leakage at 1.19 V, reset switch off          0.25              0.60     pA     E    slow_hot and fast_hot
 share of a ``sense`` shift removed by one reset        28.1     40.2     63.2     %      E    all corners, 3.0 V and 4.5 V
 =====================================================  =======  =======  =======  =====  ===  ====================================
@@ -159,17 +156,17 @@ from the same sign-off run (E):
 =============================================  ===============  ===============  ===============  ===============
 figure                                         tt               slow_cold        slow_hot         fast_hot
 =============================================  ===============  ===============  ===============  ===============
-trip voltage, 3 sigma of 30 samples (V)        149.40 / 151.28  149.42 / 151.29  149.52 / 151.44  149.45 / 151.26
-pulse width (us)                               11.88            13.41            13.23            10.59
+trip voltage, 3 sigma of 30 samples (V)        149.19 / 151.76  149.12 / 151.85  149.31 / 151.91  149.21 / 151.75
+pulse width (us)                               11.88            13.41            13.23            10.58
 pulse width, silicon estimate (us)             11.86            13.69            12.79            10.37
-delay at 20 V/ms (us)                          6.03             7.61             6.98             4.55
+delay at 20 V/ms (us)                          6.15             7.64             6.88             4.55
 gate rise / fall (ns)                          48.5 / 34.6      60.2 / 36.7      71.4 / 45.2      43.2 / 36.2
 supply current, armed (uA)                     0.175            0.143            0.167            0.238
-start-up at 3.0 / 4.5 V (ms)                   0.098 / 0.069    0.100 / 0.071    0.096 / 0.068    0.094 / 0.066
-hold-off (ms)                                  1.75             1.84             1.60             1.56
+start-up at 3.0 / 4.5 V (ms)                   0.103 / 0.072    0.107 / 0.074    0.100 / 0.071    0.098 / 0.069
+hold-off (ms)                                  1.77             1.86             1.62             1.61
 time-out, one-shot alone (us)                  29.1             38.7             39.1             21.3
 supply-good rising / falling (V)               2.69 / 2.35      2.92 / 2.59      2.52 / 2.15      2.37 / 2.01
-model width error (%)                          2.51             2.07             1.36             1.57
+model width error (%)                          2.20             2.03             1.26             1.56
 =============================================  ===============  ===============  ===============  ===============
 
 Trip-error budget
@@ -186,21 +183,21 @@ divider are ideal in every bench, so their own errors add to this (application n
 =========  ==========  ==========  ==========  =================  ==================
 corner     systematic  random      noise, rms  budget             trip bench, 3 sigma
 =========  ==========  ==========  ==========  =================  ==================
-tt         +0.36 V     ±1.21 V     11.5 mV     149.15 to 151.57   149.40 to 151.28
-slow_cold  +0.38 V     ±1.21 V     10.2 mV     149.16 to 151.59   149.42 to 151.29
-slow_hot   +0.48 V     ±1.23 V     11.3 mV     149.25 to 151.71   149.52 to 151.44
-fast_hot   +0.38 V     ±1.21 V     13.0 mV     149.18 to 151.59   149.45 to 151.26
+tt         +0.46 V     ±1.06 V     11.5 mV     149.40 to 151.51   149.19 to 151.76
+slow_cold  +0.47 V     ±1.05 V     10.2 mV     149.43 to 151.52   149.12 to 151.85
+slow_hot   +0.58 V     ±1.08 V     11.3 mV     149.50 to 151.65   149.31 to 151.91
+fast_hot   +0.47 V     ±1.06 V     13.0 mV     149.41 to 151.52   149.21 to 151.75
 =========  ==========  ==========  ==========  =================  ==================
 
-The rising threshold's mismatch (3.2 mV sigma at ``sense``, 0.40 V at node 1) is nearly the whole
-random part. The delay adds 0.07 to 0.13 V and its spread under 0.03 V, and the noise estimate
+The rising threshold's mismatch (2.8 mV sigma at ``sense``, 0.35 V at node 1) is nearly the whole
+random part. The delay adds 0.07 to 0.13 V and its spread under 0.04 V, and the noise estimate
 under 0.04 V at three times its rms. The hysteresis matters to the trip only through the rising
-threshold. The falling threshold, 8.1 to 13.1 mV lower over the samples, decides when the
+threshold. The falling threshold, 7.8 to 13.1 mV lower over the samples, decides when the
 comparator releases, which happens while the switch empties node 1. The results page computes the
-same table from the run's own figures. The budget's centre lies within 0.03 V of the trip bench's
-at every corner. Its random part, ±1.21 to ±1.23 V, is a fifth wider than the trip bench's ±0.94
-to ±0.96 V: the two benches draw their 30 samples from different circuits, and a 3 sigma figure
-from 30 samples is itself uncertain by about a sixth.
+same table from the run's own figures. The budget's centre lies within 0.04 V of the trip bench's
+at every corner. Its random part, ±1.05 to ±1.08 V, is a sixth narrower than the trip bench's
+±1.27 to ±1.37 V: the two benches draw their 30 samples from different circuits, and a 3 sigma
+figure from 30 samples is itself uncertain by about a sixth.
 
 The pin's leakage flows into ``sense`` (0.25 pA at slow_hot, 0.60 pA at fast_hot, 1.19 V, reset
 switch off), lowers it against node 1 and so delays the trip. Between two shots it shifts the trip
@@ -211,12 +208,12 @@ ramp lasts 7.5 ms, so its measured total holds almost none of it. At 70 C:
 =========  =========  =================  ===========  ===========  ==============  ============
 corner     leakage    f at 3.0 / 4.5 V   d/f, 18 s    d/f, 100 s   3 sigma trip    longest T
 =========  =========  =================  ===========  ===========  ==============  ============
-slow_hot   0.25 pA    39.6% / 50.7%      +0.24 V      +1.36 V      151.44 V        337 s
-fast_hot   0.60 pA    28.1% / 37.4%      +0.82 V      +4.57 V      151.26 V        104 s
+slow_hot   0.25 pA    39.6% / 50.6%      +0.24 V      +1.36 V      151.91 V        301 s
+fast_hot   0.60 pA    28.1% / 37.3%      +0.82 V      +4.57 V      151.75 V        93 s
 =========  =========  =================  ===========  ===========  ==============  ============
 
 The settled error uses the smaller f of the two supplies. The trip row therefore holds at 70 C for
-intervals between shots of up to about 100 s (fast_hot; 138 s with f at fast_hot's own 4.5 V
+intervals between shots of up to about 93 s (fast_hot; 124 s with f at fast_hot's own 4.5 V
 supply), and the harvest runs below shot every 3.4 s (ideal) and 4.0 s (with the parasitics). At
 0 and 27 C the leakage is far lower and was not measured.
 
@@ -233,10 +230,10 @@ part                                        figure              tag  how
 transfer, gate rise to node 1 below 5 V     6.35 to 6.39 us     E    model bench's chain at every corner; the model's own
                                                                      transfer equations give 6.54 to 6.58 us
 empty detection                             0.27 to 0.39 us     E    comparator alone, ``sense`` falling through ~40 mV
-ramp, (I_t/I_c)·R_t·(C_t + C_ramp)          3.21 to 5.50 us     E    I_t/I_c = 0.989 to 1.019, R_t and C_t from their
-                                                                     own voltage and current, C_ramp = 81 to 124 fF
+ramp, (I_t/I_c)·R_t·(C_t + C_ramp)          3.21 to 5.49 us     E    I_t/I_c = 0.990 to 1.020, R_t and C_t from their
+                                                                     own voltage and current, C_ramp = 76 to 113 fF
 threshold comparator and driver fall        0.70 to 1.23 us     E    ramp driven through a held threshold
-mismatch                                    ±0.13 to ±0.30 us   E    3 sigma of 30 samples, fast_hot to slow_cold
+mismatch                                    ±0.14 to ±0.32 us   E    3 sigma of 30 samples, fast_hot to slow_cold
 silicon estimate                            10.37 to 13.69 us   E    see below
 ==========================================  ==================  ===  ====================================================
 
@@ -246,8 +243,8 @@ rsheet and tc2 = 2.7e-6 about 25 C, which is -1.32e-3, -1.47e-3 and -1.62e-3/K a
 and high resistor corners. The ``trip`` bench measures the part of the pulse from ``empty`` to the
 pulse's end, which is R_t·C_t and the comparator's delay, and scales it by R(T)/R(25 C) at the
 corner's temperature and resistor corner. That gives 10.37 us at fast_hot (10.40 us with a 3.0 V
-supply) to 13.69 us at slow_cold, and with 3 sigma of 30 mismatch samples on top 10.26 us and
-14.04 us, the two ends closest to a limit.
+supply) to 13.69 us at slow_cold, and with 3 sigma of 30 mismatch samples on top 10.23 us and
+14.00 us, the two ends closest to a limit.
 
 Model
 -----
@@ -265,10 +262,10 @@ beside it as a check.
 ==========  ===========  ================  ============  ==========  ==========
 corner      model width  transistor width  width error   model tail  bench tail
 ==========  ===========  ================  ============  ==========  ==========
-tt          12.17 us     11.87 us          2.51%         5.28 us     5.17 us
-slow_cold   13.67 us     13.40 us          2.07%         6.73 us     6.62 us
-slow_hot    13.40 us     13.22 us          1.36%         6.57 us     6.55 us
-fast_hot    10.75 us     10.58 us          1.57%         3.92 us     3.94 us
+tt          12.13 us     11.87 us          2.20%         5.24 us     5.17 us
+slow_cold   13.67 us     13.40 us          2.03%         6.72 us     6.63 us
+slow_hot    13.39 us     13.23 us          1.26%         6.56 us     6.56 us
+fast_hot    10.74 us     10.58 us          1.56%         3.91 us     3.94 us
 ==========  ===========  ================  ============  ==========  ==========
 
 A pulse starts while ``trip`` and ``armed`` are both high, as in the one-shot. With node 1 at
@@ -337,8 +334,8 @@ Start-up
 --------
 
 The bias block is a beta multiplier on res_xhigh_po with an active start-up injector, at 25 nA a
-branch at tt. With a 100 us supply ramp its current is within 90% of its final value after 0.066 to
-0.100 ms at every corner and both supplies (E), and no pulse fires during the ramp or the hold-off,
+branch at tt. With a 100 us supply ramp its current is within 90% of its final value after 0.069 to
+0.107 ms at every corner and both supplies (E), and no pulse fires during the ramp or the hold-off,
 also when the supply returns after an outage of 1 or 3 ms. ``ready`` also waits for the
 supply-good level (below).
 
@@ -429,7 +426,7 @@ Limits of the models
   models (``benches/board.spice``), so the transfer time is that of those models.
 - ngspice drops res_xhigh_po's temperature coefficient. The silicon estimates restore it on the
   width's R·C part, on the time-out and on the bias current, and nowhere else. The time-out's
-  estimate is 19.63 us with an open switch at fast_hot, under its 20 us limit, and 40.30 us in the
+  estimate is 19.68 us with an open switch at fast_hot, under its 20 us limit, and 40.34 us in the
   one-shot's own bench at slow_cold, over its 40 us limit; both rows are open.
 - Noise is not simulated in transient. The comparator's input-referred noise is an estimate from a
   .noise run at the trip point, integrated up to the first stage's -3 dB frequency, which is wider

@@ -277,7 +277,7 @@ Pulse latch released before arming
    from power-up, and from each pulse's end, until the hold-off has armed the one-shot. Copies of the
    two failing trip runs with the extracted netlist edited the same way fired once, at 150.4 and
    150.7 V, with both 2 us and 10 us steps, and the redrawn circuit met every trip row with 10 us
-   steps. The open-switch bench keeps its charge tolerance of 1e-17: without it the redrawn circuit
+   steps, in a single run of the bench and in the clean-clone run of e8170be. The open-switch bench keeps its charge tolerance of 1e-17: without it the redrawn circuit
    counted a zero-width runt at tt 6 us before the seventh arming, in a step in which ``stop`` itself
    came out at 0.03 V, and with it gave 7, 8 and 8 pulses at tt, slow_hot and fast_hot as before.
 

@@ -40,19 +40,18 @@ The datasheet, with the trip-error and pulse-width budgets and the main curves, 
 
 ## Results
 
-Figures are from one whole `.ci/run` on a clean clone of commit 824ca82 (`signoff run
-signoff/blotrig.toml` and `signoff run signoff/core.toml`); the model rows are from that of
-edf172a, whose open-switch bench is the present one. All four blocks are drawn
+Figures are from one whole `.ci/run` on a clean clone of commit e8170be (`signoff run
+signoff/blotrig.toml` and `signoff run signoff/core.toml`), whose table is `doc/results.md`. All
+four blocks are drawn
 (`layout/core.tcl`) and every bench simulates their extracted netlists with capacitance, with the
 wires between the cells from the drawn top cell's extraction (`cells/blotrig_wired.spice`). Each
-row gives its worst corner of those it is run at. `doc/results.md` is the table of the run of
-61afb08, before the supply-good output stage, and has not been generated again.
+row gives its worst corner of those it is run at.
 
 | row | limit | worst figure | corner | met | netlist |
 |---|---|---|---|---|---|
-| trip_voltage | 144 to 156 V | no figure: one of the 120 mismatch runs (tt, sample 3) is voided by an ngspice error in its operating point, and the row stands in `signoff/pending` | | no | extracted |
-| pulse_width | 9.6 to 14.4 us | 13.41 us (10.59 us at fast_hot) | slow_cold | yes | extracted |
-| delay | at most 10 us | 7.56 us | slow_cold | yes | extracted |
+| trip_voltage | 144 to 156 V | 149.12 to 151.91 V, 3 sigma of 30 samples | slow_cold, slow_hot | yes | extracted |
+| pulse_width | 9.6 to 14.4 us | 13.41 us (10.58 us at fast_hot) | slow_cold | yes | extracted |
+| delay | at most 10 us | 7.64 us | slow_cold | yes | extracted |
 | gate_rise | at most 200 ns | 71.4 ns | slow_hot | yes | extracted |
 | gate_fall | at most 200 ns | 45.2 ns | slow_hot | yes | extracted |
 | quiescent | at most 1.2 uA | 0.175 uA | tt | yes | extracted |
@@ -60,9 +59,9 @@ row gives its worst corner of those it is run at. `doc/results.md` is the table 
 | startup_pulses | 0 pulses | 0 at every corner and both supplies | | yes | extracted |
 | fire_once_typical | exactly 1 pulse | 1 | tt | yes | extracted |
 | fire_once | exactly 1 pulse | 1 at every corner | | yes | extracted |
-| model_width | at most 5% | 2.16% (1.22% at its best corner) | tt | yes | model against extracted |
+| model_width | at most 5% | 2.20% (1.26% at its best corner) | tt | yes | model against extracted |
 | quiescent_stretch (stretch) | at most 0.6 uA | 0.175 uA | tt | yes | extracted |
-| width_supply_stretch (stretch) | at most 3% | 0.87% | tt | yes | extracted |
+| width_supply_stretch (stretch) | at most 3% | 0.96% | tt | yes | extracted |
 
 The quiescent current is half what it was with the first floorplan (0.414 uA), because the bias
 core runs at 25 nA a branch and the comparator's latch branch was cut to one unit copy; the
@@ -72,8 +71,8 @@ doubler's diode nodes and the sense pin's leakage at fast_hot (`doc/harvest.md`)
 
 The project's own rows hold the review's cases: exactly one pulse in each of 30 mismatch samples at
 every corner, the width over those samples, the width at fast and hot with a 3.0 V supply, the
-width with the resistor's coefficient restored and 3 sigma of mismatch at once (14.04 us at
-slow_cold and 10.28 us at fast and hot with 3.0 V, the two closest to a limit), the second trip with
+width with the resistor's coefficient restored and 3 sigma of mismatch at once (14.00 us at
+slow_cold and 10.23 us at fast_hot, the two closest to a limit), the second trip with
 charging resumed at once after the transfer, power-up with node 1 at 155 V, an open switch, the
 `sense` pin's leakage (0.60 pA at fast_hot), a bias core that must be running in the bias and
 quiescent benches, and one row for each block alone. The supply supervision has its own rows: the
@@ -91,13 +90,11 @@ through the model and the transistors at tt and the hot corners (rows `model_pow
 mismatch samples at every corner (`comparator_mismatch`), its noise is estimated at its trip point
 (`comparator_noise`), and the bias core's return ratio stays 11.1 dB or more under one
 (`bias_loop`); the results page builds the trip budget per corner from those parts. The silicon estimates take
-res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Eight rows are
+res_xhigh_po's temperature coefficient from the kit's card at each resistor corner. Four rows are
 missed and stand in `signoff/pending`: `reset_removes_shift` (0.70 V against at least 1.25 V, out of
 reach), `open_switch_timeout_silicon` (19.68 us at fast_hot against at least 20 us),
-`oneshot_timeout_silicon` (40.34 us at slow_cold against at most 40 us),
-`comparator_delay_samples` (8.44 us at slow_cold, 3 sigma of 30 samples, against at most 8 us), and
-`trip_voltage`, `width_mismatch`, `fire_once_samples` and `width_margin_silicon_mismatch`, which
-take no figure while one mismatch run of the trip bench is voided by an ngspice error. `make crossings` runs each
+`oneshot_timeout_silicon` (40.34 us at slow_cold against at most 40 us) and
+`comparator_delay_samples` (8.44 us at slow_cold, 3 sigma of 30 samples, against at most 8 us). `make crossings` runs each
 block's shortest bench at ten corner crossings outside CI and writes `doc/crossings.md`, whose
 figures are from an earlier drawing; it was not run for this one.
 
@@ -138,18 +135,18 @@ between the cells on the top cell's own nets.
 The wire capacitors of `cells/blotrig_wired.spice` are measured by `make interconnect`: each net's
 capacitance in the top cell's flat extraction (`signoff extract`) less what the cells' own
 extractions give their ports, so that only the wiring drawn between the cells is counted
-(`WRITE=1` writes them into that file). Couplings count as load. The figures are of commit 824ca82.
+(`WRITE=1` writes them into that file). Couplings count as load. The figures are of commit e8170be.
 
 | wire | to | extracted | estimate before |
 |---|---|---|---|
-| `pbias` | vdd | 31.3 fF | 46 fF |
-| `nbias` | vss | 41.3 fF | 53 fF |
+| `pbias` | vdd | 31.2 fF | 46 fF |
+| `nbias` | vss | 41.2 fF | 53 fF |
 | `ready` | vss | 12.5 fF | 28 fF |
-| `trip` | vss | 28.5 fF | 31 fF |
+| `trip` | vss | 28.8 fF | 31 fF |
 | `empty` | vss | 28.2 fF | 17 fF |
 | `wake` | vss | 33.4 fF | 6 fF |
 | `clear` | vss | 37.3 fF | 28 fF |
-| `pulse` | vss | 22.3 fF | 26 fF |
+| `pulse` | vss | 22.8 fF | 26 fF |
 
 The estimates were port-to-port distances at 0.1 fF/um with the cells side by side. The gaps and
 the channel's length add most to `clear` and `wake`, which run from the comparator's outer side to
@@ -221,44 +218,46 @@ should keep the gate wire away from the north edge.
 ## Simulation time
 
 A CI run must fit 8,000 s of ngspice time, summed over every run's elapsed time, so that it fits a
-2-core machine. The clean-clone run of 61afb08 spent 13,482 s (`make ngspice-time`, printed by `make
-test`), with eight simulations at once on 8 cores, and the whole `.ci/run` took 1,864 s. The miss stands in
-`signoff/pending` with its five attempts, recorded in the design notes (simulation time). The model
-bench's parts and stimulus runs and the comparator's mismatch, noise and loop benches were added
-in the latest change.
+2-core machine. The clean-clone run of e8170be spent 22,696 s (`make ngspice-time`, printed by `make
+test`), with eight simulations at once on 8 cores, and the whole `.ci/run` took 3,066 s. The miss stands in
+`signoff/pending` with its five attempts, recorded in the design notes (simulation time). The trip
+bench's 155 runs take the most, 8,865 s, against 7,260 s in the clean-clone run of 824ca82, before
+each of them started its operating point with gmin stepping.
 
 | configuration | bench | runs | ngspice time |
 |---|---|---|---|
-| blotrig | trip | 155 | 5,611 s |
-| blotrig | model | 4 | 1,320 s |
-| blotrig | oneshot_start | 30 | 902 s |
-| blotrig | comparator_mismatch | 120 | 740 s |
-| blotrig | reset_drift | 8 | 634 s |
-| blotrig | delay | 4 | 407 s |
-| blotrig | oneshot_block | 4 | 402 s |
-| blotrig | open_switch | 3 | 392 s |
-| blotrig | comparator_block | 4 | 351 s |
-| blotrig | supply | 4 | 332 s |
-| blotrig | supply_ramp | 8 | 279 s |
-| blotrig | reset_resume | 4 | 243 s |
-| blotrig | dip_pulse | 3 | 183 s |
-| blotrig | dip_armed | 4 | 180 s |
-| blotrig | bias_block | 34 | 170 s |
-| blotrig | trip, mirror fault | 4 | 164 s |
-| blotrig | whole | 4 | 139 s |
-| blotrig | startup | 8 | 118 s |
-| blotrig | powerup_high | 3 | 111 s |
-| blotrig | startup, start-up fault | 8 | 106 s |
-| blotrig | quiescent | 4 | 54 s |
-| blotrig | bias_loop | 4 | 18 s |
-| blotrig | leakage | 2 | 15 s |
-| blotrig | comparator_noise | 4 | 9 s |
-| blotrig | edges | 4 | 4 s |
-| core | oneshot_block | 3 | 305 s |
-| core | comparator_block | 3 | 273 s |
-| core | bias_block | 3 | 15 s |
+| blotrig | trip | 155 | 8,865 s |
+| blotrig | model | 4 | 2,216 s |
+| blotrig | oneshot_start | 30 | 1,330 s |
+| blotrig | comparator_mismatch | 120 | 1,000 s |
+| blotrig | reset_drift | 8 | 921 s |
+| blotrig | outage | 8 | 893 s |
+| blotrig | open_switch | 3 | 804 s |
+| blotrig | supply | 4 | 744 s |
+| blotrig | delay | 4 | 672 s |
+| blotrig | oneshot_block | 4 | 598 s |
+| blotrig | comparator_block | 4 | 578 s |
+| blotrig | supply_ramp | 8 | 471 s |
+| blotrig | dip_armed | 4 | 441 s |
+| blotrig | outage_high | 3 | 400 s |
+| blotrig | reset_resume | 4 | 381 s |
+| blotrig | dip_pulse | 3 | 353 s |
+| blotrig | bias_block | 34 | 244 s |
+| blotrig | whole | 4 | 210 s |
+| blotrig | startup | 8 | 202 s |
+| blotrig | trip (fault oneshot_mirror_ratio) | 4 | 190 s |
+| blotrig | powerup_high | 3 | 190 s |
+| blotrig | startup (fault startup_branch_net) | 8 | 110 s |
+| blotrig | quiescent | 4 | 81 s |
+| blotrig | bias_loop | 4 | 30 s |
+| blotrig | leakage | 2 | 24 s |
+| blotrig | comparator_noise | 4 | 12 s |
+| blotrig | edges | 4 | 6 s |
+| core | oneshot_block | 3 | 376 s |
+| core | comparator_block | 3 | 330 s |
+| core | bias_block | 3 | 21 s |
 | core | edges | 3 | 4 s |
-| | total | 446 | 13,482 s |
+| | total | 457 | 22,696 s |
 
 ## Commands
 
