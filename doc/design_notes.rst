@@ -1296,8 +1296,16 @@ Delay over mismatch at slow_cold (open)
    At slow_cold that puts the delay at 8.44 us at 3 sigma, over the 8 us of the
    ``comparator_delay_samples`` row, with samples from 5.23 to 7.84 us. The comparator and its
    nominal delay did not change (``comparator_block`` 6.44 us at slow_cold in both runs), so the
-   row's margin was within what 30 samples can tell. The row stands in the pending list until the
-   comparator is made faster at slow_cold.
+   row's margin was within what 30 samples can tell; the clean-clone run of e8170be gives the same
+   8.44 us. Two attempts on the first stage's gain limit, each drawn and run with ``signoff sim
+   signoff/blotrig.toml comparator_mismatch --corner slow_cold --samples 30``, did not meet it:
+   xlimit1 and xlimit2 at l=16 (gain about doubled, area doubled) gave 10.41 us at 3 sigma, samples
+   7.19 to 9.74 us, and at l=4 8.35 us, samples 5.13 to 8.40 us. The limit at l=8 is therefore near
+   the stage's best, and the delay is set by the load on the high-impedance nodes: ``make wirecap``
+   gives 26.7 to 36.6 fF of wire on out1, diode1, out2, diode2 and latch against the 15 fF that the
+   plan assumed. The schematic, without that wire, gives 2.17 to 2.93 us at 3 sigma. The next step
+   is a comparator floorplan with shorter high-impedance nets, or more stage current at its cost in
+   the quiescent current. The row stands in the pending list until then.
 
 ``comparator_noise`` runs ``.noise`` of the comparator with ``sense`` 2 mV under the trip of a
 0.16 mV/us ramp, 1.1 to 1.5 mV under the static threshold, from ``sense`` to ``out1`` less

@@ -373,6 +373,6 @@ Later finding
      - Test or run
    * - L1
      - high
-     - A supply outage of 1 or 3 ms fired a pulse on the return: held charge raised ``ready`` at 1 V.
-     - Supply-good output raised only by a running bias; ``goodb`` coupled to vdd.
+     - A 1 or 3 ms supply outage fired a pulse on return: held charge raised ``ready`` at 1 V.
+     - Supply-good output raised only by a running bias; ``goodb`` coupled to vdd; pulse latch held cleared until armed.
      - ``outage`` and ``outage_high`` rows.
