@@ -57,13 +57,13 @@ whose models the kit's device documentation (5.0 V/10.5 V FET, operating voltage
 up to 5.5 V gate to source and 11 V drain to source. Every pin reaches a gate, so the gate limit
 sets the supply's. The macro holds no ESD structure, so its pins rely on the pad ring.
 
-=================================  ==================  ==============================================
-rating                             value               source
-=================================  ==================  ==============================================
-``vdd`` to ``vss``                 -0.3 to 5.5 V       5 V devices' gate-to-source limit
-``sense``, ``vref``, ``gate``      -0.3 to vdd + 0.3 V junctions of the inputs' and driver's devices
-temperature, simulated             0 to 70 C           the corners of the specification
-=================================  ==================  ==============================================
+=================================  ====================  ==============================================
+rating                             value                 source
+=================================  ====================  ==============================================
+``vdd`` to ``vss``                 -0.3 to 5.5 V         5 V devices' gate-to-source limit
+``sense``, ``vref``, ``gate``      -0.3 to vdd + 0.3 V   junctions of the inputs' and driver's devices
+temperature, simulated             0 to 70 C             the corners of the specification
+=================================  ====================  ==============================================
 
 Operating conditions
 --------------------
