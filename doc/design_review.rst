@@ -247,8 +247,11 @@ budgets claim beyond the rows. Findings that later work will cover say so.
        its p side, so the latch regenerates a p threshold below vdd. The one-shot's switched
        branches took twice the copies, which keeps its pulse currents. The design notes (unit
        current halved) give every branch before and after.
-     - ``quiescent`` at tt (0.175 uA against 0.414 uA); ``delay`` at slow_cold (at most 8 us,
-       7.64 us); ``make wirecap``; ``make harvest`` (controller share 5.81% against 13.55%).
+     - ``quiescent`` at tt (0.175 uA against 0.414 uA) and ``delay`` at slow_cold (7.64 us
+       against 10 us), clean-clone run of e8170be; ``make harvest`` (controller share 5.81%
+       against 13.55%). Still open in part: ``make wirecap`` gives 26.7 to 36.6 fF on the
+       comparator's high-impedance nodes against its 15 fF targets, and the comparator's delay
+       over mismatch misses its 8 us budget (pending list).
    * - C3
      - high
      - One CI run spent 12,900 s of ngspice time, about 110 of the 120 minutes that CI may take
@@ -256,7 +259,8 @@ budgets claim beyond the rows. Findings that later work will cover say so.
      - See the design notes (simulation time): KLU, step limits, a damped board inductor and
        smooth bench monitors were kept; the limit is still missed and stands in the pending list
        with five attempts.
-     - ``make ngspice-time`` on the clean-clone run; README table.
+     - ``make ngspice-time`` on the clean-clone run (22,696 s in that of e8170be, against
+       8,000 s; still open, in the pending list); README table.
    * - C4
      - high
      - The model's tail is the transistor one-shot's tail under another name, so R_t and C_t
